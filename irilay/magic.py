@@ -1,0 +1,110 @@
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .geometry import Rect, um
+
+TIMEOUT_S = 600
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def _box(rect):
+    return f"box values {um(rect.x1)}um {um(rect.y1)}um {um(rect.x2)}um {um(rect.y2)}um"
+
+
+class Layout:
+    """Magic Tcl for one top cell: generator devices, paint and port labels."""
+
+    def __init__(self, cell, kit):
+        self.cell = cell
+        self.kit = kit
+        self.lines = []
+        self.instances = []
+        self.ports = []
+
+    def device(self, name, generator, x, y, **parameters):
+        options = " ".join(f"{key} {value}" for key, value in parameters.items())
+        self.lines += [
+            f"set gen [magic::gencell_makecell {generator} {options}]",
+            "box values 0 0 0 0",
+            f"getcell $gen child 0 0 parent {um(x)}um {um(y)}um",
+            f"identify {name}",
+            "select clear",
+        ]
+        self.instances.append(name)
+
+    def paint(self, layer, rect):
+        self.lines += [_box(rect), f"paint {layer}"]
+
+    def paint_all(self, layer, rects):
+        for rect in rects:
+            self.paint(layer, rect)
+
+    def port(self, name, layer, rect):
+        if name in self.ports:
+            raise ValueError(f"port {name} labelled twice in {self.cell}")
+        self.ports.append(name)
+        index = len(self.ports)
+        self.lines += [
+            _box(rect),
+            f"label {name} FreeSans 0.1um 0 0 0 c {layer}",
+            f"port make {index}",
+        ]
+
+    def script(self):
+        body = "\n".join("    " + line for line in self.lines)
+        return f"""drc off
+if {{[catch {{
+    load {self.cell} -silent
+{body}
+    select clear
+    writeall force
+    gds write {self.cell}.gds
+}} err]}} {{
+    puts "IRILAY-FAILED: $err"
+    quit -noprompt
+}}
+puts "IRILAY-DONE"
+quit -noprompt
+"""
+
+
+def run(layout, out_dir, work_root):
+    """Run Magic on `layout` in a run folder of its own, then move the GDS and .mag views into out_dir."""
+    out_dir = Path(out_dir)
+    work_root = Path(work_root)
+    work_root.mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix=f"{layout.cell}.", dir=work_root))
+    script = run_dir / "build.tcl"
+    script.write_text(layout.script())
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(layout.kit.magicrc), script.name]
+    environment = dict(os.environ, HOME=os.environ.get("HOME") or str(run_dir))
+    try:
+        result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
+                                timeout=TIMEOUT_S, stdin=subprocess.DEVNULL, env=environment)
+    except FileNotFoundError as error:
+        raise MagicError(f"magic is not installed: {error}") from None
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic did not finish {layout.cell} within {TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (run_dir / "magic.log").write_text(log)
+    gds = run_dir / f"{layout.cell}.gds"
+    failed = [line for line in log.splitlines() if line.startswith("IRILAY-FAILED")]
+    if result.returncode != 0 or failed or "IRILAY-DONE" not in log or not gds.is_file():
+        tail = "\n".join((failed or log.splitlines())[-15:])
+        raise MagicError(f"magic failed on {layout.cell} (run folder {run_dir}):\n{tail}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    mag_dir = out_dir / "mag" / layout.cell
+    if mag_dir.exists():
+        shutil.rmtree(mag_dir)
+    mag_dir.mkdir(parents=True)
+    for mag in run_dir.glob("*.mag"):
+        shutil.copy2(mag, mag_dir / mag.name)
+    target = out_dir / f"{layout.cell}.gds"
+    os.replace(gds, target)
+    return target

@@ -1,0 +1,68 @@
+# Irilay
+
+Irilay draws the power path of a wearable sensor node on a two-wire conductive-yarn network, on SKY130's 5 V devices (`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`). It holds layout primitives, and will hold the node's rectifier and power-on reset built from them.
+
+## Build and test
+
+On a fresh machine with the tools below, from the project root:
+
+```
+make          # draw every layout, netlist and bench deck, then run signoff on each configuration
+make test     # the same build, the unit tests, and the same sign-off
+```
+
+`.ci/run` installs the Python environment and runs `make test`, then prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches at three corners, planted faults |
+| Magic 8.3 | drawing (the kit's device generators) and extraction |
+| xschem 3.4 | symbols, schematics and their netlists |
+| ngspice 45 | benches |
+| netgen, KLayout | used by `signoff` |
+| Python 3.11 with numpy, spicelib, pytest | the library and its tests |
+| CACE | characterisation datasheets (installed by `.ci/run`; no datasheet yet) |
+
+The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign-off and nothing here repeats its checks. The last line of its run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `irilay/kit.py` | device names, layers and the rules the generators need |
+| `irilay/magic.py` | Magic Tcl writer and batch runner |
+| `irilay/xschem.py` | symbol, schematic and netlist writer |
+| `irilay/primitives/` | `Transistor`, `GuardRing`, `PowerSwitch` |
+| `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
+| `irilay/measure/` | bench post scripts (switch on-resistance against its hand figure) |
+| `benches/primitives/` | bench decks and their hand figures |
+| `xschem/`, `netlist/` | generated symbols, schematics and netlists, committed and compared with each build |
+| `signoff/` | sign-off configurations, locked limits and `pending`, the list of what is not met yet |
+| `tests/` | unit tests; `tests/faults/` holds the planted faults |
+| `doc/` | design notes and the design review |
+
+Layouts (GDS and `.mag`) are written to `build/` only.
+
+## Primitives
+
+Every primitive is a Python class whose constructor takes its parameters, checks them against the kit, and refuses bad input with a `ValueError` before anything is written.
+
+```python
+from irilay.primitives.switch import PowerSwitch
+from irilay import magic
+
+switch = PowerSwitch("p", w=300, finger_w=25, l=0.5)
+magic.run(switch.layout(), "build/gds", "build/runs")
+```
+
+| Primitive | Parameters | Ports |
+|---|---|---|
+| `Transistor` | type `n` or `p`, total W, L, fingers | `d g s b` |
+| `GuardRing` | `substrate` or `nwell`, inner box width and height, ring width | `tap` |
+| `PowerSwitch` | type, total W, finger W, L | `d g s b`, and `sub` (outer substrate ring) for `p` |
+
+Widths and lengths are in um, on a 10 nm step. A transistor's fingers are strapped on metal 2 (drains above, sources below) with the gates strapped on metal 1 at both ends, and it sits in its body-tap ring. A power switch is a transistor with wide straps, and a PMOS switch has an outer substrate ring. Cells named `sw_` are power switches and `cmp_` comparators, which the guard-ring check will read.
+
+After a change to a generator, `make views` refreshes the committed views.
