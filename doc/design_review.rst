@@ -78,9 +78,8 @@ every finding below, and no requirement was eased.
        crossing. The rectifier gets a budget of 30 core-minutes, and CI is
        measured on two cores in every change that adds a bench.
      - The CI run time on two cores, measured in each change that adds a
-       bench and recorded in the table of the Budgets section of *Irilay
-       architecture*. No measurement yet. The first comes with the primitive
-       sweep and is added there.
+       bench and recorded in ``doc/ci_time.md``. The first measurement, with
+       the first primitive sweep and its on-resistance benches, is there.
    * - 5
      - The burst bench rings on the comparators' reference.
      - medium

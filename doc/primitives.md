@@ -1,0 +1,35 @@
+# Primitives
+
+The primitives are drawn by Python into Magic Tcl. Devices come from Magic's sky130 generators (`magic::gencell_makecell`) and are wired in the top cell with paint, contacts and port labels. Each cell also gets an xschem symbol and schematic, and the netlist xschem writes from them.
+
+## Sweep
+
+`irilay/sweep.py` lists the cells that `signoff/primitives.toml` judges. Each cell passes the kit's DRC (Magic and KLayout), LVS and extraction there, apart from the lone guard rings, which the sign-off's LVS refuses because they hold no device (listed in `signoff/pending`).
+
+| Primitive | Points |
+|---|---|
+| `Transistor` | minimum NMOS and PMOS (0.42 um by 0.5 um), NMOS 20 um in 4 fingers at L = 1 um, PMOS 48 um in 8 fingers |
+| `GuardRing` | smallest box for a 0.29 um ring (0.45 um square), both kinds; 6 by 3 um substrate ring; 3 by 8 um n-well ring; 40 by 20 um substrate ring 0.61 um wide |
+| `PowerSwitch` | minimum NMOS and PMOS; NMOS 200 um in 10 fingers; PMOS 300 um in 12 fingers and 200 um in 20 fingers |
+
+## Drawing
+
+- Fingers share source and drain diffusion. Every source and drain stripe carries 0.5 um of metal 1, via 1 and metal 2, so the straps add little to the on-resistance. Drains leave on metal 2 to a bar above the device, sources to a bar below.
+- Gates are contacted at both ends of each finger and strapped on metal 1 at both ends.
+- A tap ring is tap diffusion with a contact stripe on each side, li all round, mcon over the contacts and metal 1 all round. The contact stripes stop short of the corners, so that li and metal 1 overlap the contacts by the kit's end rule and corner cuts stay apart.
+- An NMOS sits in a substrate ring that is also its body contact. A PMOS sits in an n-well ring tied to its well, and a PMOS power switch has an outer substrate ring (`sub`) 0.8 um outside the n-well ring, because its drain can forward-bias into the well during cold start.
+
+## Switch on-resistance
+
+The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds| = 50 mV, on the netlists extracted from their layouts, and compare Ron with the hand figure RonW / W (see `benches/primitives/README.md`). The rows allow 20 % either way. Figures from `signoff run signoff/primitives.toml` in a clean clone of commit aad6267 (CI run of 2026-12-21 under `taskset -c 0,1`):
+
+| Cell | Corner | Ron (Ohm) | Hand (Ohm) | Error |
+|---|---|---|---|---|
+| `sw_n_w200_fw20_l0p5` | tt | 11.44 | 11.25 | +1.7 % |
+| | ss_cold | 9.46 | 9.37 | +1.0 % |
+| | ff_hot | 13.18 | 12.87 | +2.4 % |
+| `sw_p_w300_fw25_l0p5` | tt | 23.88 | 24.27 | -1.6 % |
+| | ss_cold | 20.55 | 20.86 | -1.5 % |
+| | ff_hot | 26.00 | 26.45 | -1.7 % |
+
+The extraction is capacitive only (the sign-off's default), so neither side includes the straps' resistance. Two planted faults draw the wide switches at half and at double their width under the same cell name. In the same run they read +100 % on `ron_n` and -50.8 % on `ron_p`, and both were caught.
