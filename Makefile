@@ -18,11 +18,13 @@ decks:
 	$(PYTHON) -m irilay.measure.ron --decks sw_n_w200_fw20_l0p5 sw_p_w300_fw25_l0p5
 
 # COMMITTED VIEWS refreshed from the build
-views: layouts
+views:
+	rm -rf $(BUILD)/views
+	$(PYTHON) -m irilay.build --out $(BUILD)/views
 	mkdir -p xschem netlist
 	rm -f xschem/*.sch xschem/*.sym netlist/*.spice
-	cp $(BUILD)/xschem/*.sch $(BUILD)/xschem/*.sym xschem/
-	cp $(BUILD)/netlist/*.spice netlist/
+	cp $(BUILD)/views/xschem/*.sch $(BUILD)/views/xschem/*.sym xschem/
+	cp $(BUILD)/views/netlist/*.spice netlist/
 
 signoff: layouts
 	@for config in $(CONFIGS); do \

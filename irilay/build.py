@@ -1,7 +1,7 @@
 import argparse
-import shutil
+import os
 import sys
-import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import magic, xschem
@@ -10,7 +10,8 @@ from .magic import MagicError
 from .sweep import primitives
 from .xschem import Pin, XschemError
 
-DIRECTIONS = {"d": "inout", "g": "in", "s": "inout", "b": "inout", "sub": "inout", "tap": "inout"}
+DIRECTIONS = {"d": "inout", "g": "in", "s": "inout", "b": "inout", "sub": "inout", "tap": "inout",
+              "da": "inout", "db": "inout", "ga": "in", "gb": "in", "in": "inout", "out": "inout"}
 
 
 def pins(cell):
@@ -28,19 +29,30 @@ def views(cell, out):
     return xschem.netlist(schematic, out / "netlist", kit_root=cell.kit.root)
 
 
-def build(cells, out):
+def build_one(cell, out):
+    magic.run(cell.layout(), out / "gds", out / "runs")
+    views(cell, out)
+    return cell.name
+
+
+def build(cells, out, jobs=1):
+    """Every cell's layout and views; each worker runs Magic and xschem in run folders of its own."""
     out = Path(out)
-    runs = out / "runs"
-    for cell in cells:
-        magic.run(cell.layout(), out / "gds", runs)
-        views(cell, out)
-        print(f"built {cell.name}")
+    if jobs <= 1:
+        for cell in cells:
+            print(f"built {build_one(cell, out)}")
+        return
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for name in pool.map(build_one, cells, [out] * len(cells)):
+            print(f"built {name}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m irilay.build",
                                      description="Draw every primitive of the sweep into BUILD.")
     parser.add_argument("--out", default="build", help="build folder (default build)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="cells drawn side by side (default: the cores this process may use)")
     parser.add_argument("cells", nargs="*", help="only these cells of the sweep")
     args = parser.parse_args(argv)
     try:
@@ -50,7 +62,9 @@ def main(argv=None):
         if unknown:
             raise ValueError(f"not in the sweep: {', '.join(unknown)}")
         chosen = [cell for cell in sweep if not args.cells or cell.name in args.cells]
-        build(chosen, args.out)
+        if args.jobs < 1:
+            raise ValueError(f"--jobs must be 1 or more, not {args.jobs}")
+        build(chosen, args.out, args.jobs)
     except (KitError, ValueError, MagicError, XschemError) as error:
         print(f"irilay.build: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+from .primitives.matched import CommonCentroidPair, InterdigitatedPair, RatioedMirror
 from .primitives.ring import GuardRing
 from .primitives.switch import PowerSwitch
 from .primitives.transistor import Transistor
@@ -23,4 +24,22 @@ def primitives():
         PowerSwitch("n", 200, 20, 0.5),
         PowerSwitch("p", 300, 25, 0.5),
         PowerSwitch("p", 200, 10, 0.5),
+        # INTERDIGITATED PAIRS
+        InterdigitatedPair("n", 0.42, 0.5, 2, "ABAB", dummies=False),
+        InterdigitatedPair("p", 0.42, 0.5, 2, "ABAB", dummies=True),
+        InterdigitatedPair("n", 2, 0.5, 4, "ABAB", dummies=True),
+        InterdigitatedPair("p", 5, 1.0, 8, "ABBA", dummies=True),
+        InterdigitatedPair("n", 10, 0.5, 8, "ABBA", dummies=False),
+        # COMMON-CENTROID PAIRS
+        CommonCentroidPair("n", 0.42, 0.5, 2, dummies=False),
+        CommonCentroidPair("p", 0.42, 0.5, 2, dummies=True),
+        CommonCentroidPair("n", 2, 0.5, 2, dummies=True),
+        CommonCentroidPair("n", 1, 1.0, 4, dummies=True),
+        CommonCentroidPair("p", 2, 1.0, 4, dummies=False),
+        # RATIOED MIRRORS
+        RatioedMirror("n", 0.42, 0.5, (1, 1), dummies=False),
+        RatioedMirror("p", 0.42, 0.5, (1, 1), dummies=True),
+        RatioedMirror("n", 2, 1.0, (3, 7), dummies=True),
+        RatioedMirror("p", 2, 1.0, (1, 4), dummies=True),
+        RatioedMirror("n", 5, 2.0, (2, 5), dummies=False),
     ]

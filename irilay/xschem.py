@@ -321,11 +321,8 @@ def _version():
 
 
 def _shown(path):
-    """The path as written into a netlist: relative to the working folder where it lies below it."""
-    try:
-        return str(path.relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return path.name
+    """The schematic as named in a netlist: by file name, so a netlist does not depend on the build folder."""
+    return path.name
 
 
 def netlist(schematic_path, out_dir, kit_root=None):

@@ -93,7 +93,7 @@ def test_every_finger_is_strapped(kind, fingers):
 def test_every_port_is_labelled_on_metal_in_the_top_cell(cell):
     labels = [(layer, text) for op, layer, _, text in shapes(cell.layout().script()) if op == "label"]
     assert sorted(text for _, text in labels) == sorted(cell.ports)
-    assert all(layer in ("metal1", "metal2") for layer, _ in labels)
+    assert all(layer in ("metal1", "metal2", "metal3", "metal4") for layer, _ in labels)
 
 
 @pytest.mark.parametrize("cell", primitives(), ids=lambda cell: cell.name)

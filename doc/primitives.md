@@ -11,6 +11,9 @@ The primitives are drawn by Python into Magic Tcl. Devices come from Magic's sky
 | `Transistor` | minimum NMOS and PMOS (0.42 um by 0.5 um), NMOS 20 um in 4 fingers at L = 1 um, PMOS 48 um in 8 fingers |
 | `GuardRing` | smallest box for a 0.29 um ring (0.45 um square), both kinds; 6 by 3 um substrate ring; 3 by 8 um n-well ring; 40 by 20 um substrate ring 0.61 um wide |
 | `PowerSwitch` | minimum NMOS and PMOS; NMOS 200 um in 10 fingers; PMOS 300 um in 12 fingers and 200 um in 20 fingers |
+| `InterdigitatedPair` | minimum NMOS (0.42 um fingers, one unit a side, no dummies) and PMOS with dummies; NMOS 2 um fingers, 4 a side, ABAB with dummies; PMOS 5 um fingers at L = 1 um, 8 a side, ABBA with dummies; NMOS 10 um fingers, 8 a side, ABBA without |
+| `CommonCentroidPair` | minimum 2 x 2 NMOS without and PMOS with dummy ring; NMOS 2 um fingers 2 x 2 with ring; NMOS 1 um fingers at L = 1 um, 4 x 4 with ring; PMOS 2 um fingers 4 x 4 without |
+| `RatioedMirror` | minimum 1:1 NMOS without and PMOS with dummies; NMOS 3:7 and PMOS 1:4 at L = 1 um with dummies; NMOS 2:5 at L = 2 um without |
 
 ## Drawing
 
@@ -18,6 +21,15 @@ The primitives are drawn by Python into Magic Tcl. Devices come from Magic's sky
 - Gates are contacted at both ends of each finger and strapped on metal 1 at both ends.
 - A tap ring is tap diffusion with a contact stripe on each side, li all round, mcon over the contacts and metal 1 all round. The contact stripes stop short of the corners, so that li and metal 1 overlap the contacts by the kit's end rule and corner cuts stay apart.
 - An NMOS sits in a substrate ring that is also its body contact. A PMOS sits in an n-well ring tied to its well, and a PMOS power switch has an outer substrate ring (`sub`) 0.8 um outside the n-well ring, because its drain can forward-bias into the well during cold start.
+
+## Pairs and mirrors
+
+The pairs and the mirror are built from one row generator. A unit is two fingers that share their drain stripe, so units of different devices meet only on a common source stripe. Drains leave on metal 3, device A's upwards and device B's downwards, and the common source leaves on metal 2 to a bar below the row. The two gate nets are strapped on metal 1, A above the row and B below it, or together at both ends for a mirror, whose gate strap is tied to the input drain bar.
+
+- An interdigitated pair is one row of units in the pattern ABAB or ABBA, so each side needs an even finger count.
+- A common-centroid pair stacks rows AB / BA (2 x 2 units) or ABBA / BAAB / BAAB / ABBA (4 x 4). The rows are joined by metal 4 risers, gates and source on the left and drains on the right, with a via stack down to each row's bar.
+- A ratioed mirror of n:m is one row of n + m identical units with the n input units spread as evenly as the count allows (3:7 gives BABBABBBAB). Its schematic repeats the unit device n + m times.
+- Dummies are a unit at each row end, and for the common-centroid pair also a row above and below. A dummy's gate pads are strapped onto its own source stripes, so every dummy is a shorted device on the source net.
 
 ## Switch on-resistance
 

@@ -82,3 +82,19 @@ set num_threads=1
 ```
 
 The deck prints `ronw_n_kohm_um` and `ronw_p_kohm_um`.
+
+## Mirror ratio
+
+`mirror_<cell>.sp` feeds the input of a mirror with a fixed current (30 uA into the NMOS 3:7, 10 uA out of the PMOS 1:4) and holds the output at the input's voltage with a voltage-controlled source, so that channel-length modulation drops out. The hand figure is the unit count ratio m/n (7/3 and 4), and the bench prints `ratio` and `ratio_error_pct` = 100 (ratio / (m/n) - 1). The rows allow 2 % either way at every corner. A mirror drawn with twice the output units reads +100 %.
+
+## Pair matching
+
+`pair_<cell>.sp` holds both drains of an NMOS pair at 1.65 V and the common source at 0, and prints three figures.
+
+| Figure | Set-up | Expected |
+|---|---|---|
+| `match_pct` | both gates at 1.2 V; 200 (Ia - Ib) / (Ia + Ib) | within 1 % at tt |
+| `a_high` | gate A 50 mV above gate B; Ia / Ib | above 1.1 at every corner |
+| `swap_error_pct` | the same with gate B high; 100 (a_high / b_high - 1) | within 1 % at every corner |
+
+A pair whose drain labels are swapped in the layout reads `a_high` below 1.
