@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CACE ?= cace
 CONFIGS = signoff/primitives.toml
 BUILD = build
 
-.PHONY: all layouts views decks signoff test clean
+.PHONY: all layouts views decks rings signoff cace test clean
 
 all: decks signoff
 
@@ -26,13 +27,30 @@ views:
 	cp $(BUILD)/views/xschem/*.sch $(BUILD)/views/xschem/*.sym xschem/
 	cp $(BUILD)/views/netlist/*.spice netlist/
 
+# GUARD RINGS of every power switch and comparator
+rings:
+	@set -e; for gds in $(BUILD)/gds/sw_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
+
 signoff: layouts
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# CACE on one parameter of the primitives datasheet, at schematic level
+cace:
+	rm -rf $(BUILD)/cace
+	$(PYTHON) -m irilay.views.cace corners $(BUILD)/cace/corners
+	mkdir -p "$$HOME/.xschem"
+	status=0; \
+	$(CACE) cace/primitives.yaml --source schematic --parameter ron --jobs 2 --no-plot --no-progress-bar \
+		> $(BUILD)/cace/cace.log 2>&1 || status=$$?; \
+	$(PYTHON) -m irilay.views.cace report --datasheet cace/primitives.yaml --parameter ron --status $$status \
+		--cace "$(CACE)" --runs $(BUILD)/cace/runs --log $(BUILD)/cace/cace.log --out $(BUILD)/cace/primitives.md
+
 test: layouts
 	$(PYTHON) -m pytest -q
+	$(MAKE) rings
+	$(MAKE) cace
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

@@ -11,7 +11,8 @@ from .sweep import primitives
 from .xschem import Pin, XschemError
 
 DIRECTIONS = {"d": "inout", "g": "in", "s": "inout", "b": "inout", "sub": "inout", "tap": "inout",
-              "da": "inout", "db": "inout", "ga": "in", "gb": "in", "in": "inout", "out": "inout"}
+              "da": "inout", "db": "inout", "ga": "in", "gb": "in", "in": "inout", "out": "inout",
+              "top": "inout", "bottom": "inout", "p": "inout", "n": "inout"}
 
 
 def pins(cell):

@@ -1,3 +1,4 @@
+from .primitives import mim, resistor
 from .primitives.matched import CommonCentroidPair, InterdigitatedPair, RatioedMirror
 from .primitives.ring import GuardRing
 from .primitives.switch import PowerSwitch
@@ -42,4 +43,8 @@ def primitives():
         RatioedMirror("n", 2, 1.0, (3, 7), dummies=True),
         RatioedMirror("p", 2, 1.0, (1, 4), dummies=True),
         RatioedMirror("n", 5, 2.0, (2, 5), dummies=False),
+        # MIM ARRAYS
+        *(mim.MimArray(**point) for point in mim.SWEEP),
+        # RESISTORS
+        *(resistor.Resistor(**point) for point in resistor.SWEEP),
     ]

@@ -12,6 +12,7 @@ VERSION_LINE = "v {xschem version=3.4.7 file_version=1.2}"
 # Undo files on disk clash when many runs start in the same second, and the
 # kit's xschemrc would open a TCP port for bespice in every run.
 BATCH_TCL = "set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}"
+BENCH_TCL = "set undo_type memory; set bespice_listen_port {}"
 TIMEOUT = 120                  # seconds per xschem run
 ERROR_LINES = 15
 
@@ -320,6 +321,10 @@ def _version():
     return f"xschem {found.group(1)}" if found else "xschem"
 
 
+def version():
+    return _version()
+
+
 def _shown(path):
     """The schematic as named in a netlist: by file name, so a netlist does not depend on the build folder."""
     return path.name
@@ -376,3 +381,42 @@ def netlist(schematic_path, out_dir, kit_root=None):
         target = out_dir / name
         os.replace(produced, target)
     return target
+
+
+def testbench(schematic_path, library=(), kit_root=None):
+    """Top-level netlist text of a bench, its symbols looked up in the library folders before the kit's."""
+    schematic = Path(schematic_path).resolve()
+    if not schematic.is_file():
+        raise XschemError(f"schematic {schematic} not found")
+    kit = _kit_root(kit_root).resolve()
+    rcfile = kit / "libs.tech" / "xschem" / "xschemrc"
+    if not rcfile.is_file():
+        raise XschemError(f"no xschemrc at {rcfile}")
+    if shutil.which("xschem") is None:
+        raise XschemError("xschem is not on PATH")
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+
+    folders = ":".join(str(Path(folder).resolve()) for folder in library)
+    tcl = BENCH_TCL + (f'; set XSCHEM_LIBRARY_PATH "{folders}:$XSCHEM_LIBRARY_PATH"' if folders else "")
+    env = dict(os.environ, PDK_ROOT=str(kit.parent), PDK=kit.name)
+    with tempfile.TemporaryDirectory(prefix=f".{schematic.stem}-xschem-") as scratch:
+        name = f"{schematic.stem}.spice"
+        command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rcfile), "--tcl", tcl,
+                   "-o", scratch, "--netlist_filename", name, str(schematic)]
+        code, output = _run(command, scratch, env)
+        produced = Path(scratch) / name
+        if code:
+            raise XschemError(f"xschem exited with {code} on {schematic}\n{_tail(output)}")
+        if not produced.is_file() or not produced.stat().st_size:
+            raise XschemError(f"xschem wrote no netlist for {schematic}\n{_tail(output)}")
+        text = produced.read_text()
+
+    # checks
+    lines = text.splitlines()
+    missing = [line for line in lines if "IS MISSING" in line]
+    missing += re.findall(r"^.*Symbol not found.*$", output, re.MULTILINE)
+    if missing:
+        raise XschemError(f"missing symbol in {schematic}\n" + "\n".join(missing))
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise XschemError(f"netlist of {schematic} does not end in .end, so it was cut short\n{_tail(output)}")
+    return text.replace(str(schematic), _shown(schematic))

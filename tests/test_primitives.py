@@ -3,6 +3,7 @@ import re
 import pytest
 
 from irilay import kit as kits
+from irilay.primitives.mim import MimArray
 from irilay.primitives.ring import GuardRing
 from irilay.primitives.switch import PowerSwitch
 from irilay.primitives.transistor import Transistor
@@ -96,7 +97,9 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(cell):
     assert all(layer in ("metal1", "metal2", "metal3", "metal4") for layer, _ in labels)
 
 
-@pytest.mark.parametrize("cell", primitives(), ids=lambda cell: cell.name)
+# a MIM array lies on metal 3 and 4 only, and draws no tap ring
+@pytest.mark.parametrize("cell", [cell for cell in primitives() if not isinstance(cell, MimArray)],
+                         ids=lambda cell: cell.name)
 def test_rings_are_closed(cell):
     script = cell.layout().script()
     for tap in ("mvpsubdiff", "mvnsubdiff"):

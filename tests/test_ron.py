@@ -120,6 +120,17 @@ def test_decks_match_generator(cell):
     assert (ron.BENCH_DIR / f"ron_{cell}.sp").read_text() == ron.deck(cell, kind)
 
 
+def test_deck_around_another_size():
+    text = ron.deck("sw_p_w200_fw10_l0p5", "p")
+    assert "\nx1 d g s b sub sw_p_w200_fw10_l0p5\n" in text
+    assert not [line for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def test_deck_refuses_other_ports():
+    with pytest.raises(ron.RonError, match="ports"):
+        ron.deck(CELL_P, "n")
+
+
 # UNIT DEVICES
 
 def test_unit_deck_matches_table(tmp_path):

@@ -8,8 +8,10 @@ On a fresh machine with the tools below, from the project root:
 
 ```
 make          # draw every layout, netlist and bench deck, then run signoff on each configuration
-make test     # the same build, the unit tests, and the same sign-off
+make test     # the same build, one CACE parameter, the unit tests, and the same sign-off
 ```
+
+`make cace` runs that CACE parameter on its own and prints its report, which names the CACE version and the run.
 
 `.ci/run` installs the Python environment and runs `make test`, then prints `signoff/pending`.
 
@@ -22,8 +24,8 @@ make test     # the same build, the unit tests, and the same sign-off
 | xschem 3.4 | symbols, schematics and their netlists |
 | ngspice 45 | benches |
 | netgen, KLayout | used by `signoff` |
-| Python 3.11 with numpy, spicelib, pytest | the library and its tests |
-| CACE | characterisation datasheets (installed by `.ci/run`; no datasheet yet) |
+| Python 3.11 with numpy, spicelib, klayout, pytest | the library, the guard-ring check and the tests |
+| CACE 2.13 | characterisation datasheets in `cace/` (installed by `.ci/run`) |
 
 The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign-off and nothing here repeats its checks. The last line of its run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -34,10 +36,13 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign
 | `irilay/kit.py` | device names, layers and the rules the generators need |
 | `irilay/magic.py` | Magic Tcl writer and batch runner |
 | `irilay/xschem.py` | symbol, schematic and netlist writer |
-| `irilay/primitives/` | `Transistor`, `GuardRing`, `PowerSwitch` |
+| `irilay/primitives/` | one module for each primitive |
+| `irilay/checks/rings.py` | the guard-ring check, the one layout check of our own |
 | `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
-| `irilay/measure/` | bench post scripts (switch on-resistance against its hand figure) |
-| `benches/primitives/` | bench decks and their hand figures |
+| `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures) |
+| `irilay/views/` | CACE corner files and the report of a CACE run |
+| `benches/primitives/` | bench schematics, the decks netlisted from them, and their hand figures |
+| `cace/` | CACE datasheets, their templates and post-processing scripts |
 | `xschem/`, `netlist/` | generated symbols, schematics and netlists, committed and compared with each build |
 | `signoff/` | sign-off configurations, locked limits and `pending`, the list of what is not met yet |
 | `tests/` | unit tests; `tests/faults/` holds the planted faults |
@@ -62,7 +67,12 @@ magic.run(switch.layout(), "build/gds", "build/runs")
 | `Transistor` | type `n` or `p`, total W, L, fingers | `d g s b` |
 | `GuardRing` | `substrate` or `nwell`, inner box width and height, ring width | `tap` |
 | `PowerSwitch` | type, total W, finger W, L | `d g s b`, and `sub` (outer substrate ring) for `p` |
+| `InterdigitatedPair` | type, finger W, L, fingers per side (even), pattern `ABAB` or `ABBA`, dummies | `da db ga gb s b` |
+| `CommonCentroidPair` | type, finger W, L, 2 x 2 or 4 x 4 units, dummy ring | `da db ga gb s b` |
+| `RatioedMirror` | type, finger W, L, ratio (n, m) of identical units, dummies | `in out s b` |
+| `MimArray` | unit W and L (2 to 30 um), rows, columns, dummy ring | `top bottom` |
+| `Resistor` | `res_xhigh_po` width (0.35, 0.69, 1.41, 2.85 or 5.73 um), length of each segment, segments | `p n b` (b: substrate ring) |
 
-Widths and lengths are in um, on a 10 nm step. A transistor's fingers are strapped on metal 2 (drains above, sources below) with the gates strapped on metal 1 at both ends, and it sits in its body-tap ring. A power switch is a transistor with wide straps, and a PMOS switch has an outer substrate ring. Cells named `sw_` are power switches and `cmp_` comparators, which the guard-ring check will read.
+Widths and lengths are in um, on a 10 nm step. A transistor's fingers are strapped on metal 2 (drains above, sources below) with the gates strapped on metal 1 at both ends, and it sits in its body-tap ring. A power switch is a transistor with wide straps, and a PMOS switch has an outer substrate ring. Cells named `sw_` are power switches and `cmp_` comparators, and `make rings` fails any of them drawn without its guard rings (`doc/ring_check.md`).
 
 After a change to a generator, `make views` refreshes the committed views.

@@ -14,6 +14,8 @@ The primitives are drawn by Python into Magic Tcl. Devices come from Magic's sky
 | `InterdigitatedPair` | minimum NMOS (0.42 um fingers, one unit a side, no dummies) and PMOS with dummies; NMOS 2 um fingers, 4 a side, ABAB with dummies; PMOS 5 um fingers at L = 1 um, 8 a side, ABBA with dummies; NMOS 10 um fingers, 8 a side, ABBA without |
 | `CommonCentroidPair` | minimum 2 x 2 NMOS without and PMOS with dummy ring; NMOS 2 um fingers 2 x 2 with ring; NMOS 1 um fingers at L = 1 um, 4 x 4 with ring; PMOS 2 um fingers 4 x 4 without |
 | `RatioedMirror` | minimum 1:1 NMOS without and PMOS with dummies; NMOS 3:7 and PMOS 1:4 at L = 1 um with dummies; NMOS 2:5 at L = 2 um without |
+| `MimArray` | one 2 um square unit, without and with its dummy ring; 10 by 5 um units in 3 rows of 2, without and with ring; 20 um square units 4 x 4 with ring |
+| `Resistor` | one 0.35 um segment 0.51 um long; 1.41 um by 10 um in 4 segments; 0.69 um by 3 um in 7 segments; 5.73 um by 20 um in 2 segments |
 
 ## Drawing
 
@@ -30,6 +32,19 @@ The pairs and the mirror are built from one row generator. A unit is two fingers
 - A common-centroid pair stacks rows AB / BA (2 x 2 units) or ABBA / BAAB / BAAB / ABBA (4 x 4). The rows are joined by metal 4 risers, gates and source on the left and drains on the right, with a via stack down to each row's bar.
 - A ratioed mirror of n:m is one row of n + m identical units with the n input units spread as evenly as the count allows (3:7 gives BABBABBBAB). Its schematic repeats the unit device n + m times.
 - Dummies are a unit at each row end, and for the common-centroid pair also a row above and below. A dummy's gate pads are strapped onto its own source stripes, so every dummy is a shorted device on the source net.
+
+## MIM arrays and resistors
+
+A MIM array places every `cap_mim_m3_1` unit as its own generator cell (one unit, no generator wiring), so the array's wiring is drawn in the top cell.
+
+- Units sit on a pitch of the unit's metal 3 plus 1.2 um across (the generator's own spacing) and plus 1.6 um between rows, which leaves a channel for the top-plate wiring.
+- Each top plate has a 1 um metal 4 stub up to a 0.6 um metal 4 bar in the channel above its row, and the bars meet a spine on the left of the array, where `top` is labelled. The bars run clear of metal 3 except where they cross the column strips, so they add little capacitance between the plates.
+- The bottom plates are joined by a metal 3 strip down the right of every column into a bar below the array, where `bottom` is labelled. The generator's own metal 4 contact to each bottom plate is left in place.
+- The dummy ring is one unit all round on the same pitch. A dummy's top plate is bridged on metal 4 to its own bottom-plate contact, so each dummy is a shorted device on `bottom`, and the schematic holds only the active units.
+
+We kept the top-plate bars in the channels on metal 4 rather than on metal 5 over the units, so metal 5 stays free above the array.
+
+A resistor is `segments` generator cells of `res_xhigh_po` (without their own guard rings), side by side at the generator's 0.48 um spacing. Metal 1 pads over the end contacts join the segments in series, alternately at the top and at the bottom, and `p` and `n` are labelled on the two free ends. One substrate ring (`b`), 1 um clear of the end contacts, surrounds all the segments. The length is that of each segment, so the cell is `segments` times `length` long. The shortest segment is 0.51 um, because the generator draws the body 0.16 um shorter than L and a shorter body breaks the kit's poly resistor width rule.
 
 ## Switch on-resistance
 
