@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+from . import MeasureError
+from . import read_figure as shared_read_figure
+
 CORNERS = {"tt": ("nom", 27), "ss_cold": ("high", -40), "ff_hot": ("low", 85)}  # name: (passive section, temp C)
 
 # KIT FIGURES for the hand figures, per passive section
@@ -20,7 +23,7 @@ MIM_NAME = re.compile(rf"^mim_w{NUMBER}_l{NUMBER}_r(\d+)c(\d+)(_d)?$")
 RES_NAME = re.compile(rf"^res_w{NUMBER}_l{NUMBER}_s(\d+)$")
 
 
-class PassiveError(Exception):
+class PassiveError(MeasureError):
     pass
 
 
@@ -81,31 +84,7 @@ def error_pct(measured, expected):
 # RUN LOG
 
 def read_figure(log_path, name):
-    """The one value printed as 'name = X' in an ngspice log; repeats must agree."""
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise PassiveError(f"{log_path} is missing")
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$")
-    values = []
-    for line in log_path.read_text(errors="replace").splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        text = match.group(1)
-        try:
-            value = float(text)
-        except ValueError:
-            raise PassiveError(f"{log_path}: {name} value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PassiveError(f"{log_path}: {name} value {text!r} is not a finite number")
-        if value <= 0:
-            raise PassiveError(f"{log_path}: {name} = {text} is not positive")
-        values.append(value)
-    if not values:
-        raise PassiveError(f"{log_path} has no '{name} = X' line")
-    if len(set(values)) > 1:
-        raise PassiveError(f"{log_path} holds differing {name} lines: {', '.join(f'{v:g}' for v in values)}")
-    return values[0]
+    return shared_read_figure(log_path, name, PassiveError)
 
 
 # POST SCRIPT

@@ -10,6 +10,8 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from . import MeasureError, read_figure
+
 from .. import xschem
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -32,7 +34,7 @@ UNIT_LINE = re.compile(r"^\s*ronw_([np])_kohm_um\s*=\s*(\S+)")
 DUT_LINE = re.compile(r"^C \{((\w+)\.sym)\} .*\{name=x1[ }]", re.MULTILINE)
 
 
-class RonError(Exception):
+class RonError(MeasureError):
     pass
 
 
@@ -76,31 +78,7 @@ def error_pct(measured, hand):
 # RUN LOG
 
 def read_ron_ohm(log_path):
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise RonError(f"{log_path} is missing")
-
-    values = []
-    for line in log_path.read_text(errors="replace").splitlines():
-        match = RON_LINE.match(line)
-        if not match:
-            continue
-        text = match.group(1)
-        try:
-            value = float(text)
-        except ValueError:
-            raise RonError(f"{log_path}: ron_ohm value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RonError(f"{log_path}: ron_ohm value {text!r} is not a finite number")
-        if value <= 0:
-            raise RonError(f"{log_path}: ron_ohm = {text} is not positive (current the wrong way round?)")
-        values.append(value)
-
-    if not values:
-        raise RonError(f"{log_path} has no 'ron_ohm = X' line")
-    if len(set(values)) > 1:
-        raise RonError(f"{log_path} holds differing ron_ohm lines: {', '.join(f'{v:g}' for v in values)}")
-    return values[0]
+    return read_figure(log_path, "ron_ohm", RonError)
 
 
 # CELL NAMES
