@@ -6,5 +6,8 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 |---|---|---|---|
 | aad6267: 14 primitive cells, two on-resistance benches at three corners, two planted faults | 2 | 69 s | 44 s |
 | the same | 8 | 57 s | 28 s |
+| 9d1d926: 38 primitive cells, 7 benches, 7 planted faults, the guard-ring check, CACE on one parameter | 2 | 154 s | 128 s |
+
+The run of 9d1d926 was made on 2026-12-21 in the same way, pinned to two cores. Its sign-off spent 77 s on the planted faults, each of which rebuilds every cell of the sweep in its copy of the project. The installation of the Python environment (CACE and KLayout among it) took about 25 s.
 
 Both runs of aad6267 were made on 2026-12-21 on an 8-core machine, the first pinned to cores 0 and 1. On two cores the sign-off spent 8 s in LVS and extraction, 11 s in DRC and 13 s on the planted faults, with the groups running side by side.

@@ -60,3 +60,22 @@ The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds|
 | | ff_hot | 26.00 | 26.45 | -1.7 % |
 
 The extraction is capacitive only (the sign-off's default), so neither side includes the straps' resistance. Two planted faults draw the wide switches at half and at double their width under the same cell name. In the same run they read +100 % on `ron_n` and -50.8 % on `ron_p`, and both were caught.
+
+## Other bench figures
+
+From `signoff run signoff/primitives.toml` in CI's form (a clean clone of commit 9d1d926 with an empty HOME, pinned to two cores, 2026-12-21), on the extracted netlists.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `mirror_n` (3:7) ratio error | within 2 % | 0.000 % | 0.000 % | 0.000 % |
+| `mirror_p` (1:4) ratio error | within 2 % | 0.000 % | 0.000 % | 0.000 % |
+| `pair_ip_match` | within 1 %, tt only | 0.000 % | | |
+| `pair_ip_sense` (Ia / Ib, gate A 50 mV high) | at least 1.1 | 1.199 | 1.310 | 1.148 |
+| `pair_ip_swap` | within 1 % | -0.0004 % | -0.0002 % | -0.0001 % |
+| `pair_cc_match` | within 1 %, tt only | 0.000 % | | |
+| `pair_cc_sense` | at least 1.1 | 1.199 | 1.310 | 1.148 |
+| `pair_cc_swap` | within 1 % | -0.0004 % | -0.0002 % | -0.0001 % |
+| `cap_mim` (16 units of 20 x 20 um) | within 10 % | +4.6 % | +5.3 % | +4.1 % |
+| `res_xhigh` (4 segments of 1.41 x 10 um) | within 10 % | +3.5 % | +3.5 % | +3.4 % |
+
+The mirror and pair figures are at the simulator's rounding, because the extraction carries capacitance only and no mismatch was simulated, so at DC these benches check the wiring, the unit counts and the device sizes. They say nothing about random matching. The planted faults of the same run were all caught: the mirror with twice its output units read +100 % on `mirror_n`, the pair with swapped drain labels read 0.76 to 0.87 on `pair_ip_sense`, the MIM array with twice its rows read +108 to +111 % on `cap_mim`, and the resistor at half its length read -48 % on `res_xhigh`.
