@@ -149,38 +149,51 @@ def ngspice_version():
     return "ngspice"
 
 
-def run_unit(corner, folder):
+def run_deck(name, text, corner, folder, error=RonError):
+    """Run one deck in its own folder at a locked corner and return what ngspice printed.
+
+    The folder gets the kit's .lib section and .temp as corner.spice, for the deck to include,
+    a .spiceinit for one thread, and the log as run.log.
+    """
     if shutil.which("ngspice") is None:
-        raise RonError("ngspice is not on PATH")
+        raise error("ngspice is not on PATH")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise RonError("PDK_ROOT is not set")
+        raise error("PDK_ROOT is not set")
     library = Path(pdk_root) / KIT_LIB
     if not library.is_file():
-        raise RonError(f"kit library {library} is missing")
+        raise error(f"kit library {library} is missing")
+    if corner not in CORNERS:
+        raise error(f"unknown corner {corner!r} (expected one of {', '.join(CORNERS)})")
     section, temp = CORNERS[corner]
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "corner.spice").write_text(f'.lib "{library}" {section}\n.temp {temp}\n')
-    shutil.copy(UNIT_DECK, folder / UNIT_DECK.name)
+    (folder / name).write_text(text)
 
     # HOME points at the run folder so that no user .spiceinit is read
     env = dict(os.environ, HOME=str(folder))
     result = subprocess.run(
-        ["ngspice", "-b", UNIT_DECK.name],
+        ["ngspice", "-b", name],
         cwd=folder, env=env, capture_output=True, text=True, timeout=600,
     )
     (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise error(f"ngspice failed at {corner}, see {folder / 'run.log'}")
+    return result.stdout
 
+
+def run_unit(corner, folder):
+    stdout = run_deck(UNIT_DECK.name, UNIT_DECK.read_text(), corner, folder)
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = UNIT_LINE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or set(figures) != set(DEVICES):
-        raise RonError(f"ngspice failed at {corner}, see {folder / 'run.log'}")
+    if set(figures) != set(DEVICES):
+        raise RonError(f"ngspice failed at {corner}, see {Path(folder) / 'run.log'}")
     return figures
 
 
