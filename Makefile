@@ -6,7 +6,7 @@ CACE ?= cace
 CONFIGS = signoff/primitives.toml
 BUILD = build
 
-.PHONY: all layouts views decks rings signoff cace test clean
+.PHONY: all layouts views decks rings sizing signoff cace test clean
 
 all: decks signoff
 
@@ -31,6 +31,11 @@ views:
 rings:
 	@set -e; for gds in $(BUILD)/gds/sw_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
+# RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs
+sizing:
+	$(PYTHON) -m irilay.sizing.rectifier
+	$(PYTHON) -m irilay.sizing.check
+
 signoff: layouts
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -50,6 +55,7 @@ cace:
 test: layouts
 	$(PYTHON) -m pytest -q
 	$(MAKE) rings
+	$(MAKE) sizing
 	$(MAKE) cace
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \

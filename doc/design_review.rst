@@ -44,9 +44,12 @@ every finding below, and no requirement was eased.
      - The turn-off advance scales with the rail's slope and is zero at DC.
        Comparator and driver delay are budgeted together. The DC drop budget
        is 150 mV with any offset included.
-     - Runs of the ``dc`` bench with the chosen comparator at all three
-       corners, and their figures in the sizing report. Not built yet. They
-       come with the rectifier sizing study.
+     - The sizing study (``doc/rectifier_sizing.md``): the common-gate
+       comparator's static offset is -3.1 to +3.9 mV and the adaptive one's
+       -6.4 to -12.5 mV, and the ``dc`` bench with the common-gate comparator
+       read 96.7 to 97.2 % at all three corners. The ``dc`` bench with the
+       chosen adaptive comparator fails at tt in its final form (2.1 %), a
+       listed miss of the study.
    * - 3
      - The quarter-width PMOS fault cannot fail the PCE row.
      - high
@@ -59,11 +62,11 @@ every finding below, and no requirement was eased.
        sizing code predicts both faulted figures at each corner. The PCE
        fault entry stays, and remains a listed miss if the benches confirm
        the prediction.
-     - The two ``[[fault]]`` entries (``high_side_quarter_pce`` and
-       ``high_side_quarter_vout_ratio``), and the faulted figures predicted in
-       the sizing report against the simulated ones. Not built yet. The
-       predictions come with the rectifier sizing study and the entries with
-       the rectifier faults.
+     - The faulted figures predicted in ``doc/rectifier_sizing.md``: at the
+       chosen widths the quarter-width PMOS keeps 77.4 % PCE and 0.825
+       Vout/Vpeak at ff_hot, so both fault entries are expected to stay listed
+       misses. The two ``[[fault]]`` entries and the simulated faulted figures
+       come with the rectifier faults.
    * - 4
      - CI would run past 60 minutes on two cores.
      - high
@@ -140,9 +143,11 @@ every finding below, and no requirement was eased.
        switch.
      - The sizing code takes the switching charge per um from a simulated
        unit comparator and driver.
-     - The switching loss predicted in the sizing report against the ``ac``
-       bench at the typical corner, which must agree within 20 %. Not built
-       yet. It comes with the rectifier sizing study.
+     - The sizing code takes the switching charge per um and the driver's
+       fixed charge from each comparator's characterisation, and
+       ``tests/test_sizing_check.py`` holds the predicted charge at 300 um to
+       the simulated one within 20 % at tt (-10.3 %). The switching loss at
+       tt is 239 uW of 3.47 mW.
 
 The reviews found no fault in the reset's threshold budget, its hysteresis or
 its quiescent current, nor in the area budget, so none of these was taken up.

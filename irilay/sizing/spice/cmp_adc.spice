@@ -94,12 +94,12 @@ XK2n off clk_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XK5p wide off vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XK5n wide off gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20
 XK5c gnd wide gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2
-XK6p ended wide vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-XK6n ended wide gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
-XK7p1 nor5 clk_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
-XK7p2 clk ended nor5 vctl sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
+XK6p ended wide vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+XK6n ended wide gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XK7p1 nor5 clk_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XK7p2 clk ended nor5 vctl sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
 XK7n1 clk clk_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
-XK7n2 clk ended gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+XK7n2 clk ended gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XK3p clkd_n clk vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
 XK3n clkd_n clk gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XK4p clkd clkd_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
@@ -131,6 +131,12 @@ XPU step up_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XPD step early gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XCS step gnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
+* EXTRA UP STEP
+* Steps towards an earlier turn-off are twice the size of those back, which halves the settling
+* after the timer first fires and keeps the limit cycle on the early side.
+XPU3 step_up up_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XCS3 step_up gnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+
 * COARSE STEP while the timer has not fired
 XFSn blank_n clkd_n idle gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XFSp blank_n clk idle vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
@@ -154,11 +160,26 @@ XSIp share_n share vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XSIn share_n share gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XPSn step share vc gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XPSp step share_n vc vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XPS3n step_up share vc gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XPS3p step_up share_n vc vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XPS2n boost share vc gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5
 XPS2p boost share_n vc vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.84 L=0.5
 XCC vc gnd sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
-* RELAXATION
+* DC WATCHDOG
+* When the rail has not dipped below vout for about 0.3 us the supply is DC, so vc is cleared, the
+* timer stays idle and the comparator alone holds the switch. Relaxing through the loop's own early
+* decisions instead takes microseconds of timer chatter and rests on decisions made on 20 mV.
+XW1 quiet ref vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=8
+XW2 quiet below gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XWC vctl quiet vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=3 L=2
+XW3p steady_n quiet vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+XW3n steady_n quiet gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XW4p steady steady_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
+XW4n steady steady_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+XW5 vc steady gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
+
+* LEAK
 * A small device, because a wide one in triode couples each step of vc into the shared bias line.
 XLK vc nbias gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8
 

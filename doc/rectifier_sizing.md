@@ -1,0 +1,102 @@
+# Rectifier sizing
+
+The rectifier's switches are sized before any schematic is drawn, by `irilay/sizing/rectifier.py`, from tables that ngspice measures on unit devices and on the two comparator candidates. This note gives the budget, the comparator choice, and the predicted figures with and without the planted faults. The figures are from runs on 2026-12-21, named where they are quoted. The predictions are from `python3 -m irilay.sizing.rectifier` on the tables as committed with this note.
+
+```
+python3 -m irilay.sizing.devices --write        # device tables, irilay/sizing/data/devices.toml
+python3 -m irilay.sizing.comparator --write     # common-gate comparator, comparator_cg.json
+python3 -m irilay.sizing.adc_study              # adaptive comparator, comparator_adc.json
+python3 -m irilay.sizing.rectifier              # widths and predictions, build/sizing/rectifier.json
+python3 -m irilay.sizing.check [--write]        # predictions against schematic runs at tt
+```
+
+## Budget
+
+The model treats each half cycle as one PMOS and one NMOS in series, with on-resistances taken from the device table at the gate drive each switch sees (the PMOS gate pulled to ground from `vout`, the NMOS gate on the other rail near its peak). The integrals of the current and its square over the conduction angle are taken in closed form, so the model is exact for a resistive path.
+
+- Conduction runs from the rail rising through `vout` plus the comparator's turn-on delay, to the rail falling through `vout` plus its turn-off delay. Current after the falling crossing flows backwards and is the reverse charge.
+- `vout` is solved so that the rectified mean current carries the 1 mA load, the comparators' static current and the charge that the two drivers take each cycle.
+- PCE is output power over output power plus conduction loss, switching loss, control current times `vout`, and the cross-coupled NMOS gates that the rails charge each cycle.
+- DC efficiency is `vout` times 1 mA over 3.3 V times the source current, with the drop of both switches at 1 mA plus the comparator's static offset. The drop must stay under 150 mV at every corner.
+- The widths are searched on a 10 um grid (PMOS 40 to 1200 um, NMOS 20 to 800 um, L = 0.5 um). The pair with the best PCE at the worst corner among those that meet every row is taken, so the switch is never wider than the optimum. If no pair meets every row, the command refuses and names the row that no width meets.
+
+The limits are read from the locked limits of the rectifier, never typed again. The model leaves out the rails' own capacitance (reactive, returned each cycle), the package, and the gate charge that leaves a switch's drain through its gate-drain capacitance as the gate rises.
+
+## Device tables
+
+`irilay/sizing/devices.py` measures one 10 um unit device of each type at each locked corner (tt at 27 C, ss at -40 C, ff at 85 C). At L = 0.5 um:
+
+| Figure | nfet tt / ss_cold / ff_hot | pfet tt / ss_cold / ff_hot |
+|---|---|---|
+| Ron W at \|Vgs\| 3.1 V (kOhm um) | 2.25 / 1.87 / 2.57 | 7.28 / 6.26 / 7.93 |
+| Ron W at \|Vgs\| 3.5 V (kOhm um) | 2.08 / 1.73 / 2.37 | 6.55 / 5.59 / 7.18 |
+| gate charge to 3.5 V with Miller (fC/um) | 6.57 / 6.38 / 6.77 | 5.39 / 5.21 / 5.58 |
+| \|Vgs\| at 1 uA, \|Vds\| 1.65 V (V) | 0.68 / 0.84 / 0.53 | 0.89 / 1.07 / 0.72 |
+| drain junction at 3.3 V (fF/um) | 0.24 / 0.27 / 0.20 | 0.27 / 0.29 / 0.25 |
+
+On-resistance is worst at ff_hot, because temperature outweighs process at the locked corners.
+
+## Comparator choice
+
+Two comparators were designed at schematic level with the same ports (`rail vout gp vctl gnd nbias`) and characterised driving a 300 um PMOS switch (`doc/comparator_cg.md`, `doc/comparator_adc.md`).
+
+| Figure | common-gate with slope feed-forward | adaptive delay compensation |
+|---|---|---|
+| turn-on delay (ns), tt / ss_cold / ff_hot | 3.03 / 2.89 / 3.15 | 3.30 / 3.14 / 3.37 |
+| effective turn-off (ns), after the falling crossing | 1.17 / 1.04 / 1.27 | -0.46 / -0.45 / -0.45 (early, settled) |
+| static offset at DC (mV) | -0.3 / -3.1 / +3.9 | -9.4 / -6.4 / -12.5 |
+| static current of one comparator (uA) | 14.0 / 13.2 / 14.6 | 9.2 / 9.2 / 9.3 |
+| bias mirror output at a tenth: turn-off (ns) | 2.52 / 2.28 / 2.69 | 12.0 / 11.3 / 12.5 |
+
+The turn-off budget is about 0.7 ns after the crossing (0.65 to 0.72 ns over the corners at the chosen widths, from the model). The common-gate comparator's feed-forward takes 2.5 to 2.8 ns off its 3.7 ns intrinsic turn-off but still leaves 1.0 to 1.3 ns, and the sizing code refuses it: no width meets the reverse-charge row, and at the best widths (PMOS 270 um, NMOS 120 um) ff_hot gives 5.98 % reverse charge against 2 %. The adaptive comparator moves its own turn-off cycle by cycle until it lands before the crossing, and relaxes at DC, so it is the one chosen.
+
+In the schematic `ac` bench at Wp 300 um and Wn 150 um (`build/sizing/comparison.json`, `python3 -m irilay.sizing.benches --all`), the common-gate comparator read 10.3 to 11.1 % reverse charge and 82.3 to 84.6 % PCE, and the adaptive one 0.03 to 3.7 % and 84.5 to 86.4 %. Neither had settled within the bench's 20 settling cycles: the adaptive loop needs about 35 from a cold start, so these are not steady-state figures.
+
+## Chosen sizes and predicted figures
+
+With the adaptive comparator, `python3 -m irilay.sizing.rectifier` picks PMOS 270 um and NMOS 130 um (L = 0.5 um).
+
+| Corner | PCE | Vout/Vpeak | reverse charge | DC efficiency (drop) | control current | turn-off allowed |
+|---|---|---|---|---|---|---|
+| tt | 83.1 % | 0.912 | 0.00 % | 97.17 % (34 mV) | 18.5 uA | 0.69 ns |
+| ss_cold | 84.3 % | 0.921 | 0.00 % | 97.28 % (31 mV) | 18.5 uA | 0.65 ns |
+| ff_hot | 82.1 % | 0.906 | 0.00 % | 97.11 % (36 mV) | 18.5 uA | 0.72 ns |
+
+At tt the losses are 312 uW of conduction, 239 uW of switching, 64 uW of control and 88 uW in the NMOS gates, against 3.47 mW of output. Both polarities give the same DC figures, because the two halves are the same.
+
+## Planted faults, predicted
+
+| Fault | tt | ss_cold | ff_hot | Row that must fail |
+|---|---|---|---|---|
+| high-side PMOS at a quarter width (67.5 um) | PCE 78.9 %, Vout/Vpeak 0.837 | 80.7 %, 0.854 | 77.4 %, 0.825 | PCE >= 70 %, Vout/Vpeak >= 0.82 |
+| bias mirror output at a tenth | reverse 91.8 %, PCE 4.0 % | 92.0 %, 4.3 % | 91.8 %, 3.6 % | reverse charge <= 2 % |
+
+At honest widths the quarter-width switch is predicted to pass both rows it is planted against: PCE stays above 70 % (the gate charge it saves nearly pays for its conduction loss), and Vout/Vpeak stays above 0.82 at every corner, by 0.005 at ff_hot. Both fault entries are expected to stay listed misses unless the extracted benches read lower than the model. The bias-mirror fault leaves the adaptive comparator 11 to 12.5 ns late and is caught with a wide margin.
+
+## Predictions against simulation at tt
+
+`python3 -m irilay.sizing.check` holds each kind of predicted figure to a schematic-level run at tt and the chosen widths, recorded in `irilay/sizing/data/check_tt.json`; `tests/test_sizing_check.py` requires agreement within 20 %.
+
+| Figure | Predicted | Simulated | Difference |
+|---|---|---|---|
+| on-resistance of the 270 um PMOS at \|Vgs\| 3.1 V | 26.96 Ohm | 26.54 Ohm | +1.6 % |
+| switching charge of one comparator and driver at 300 um a cycle | 2.68 pC | 2.98 pC | -10.3 % |
+| Vout/Vpeak, ideal comparator | 0.932 | 0.930 | +0.3 % |
+| Vout/Vpeak, adaptive comparator | 0.912 | 0.904 | +0.9 % |
+| DC efficiency, ideal comparator | 98.70 % | 98.65 % | +0.0 % |
+| DC efficiency, adaptive comparator | 97.17 % | 2.14 % | the run fails (below) |
+| reverse charge, ideal comparator 1 ns late | 4.11 % | 5.43 % | -24.4 %, a listed miss |
+
+The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-12-21 at the chosen widths (the `ac` bench 20 cycles to settle and 20 measured at a 100 ps step, the `dc` bench at 200 ps). The switching charge is the adaptive comparator's own characterisation at 300 um, against the per-um charge and fixed part that the sizing code takes from the same study's 150 um and 300 um runs. In the same `ac` run the adaptive comparator read 84.8 % PCE by `.meas` and 84.9 % by the numpy integration (83.1 % predicted), 0.00 % reverse charge (0.00 % predicted) and 21.6 uA of control current (18.5 uA predicted).
+
+The reverse-charge model reads 24 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
+
+## Misses
+
+- The adaptive comparator, in its final form, does not work in the rectifier's `dc` bench at tt: `vout` falls to 1.40 V and 18.8 mA flows into `vctl`, so the bench reads 2.1 % efficiency. An earlier form of the same comparator read 96.6 % in the same bench at Wp 300 um and Wn 150 um. The DC rows are therefore predicted met (97.1 to 97.3 %) but not confirmed by simulation with the chosen comparator.
+- The reverse-charge model reads 24 % low against the late ideal comparator (above).
+
+- The common-gate comparator cannot meet the 0.7 ns turn-off budget in this current budget (1.04 to 1.27 ns effective).
+- The quarter-width fault is predicted to pass PCE and Vout/Vpeak (above).
+- One `ac` run of the adaptive comparator takes 75 to 85 s at schematic level, above the 1 minute budgeted for an extracted run, and needs about 35 cycles to settle where the bench settles for 20.
+- ngspice treats a subcircuit port named `gnd` as node 0, so every deck that instantiates the block needs `set no_auto_gnd`. The sign-off's own decks will need it in `[spice] init`.
