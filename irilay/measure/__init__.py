@@ -1,5 +1,7 @@
+import json
 import math
 import re
+import tomllib
 from pathlib import Path
 
 
@@ -33,3 +35,20 @@ def read_figure(log_path, name, error=MeasureError):
     if len(set(values)) > 1:
         raise error(f"{log_path} holds differing {name} lines: {', '.join(f'{v:g}' for v in values)}")
     return values[0]
+
+
+def read_data(path, what, error=MeasureError, hint=""):
+    """A JSON or TOML table by its suffix, refused with `error` when missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{what} {path} is missing{hint}")
+    if path.suffix == ".json":
+        language, parse, garbled = "JSON", json.loads, json.JSONDecodeError
+    else:
+        language, parse, garbled = "TOML", tomllib.loads, tomllib.TOMLDecodeError
+    try:
+        return parse(path.read_text())
+    except (garbled, UnicodeDecodeError) as problem:
+        raise error(f"{what} {path} is not valid {language}: {problem}") from None
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read: {problem}") from None

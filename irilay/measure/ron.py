@@ -7,10 +7,9 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
-from . import MeasureError, read_figure
+from . import MeasureError, read_data, read_figure
 
 from .. import xschem
 
@@ -42,12 +41,7 @@ class RonError(MeasureError):
 
 def load_hand_table(path=HAND_TABLE):
     path = Path(path)
-    if not path.is_file():
-        raise RonError(f"hand table {path} is missing")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RonError(f"hand table {path} is not valid TOML: {error}") from None
+    data = read_data(path, "hand table", RonError)
 
     table = {}
     for kind, device in DEVICES.items():

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..measure import read_data
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 NETLIST = HERE / "spice" / "cmp_adc.spice"
@@ -588,12 +590,7 @@ def study(corners, runs):
 def load_table(path=TABLE):
     """The generated table, checked for every field the sizing reads."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"comparator table {path} is missing; run {COMMAND}")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise TableError(f"comparator table {path} is not valid JSON: {error}") from None
+    data = read_data(path, "comparator table", TableError, f"; run {COMMAND}")
     if not isinstance(data, dict) or not str(data.get("generated", "")).startswith("by "):
         raise TableError(f"comparator table {path} does not say how it was generated")
     corners = data.get("corners")

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..measure import read_data
+
 HERE = Path(__file__).resolve().parent
 SPICE_DIR = HERE / "spice"
 COMPARATOR = SPICE_DIR / "cmp_cg.spice"
@@ -584,12 +586,7 @@ def finite(value):
 def load(path=TABLE):
     """The generated table, refused when it is missing, garbled or short of a figure."""
     path = Path(path)
-    if not path.is_file():
-        raise ComparatorTableError(f"comparator table {path} is missing; run {COMMAND}")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ComparatorTableError(f"comparator table {path} is not valid JSON: {error}") from None
+    data = read_data(path, "comparator table", ComparatorTableError, f"; run {COMMAND}")
     if not isinstance(data, dict) or data.get("generated_by") != COMMAND:
         raise ComparatorTableError(f"comparator table {path} was not written by {COMMAND}")
     for section in ("sizing", "corners"):

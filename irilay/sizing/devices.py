@@ -4,10 +4,9 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
-from ..measure import MeasureError
+from ..measure import MeasureError, read_data
 from ..measure import ron
 
 DATA_DIR = Path(__file__).resolve().parent / "data"
@@ -307,14 +306,7 @@ def expect_keys(found, wanted, where, what):
 def load(path=DEFAULT):
     """The device table, checked whole: every device, length, corner and figure, each a positive number."""
     path = Path(path)
-    if not path.is_file():
-        raise DeviceTableError(f"device table {path} is missing; write it with {COMMAND}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DeviceTableError(f"device table {path} is not valid TOML: {error}") from None
-    except OSError as error:
-        raise DeviceTableError(f"device table {path} cannot be read: {error}") from None
+    data = read_data(path, "device table", DeviceTableError, f"; write it with {COMMAND}")
 
     expect_keys(data, DEVICES.values(), f"device table {path}", "device")
     table = {}

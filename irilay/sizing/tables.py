@@ -1,7 +1,7 @@
-import json
 import math
 from pathlib import Path
 
+from ..measure import read_data
 from . import devices
 from .rectifier import Comparator, Corner, Devices, TableError
 
@@ -37,12 +37,7 @@ def comparator_figures(entry, where):
 def load_comparator(path, corners):
     """{corner: (comparator, comparator with the bias mirror output at a tenth)} from a sizing table."""
     path = Path(path)
-    if not path.is_file():
-        raise TableError(f"comparator table {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise TableError(f"comparator table {path} is not valid JSON: {error}") from None
+    data = read_data(path, "comparator table", TableError)
     if not isinstance(data, dict):
         raise TableError(f"comparator table {path} is not a table")
 
