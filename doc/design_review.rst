@@ -47,9 +47,9 @@ every finding below, and no requirement was eased.
      - The sizing study (``doc/rectifier_sizing.md``): the common-gate
        comparator's static offset is -3.1 to +3.9 mV and the adaptive one's
        -6.4 to -12.5 mV, and the ``dc`` bench with the common-gate comparator
-       read 96.7 to 97.2 % at all three corners. The ``dc`` bench with the
-       chosen adaptive comparator fails at tt in its final form (2.1 %), a
-       listed miss of the study.
+       read 96.7 to 97.2 % at all three corners. With the chosen adaptive
+       comparator it read 97.5 % at tt against 97.2 % predicted
+       (``tests/test_sizing_check.py``).
    * - 3
      - The quarter-width PMOS fault cannot fail the PCE row.
      - high
@@ -63,7 +63,7 @@ every finding below, and no requirement was eased.
        fault entry stays, and remains a listed miss if the benches confirm
        the prediction.
      - The faulted figures predicted in ``doc/rectifier_sizing.md``: at the
-       chosen widths the quarter-width PMOS keeps 77.4 % PCE and 0.825
+       chosen widths the quarter-width PMOS keeps 77.7 % PCE and 0.828
        Vout/Vpeak at ff_hot, so both fault entries are expected to stay listed
        misses. The two ``[[fault]]`` entries and the simulated faulted figures
        come with the rectifier faults.
@@ -146,8 +146,8 @@ every finding below, and no requirement was eased.
      - The sizing code takes the switching charge per um and the driver's
        fixed charge from each comparator's characterisation, and
        ``tests/test_sizing_check.py`` holds the predicted charge at 300 um to
-       the simulated one within 20 % at tt (-10.3 %). The switching loss at
-       tt is 239 uW of 3.47 mW.
+       the simulated one within 20 % at tt (-10.5 %). The switching loss at
+       tt is 244 uW of 3.47 mW.
 
 The reviews found no fault in the reset's threshold budget, its hysteresis or
 its quiescent current, nor in the area budget, so none of these was taken up.

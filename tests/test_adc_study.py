@@ -19,8 +19,10 @@ def good_row():
 
 def good_table():
     corner = {"comparator": good_row(), "fault": {"comparator": good_row()}}
-    return {"generated": "by hand for a test", "corners": {name: json.loads(json.dumps(corner))
-                                                           for name in study.CORNERS}}
+    sizing = {"nominal": good_row(), "bias_tenth": good_row()}
+    return {"generated": "by hand for a test",
+            "corners": {name: json.loads(json.dumps(corner)) for name in study.CORNERS},
+            "sizing": {name: json.loads(json.dumps(sizing)) for name in study.CORNERS}}
 
 
 def write(tmp_path, text):
@@ -75,6 +77,13 @@ def test_table_figure_must_be_a_number(tmp_path, value):
         study.load_table(write(tmp_path, json.dumps(table)))
 
 
+def test_table_without_sizing_rows_fails(tmp_path):
+    table = good_table()
+    del table["sizing"]["tt"]["bias_tenth"]
+    with pytest.raises(study.TableError, match="tt has no sizing.bias_tenth row"):
+        study.load_table(write(tmp_path, json.dumps(table)))
+
+
 def test_table_without_fault_row_fails(tmp_path):
     table = good_table()
     del table["corners"]["tt"]["fault"]
@@ -89,6 +98,21 @@ def test_crossings_interpolate():
     y = np.array([0.0, 2.0, 2.0, 0.0])
     assert study.crossings(t, y, 1.0, True) == pytest.approx([0.5])
     assert study.crossings(t, y, 1.0, False) == pytest.approx([2.5])
+
+
+def test_crossings_at_the_level():
+    t = np.arange(5.0)
+    from_below = np.array([0.0, 1.0, 0.0, 0.999, 0.0])
+    from_above = np.array([2.0, 1.0, 2.0, 0.0, 2.0])
+    assert study.crossings(t, from_below, 1.0, True) == pytest.approx([1.0])
+    assert study.crossings(t, from_below, 1.0, False) == pytest.approx([1.0])
+    assert study.crossings(t, from_above, 1.0, True) == pytest.approx([3.5])
+    assert study.crossings(t, from_above, 1.0, False) == pytest.approx([2.5])
+
+
+def test_effective_delay_just_either_side_of_the_crossing():
+    assert study.effective_delay([-0.001] * 4) == 0
+    assert study.effective_delay([0.001] * 4) == pytest.approx(0.001)
 
 
 def hand_cycle(off_ns, on_ns, cycles=3):

@@ -8,8 +8,6 @@ from irilay.sizing.tables import load_corners
 RECORD = json.loads(check.RECORD.read_text()) if check.RECORD.is_file() else None
 COMPARISONS = check.comparisons(RECORD) if RECORD else []
 LISTED_MISSES = {
-    "DC efficiency, chosen comparator (%)":
-        "the adaptive comparator's final form collapses the schematic dc bench (vout 1.40 V at tt)",
     "reverse charge, comparator 1 ns late (%)":
         "the model leaves out the gate charge that leaves the switch's drain as its gate rises",
 }

@@ -71,13 +71,18 @@ class TableError(ValueError):
 # WAVEFORM MEASUREMENTS
 
 def crossings(t, y, level, rising):
-    """Times at which y passes level in one direction, interpolated linearly between samples."""
+    """Times at which y passes level in one direction, interpolated linearly between samples.
+
+    A sample at the level counts as above it, so touching the level from below is a rising and a
+    falling crossing, and touching it from above is none.
+    """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float) - level
+    above = y >= 0
     if rising:
-        index = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+        index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
-        index = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = y[index] / (y[index] - y[index + 1])
     return t[index] + fraction * (t[index + 1] - t[index])
 
@@ -562,7 +567,7 @@ def analyse_corner(runs, corner):
 
 
 def study(corners, runs):
-    return {
+    record = {
         "generated": f"by `{COMMAND}` from {NETLIST.relative_to(ROOT)}; do not edit, run it again",
         "generator": "irilay.sizing.adc_study",
         "simulator": ngspice_version(),
@@ -583,6 +588,10 @@ def study(corners, runs):
         },
         "corners": {corner: analyse_corner(runs, corner) for corner in corners},
     }
+    # the layout of the other candidate's table, so the sizing reads either
+    record["sizing"] = {corner: {"nominal": figures["comparator"], "bias_tenth": figures["fault"]["comparator"]}
+                        for corner, figures in record["corners"].items()}
+    return record
 
 
 # TABLE
@@ -596,10 +605,16 @@ def load_table(path=TABLE):
     corners = data.get("corners")
     if not isinstance(corners, dict) or set(corners) != set(CORNERS):
         raise TableError(f"comparator table {path} does not hold the corners {', '.join(CORNERS)}")
+    sizing = data.get("sizing")
+    if not isinstance(sizing, dict) or set(sizing) != set(CORNERS):
+        raise TableError(f"comparator table {path} has no sizing rows for the corners {', '.join(CORNERS)}")
     for corner, figures in corners.items():
         rows = {"comparator": figures.get("comparator") if isinstance(figures, dict) else None}
         fault = figures.get("fault") if isinstance(figures, dict) else None
         rows["fault"] = fault.get("comparator") if isinstance(fault, dict) else None
+        entry = sizing[corner] if isinstance(sizing[corner], dict) else {}
+        rows["sizing.nominal"] = entry.get("nominal")
+        rows["sizing.bias_tenth"] = entry.get("bias_tenth")
         for label, row in rows.items():
             if not isinstance(row, dict):
                 raise TableError(f"comparator table {path}: {corner} has no {label} row")

@@ -132,8 +132,8 @@ XPD step early gnd gnd sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5
 XCS step gnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * EXTRA UP STEP
-* Steps towards an earlier turn-off are twice the size of those back, which halves the settling
-* after the timer first fires and keeps the limit cycle on the early side.
+* Steps towards an earlier turn-off are about one and a half times those back, which shortens the
+* settling after the timer first fires and keeps the limit cycle on the early side.
 XPU3 step_up up_n vctl vctl sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5
 XCS3 step_up gnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 

@@ -42,36 +42,36 @@ Two comparators were designed at schematic level with the same ports (`rail vout
 
 | Figure | common-gate with slope feed-forward | adaptive delay compensation |
 |---|---|---|
-| turn-on delay (ns), tt / ss_cold / ff_hot | 3.03 / 2.89 / 3.15 | 3.30 / 3.14 / 3.37 |
-| effective turn-off (ns), after the falling crossing | 1.17 / 1.04 / 1.27 | -0.46 / -0.45 / -0.45 (early, settled) |
+| turn-on delay (ns), tt / ss_cold / ff_hot | 3.03 / 2.89 / 3.15 | 3.33 / 3.17 / 3.39 |
+| effective turn-off (ns), after the falling crossing | 1.17 / 1.04 / 1.27 | -0.46 / -0.47 / -0.44 (early, settled) |
 | static offset at DC (mV) | -0.3 / -3.1 / +3.9 | -9.4 / -6.4 / -12.5 |
 | static current of one comparator (uA) | 14.0 / 13.2 / 14.6 | 9.2 / 9.2 / 9.3 |
-| bias mirror output at a tenth: turn-off (ns) | 2.52 / 2.28 / 2.69 | 12.0 / 11.3 / 12.5 |
+| bias mirror output at a tenth: turn-off (ns) | 2.52 / 2.28 / 2.69 | 12.0 / 11.4 / 12.6 |
 
-The turn-off budget is about 0.7 ns after the crossing (0.65 to 0.72 ns over the corners at the chosen widths, from the model). The common-gate comparator's feed-forward takes 2.5 to 2.8 ns off its 3.7 ns intrinsic turn-off but still leaves 1.0 to 1.3 ns, and the sizing code refuses it: no width meets the reverse-charge row, and at the best widths (PMOS 270 um, NMOS 120 um) ff_hot gives 5.98 % reverse charge against 2 %. The adaptive comparator moves its own turn-off cycle by cycle until it lands before the crossing, and relaxes at DC, so it is the one chosen.
+The turn-off budget is about 0.7 ns after the crossing (0.64 to 0.71 ns over the corners at the chosen widths, from the model). The common-gate comparator's feed-forward takes 2.5 to 2.8 ns off its 3.7 ns intrinsic turn-off but still leaves 1.0 to 1.3 ns, and the sizing code refuses it: no width meets the reverse-charge row, and at the best widths (PMOS 270 um, NMOS 120 um) ff_hot gives 5.98 % reverse charge against 2 %. The adaptive comparator moves its own turn-off cycle by cycle until it lands before the crossing, and relaxes at DC, so it is the one chosen.
 
 In the schematic `ac` bench at Wp 300 um and Wn 150 um (`build/sizing/comparison.json`, `python3 -m irilay.sizing.benches --all`), the common-gate comparator read 10.3 to 11.1 % reverse charge and 82.3 to 84.6 % PCE, and the adaptive one 0.03 to 3.7 % and 84.5 to 86.4 %. Neither had settled within the bench's 20 settling cycles: the adaptive loop needs about 35 from a cold start, so these are not steady-state figures.
 
 ## Chosen sizes and predicted figures
 
-With the adaptive comparator, `python3 -m irilay.sizing.rectifier` picks PMOS 270 um and NMOS 130 um (L = 0.5 um).
+With the adaptive comparator, `python3 -m irilay.sizing.rectifier` picks PMOS 280 um and NMOS 130 um (L = 0.5 um).
 
 | Corner | PCE | Vout/Vpeak | reverse charge | DC efficiency (drop) | control current | turn-off allowed |
 |---|---|---|---|---|---|---|
-| tt | 83.1 % | 0.912 | 0.00 % | 97.17 % (34 mV) | 18.5 uA | 0.69 ns |
-| ss_cold | 84.3 % | 0.921 | 0.00 % | 97.28 % (31 mV) | 18.5 uA | 0.65 ns |
-| ff_hot | 82.1 % | 0.906 | 0.00 % | 97.11 % (36 mV) | 18.5 uA | 0.72 ns |
+| tt | 83.1 % | 0.913 | 0.00 % | 97.20 % (33 mV) | 18.5 uA | 0.69 ns |
+| ss_cold | 84.3 % | 0.922 | 0.00 % | 97.30 % (30 mV) | 18.5 uA | 0.64 ns |
+| ff_hot | 82.1 % | 0.906 | 0.00 % | 97.14 % (35 mV) | 18.5 uA | 0.71 ns |
 
-At tt the losses are 312 uW of conduction, 239 uW of switching, 64 uW of control and 88 uW in the NMOS gates, against 3.47 mW of output. Both polarities give the same DC figures, because the two halves are the same.
+At tt the losses are 310 uW of conduction, 244 uW of switching, 64 uW of control and 88 uW in the NMOS gates, against 3.47 mW of output. Both polarities give the same DC figures, because the two halves are the same.
 
 ## Planted faults, predicted
 
 | Fault | tt | ss_cold | ff_hot | Row that must fail |
 |---|---|---|---|---|
-| high-side PMOS at a quarter width (67.5 um) | PCE 78.9 %, Vout/Vpeak 0.837 | 80.7 %, 0.854 | 77.4 %, 0.825 | PCE >= 70 %, Vout/Vpeak >= 0.82 |
-| bias mirror output at a tenth | reverse 91.8 %, PCE 4.0 % | 92.0 %, 4.3 % | 91.8 %, 3.6 % | reverse charge <= 2 % |
+| high-side PMOS at a quarter width (70 um) | PCE 79.1 %, Vout/Vpeak 0.840 | 80.9 %, 0.857 | 77.7 %, 0.828 | PCE >= 70 %, Vout/Vpeak >= 0.82 |
+| bias mirror output at a tenth | reverse 92.0 %, PCE 3.9 % | 92.2 %, 4.2 % | 92.0 %, 3.5 % | reverse charge <= 2 % |
 
-At honest widths the quarter-width switch is predicted to pass both rows it is planted against: PCE stays above 70 % (the gate charge it saves nearly pays for its conduction loss), and Vout/Vpeak stays above 0.82 at every corner, by 0.005 at ff_hot. Both fault entries are expected to stay listed misses unless the extracted benches read lower than the model. The bias-mirror fault leaves the adaptive comparator 11 to 12.5 ns late and is caught with a wide margin.
+At honest widths the quarter-width switch is predicted to pass both rows it is planted against: PCE stays above 70 % (the gate charge it saves nearly pays for its conduction loss), and Vout/Vpeak stays above 0.82 at every corner, by 0.008 at ff_hot. Both fault entries are expected to stay listed misses unless the extracted benches read lower than the model. The bias-mirror fault leaves the adaptive comparator 11.4 to 12.6 ns late and is predicted to be caught with a wide margin.
 
 ## Predictions against simulation at tt
 
@@ -79,24 +79,22 @@ At honest widths the quarter-width switch is predicted to pass both rows it is p
 
 | Figure | Predicted | Simulated | Difference |
 |---|---|---|---|
-| on-resistance of the 270 um PMOS at \|Vgs\| 3.1 V | 26.96 Ohm | 26.54 Ohm | +1.6 % |
-| switching charge of one comparator and driver at 300 um a cycle | 2.68 pC | 2.98 pC | -10.3 % |
-| Vout/Vpeak, ideal comparator | 0.932 | 0.930 | +0.3 % |
-| Vout/Vpeak, adaptive comparator | 0.912 | 0.904 | +0.9 % |
-| DC efficiency, ideal comparator | 98.70 % | 98.65 % | +0.0 % |
-| DC efficiency, adaptive comparator | 97.17 % | 2.14 % | the run fails (below) |
-| reverse charge, ideal comparator 1 ns late | 4.11 % | 5.43 % | -24.4 %, a listed miss |
+| on-resistance of the 280 um PMOS at \|Vgs\| 3.1 V | 26.00 Ohm | 25.59 Ohm | +1.6 % |
+| switching charge of one comparator and driver at 300 um a cycle | 2.68 pC | 2.99 pC | -10.5 % |
+| Vout/Vpeak, ideal comparator | 0.933 | 0.931 | +0.3 % |
+| Vout/Vpeak, adaptive comparator | 0.913 | 0.905 | +0.9 % |
+| DC efficiency, ideal comparator | 98.73 % | 98.68 % | +0.0 % |
+| DC efficiency, adaptive comparator | 97.20 % | 97.54 % | -0.4 % |
+| reverse charge, ideal comparator 1 ns late | 4.17 % | 5.54 % | -24.7 %, a listed miss |
 
-The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-12-21 at the chosen widths (the `ac` bench 20 cycles to settle and 20 measured at a 100 ps step, the `dc` bench at 200 ps). The switching charge is the adaptive comparator's own characterisation at 300 um, against the per-um charge and fixed part that the sizing code takes from the same study's 150 um and 300 um runs. In the same `ac` run the adaptive comparator read 84.8 % PCE by `.meas` and 84.9 % by the numpy integration (83.1 % predicted), 0.00 % reverse charge (0.00 % predicted) and 21.6 uA of control current (18.5 uA predicted).
+The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-12-21 at the chosen widths (the `ac` bench 20 cycles to settle and 20 measured at a 100 ps step, the `dc` bench at 200 ps). The switching charge is the adaptive comparator's own characterisation at 300 um, against the per-um charge and fixed part that the sizing code takes from the same study's 150 um and 300 um runs. In the same `ac` run the adaptive comparator read 84.8 % PCE by `.meas` and 84.9 % by the numpy integration (83.1 % predicted), 0.00 % reverse charge (0.00 % predicted) and 21.8 uA of control current (18.5 uA predicted). Its `dc` run drew 1.8 uA of control current.
 
-The reverse-charge model reads 24 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
+The reverse-charge model reads 25 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
 
 ## Misses
 
-- The adaptive comparator, in its final form, does not work in the rectifier's `dc` bench at tt: `vout` falls to 1.40 V and 18.8 mA flows into `vctl`, so the bench reads 2.1 % efficiency. An earlier form of the same comparator read 96.6 % in the same bench at Wp 300 um and Wn 150 um. The DC rows are therefore predicted met (97.1 to 97.3 %) but not confirmed by simulation with the chosen comparator.
-- The reverse-charge model reads 24 % low against the late ideal comparator (above).
-
+- The reverse-charge model reads 25 % low against the late ideal comparator (above).
 - The common-gate comparator cannot meet the 0.7 ns turn-off budget in this current budget (1.04 to 1.27 ns effective).
 - The quarter-width fault is predicted to pass PCE and Vout/Vpeak (above).
-- One `ac` run of the adaptive comparator takes 75 to 85 s at schematic level, above the 1 minute budgeted for an extracted run, and needs about 35 cycles to settle where the bench settles for 20.
+- One `ac` run of the adaptive comparator takes 75 to 105 s at schematic level, above the 1 minute budgeted for an extracted run, and needs about 35 cycles to settle where the bench settles for 20.
 - ngspice treats a subcircuit port named `gnd` as node 0, so every deck that instantiates the block needs `set no_auto_gnd`. The sign-off's own decks will need it in `[spice] init`.
