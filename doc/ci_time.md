@@ -8,6 +8,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | the same | 8 | 57 s | 28 s |
 | 9d1d926: 38 primitive cells, 7 benches, 7 planted faults, the guard-ring check, CACE on one parameter | 2 | 154 s | 128 s |
 | 716bae0: the same, with the rectifier sizing study's unit tests (three short ngspice bench runs and one device-table run among them) and `make sizing` | 2 | 254 s | 227 s |
+| 49e3d48: the same with the final adaptive comparator | 2 | 278 s | 251 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
