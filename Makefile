@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CACE ?= cace
 CONFIGS = signoff/primitives.toml
 BUILD = build
+VENV ?= .venv
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV_BIN = $(abspath $(VENV))/bin
 
-.PHONY: all layouts views decks rings sizing signoff cace test clean
+.PHONY: all env layouts views decks rings sizing signoff cace test clean
 
 all: decks signoff
 
@@ -52,11 +55,23 @@ cace:
 	$(PYTHON) -m irilay.views.cace report --datasheet cace/primitives.yaml --parameter ron --status $$status \
 		--cace "$(CACE)" --runs $(BUILD)/cace/runs --log $(BUILD)/cace/cace.log --out $(BUILD)/cace/primitives.md
 
-test: layouts
+# PYTHON ENVIRONMENT with the test and characterisation extras, made when missing or older than pyproject.toml
+env: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -e '.[test,characterise]'
+	$(VENV)/bin/cace --version
+	touch $@
+
+test: export PATH := $(VENV_BIN):$(PATH)
+test: PYTHON = $(VENV_BIN)/python
+test: CACE = $(VENV_BIN)/cace
+test: env layouts
 	$(PYTHON) -m pytest -q
-	$(MAKE) rings
-	$(MAKE) sizing
-	$(MAKE) cace
+	$(MAKE) rings PYTHON=$(PYTHON)
+	$(MAKE) sizing PYTHON=$(PYTHON)
+	$(MAKE) cace PYTHON=$(PYTHON) CACE=$(CACE)
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

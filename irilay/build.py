@@ -36,9 +36,21 @@ def build_one(cell, out):
     return cell.name
 
 
+def distinct(cells):
+    """The cells once each, refusing two different drawings under one name, since one would overwrite the other."""
+    seen = {}
+    for cell in cells:
+        drawn = (cell.layout().script(), cell.ports, repr(cell.devices()))
+        if cell.name in seen and seen[cell.name][1] != drawn:
+            raise ValueError(f"two different cells are both named {cell.name}: {seen[cell.name][0]!r} and {cell!r}")
+        seen.setdefault(cell.name, (cell, drawn))
+    return [cell for cell, _ in seen.values()]
+
+
 def build(cells, out, jobs=1):
     """Every cell's layout and views; each worker runs Magic and xschem in run folders of its own."""
     out = Path(out)
+    cells = distinct(cells)
     if jobs <= 1:
         for cell in cells:
             print(f"built {build_one(cell, out)}")

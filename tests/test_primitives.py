@@ -29,6 +29,19 @@ def test_transistor_refuses(arguments, message):
         Transistor(*arguments)
 
 
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan")])
+@pytest.mark.parametrize("make", [
+    lambda v: Transistor("n", v, 0.5, 1),
+    lambda v: Transistor("n", 2, v, 1),
+    lambda v: PowerSwitch("p", 200, 20, 0.5, strap=v),
+    lambda v: GuardRing("substrate", v, 3),
+    lambda v: MimArray(v, 10, 1, 1),
+])
+def test_a_width_that_is_not_finite_is_refused(make, value):
+    with pytest.raises(ValueError, match="not a finite number"):
+        make(value)
+
+
 def test_transistor_refuses_unknown_kit():
     with pytest.raises(kits.KitError, match="nokit"):
         Transistor("n", 2, 0.5, 1, kit="nokit")
@@ -135,3 +148,40 @@ def test_sweep_names_are_unique_and_marked():
     assert all(kits.marked(cell.name) == "power switch" for cell in switches)
     assert any(cell.kind == "n" and cell.w >= 200000 and cell.fingers >= 10 for cell in switches)
     assert any(cell.kind == "p" and cell.w >= 200000 and cell.fingers >= 10 for cell in switches)
+
+
+# NAMES carry every drawing option
+
+@pytest.mark.parametrize("first, second", [
+    (PowerSwitch("p", 200, 20, 0.5), PowerSwitch("p", 200, 20, 0.5, strap=0.14)),
+    (PowerSwitch("p", 200, 20, 0.5, strap=0.14), PowerSwitch("p", 200, 20, 0.5, strap=0.14, ring=0.29)),
+    (PowerSwitch("n", 200, 20, 0.5, ring=0.61), PowerSwitch("n", 200, 20, 0.5, strap=1.5)),
+    (Transistor("n", 20, 1.0, 4), Transistor("n", 20, 1.0, 4, strap=1.0)),
+])
+def test_cells_that_differ_only_in_an_option_get_two_names(first, second):
+    assert first.name != second.name
+    assert first.layout().script() != second.layout().script()
+
+
+def test_default_options_keep_the_plain_name():
+    assert PowerSwitch("p", 300, 25, 0.5, strap=1.0, ring=0.41).name == "sw_p_w300_fw25_l0p5"
+    assert PowerSwitch("p", 300, 25, 0.5, strap=0.14).name == "sw_p_w300_fw25_l0p5_s0p14"
+
+
+def test_build_refuses_two_different_cells_of_one_name(tmp_path):
+    from irilay import build
+
+    first = PowerSwitch("p", 200, 20, 0.5)
+    second = PowerSwitch("p", 200, 20, 0.5, strap=0.14)
+    second.name = first.name
+    for cells in ([first, second], [second, first]):
+        with pytest.raises(ValueError, match="two different cells"):
+            build.build(cells, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_build_draws_one_cell_given_twice_once():
+    from irilay import build
+
+    cells = [PowerSwitch("n", 200, 20, 0.5), PowerSwitch("n", 200, 20, 0.5)]
+    assert [cell.name for cell in build.distinct(cells)] == ["sw_n_w200_fw20_l0p5"]

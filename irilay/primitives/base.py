@@ -1,3 +1,4 @@
+import math
 import numbers
 
 from .. import kit as kits
@@ -8,6 +9,8 @@ def dimension(name, value, minimum_nm, step_nm=kits.DRAW_STEP):
     """A length in um, checked against the kit's minimum and drawing step, returned in nm."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} must be a number of microns, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} = {value} is not a finite number of microns")
     try:
         nm = to_nm(value)
     except ValueError:
@@ -31,6 +34,12 @@ def tag(nm):
     """0.42 um -> '0p42' for cell names."""
     text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
     return text.replace(".", "p")
+
+
+def options(**drawn):
+    """Name suffix for the drawing options that differ from their defaults: strap=(nm, default nm) -> '_s1p5'."""
+    letters = {"strap": "s", "ring": "r"}
+    return "".join(f"_{letters[key]}{tag(nm)}" for key, (nm, default) in drawn.items() if nm != default)
 
 
 class Primitive:

@@ -4,9 +4,9 @@ from .. import kit as kits
 from ..geometry import Rect
 from ..magic import Layout
 from ..xschem import Device
-from .base import Primitive, count, dimension, tag
+from .base import Primitive, count, dimension, options, tag
 from .ring import draw_ring, ring_width
-from .transistor import RING_GAP
+from .transistor import RING, RING_GAP, STRAP
 
 GATE_BAR = 300
 BAR_GAP = 140
@@ -154,6 +154,9 @@ class MatchedBase(Primitive):
         self.strap = dimension("strap width", strap, METAL3_SPACE)
         self.ring = ring_width(ring)
 
+    def options(self):
+        return options(strap=(self.strap, STRAP), ring=(self.ring, RING))
+
     def body_ring(self, layout, extent, diffusion):
         inner = extent.union(diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
         tap = self.kit.taps["nwell" if self.kind == "p" else "substrate"]
@@ -169,8 +172,8 @@ class InterdigitatedPair(MatchedBase):
 
     ports = ("da", "db", "ga", "gb", "s", "b")
 
-    def __init__(self, kind, w, l, fingers, pattern="ABAB", dummies=True, strap=0.5, ring=0.41,
-                 kit="sky130A"):
+    def __init__(self, kind, w, l, fingers, pattern="ABAB", dummies=True, strap=STRAP / 1000,
+                 ring=RING / 1000, kit="sky130A"):
         super().__init__(kind, w, l, dummies, strap, ring, kit)
         self.fingers = count("fingers per side", fingers)
         if pattern not in ("ABAB", "ABBA"):
@@ -183,7 +186,7 @@ class InterdigitatedPair(MatchedBase):
         self.units = (pattern * units)[:2 * units] if pattern == "ABAB" else \
             ("ABBA" * units)[:2 * units]
         self.name = (f"ip_{kind}_w{tag(self.finger_w)}_l{tag(self.l)}_f{self.fingers}_{pattern.lower()}"
-                     f"{'_d' if dummies else ''}")
+                     f"{'_d' if dummies else ''}{self.options()}")
 
     def layout(self):
         layout = Layout(self.name, self.kit)
@@ -209,7 +212,8 @@ class RatioedMirror(MatchedBase):
 
     ports = ("in", "out", "s", "b")
 
-    def __init__(self, kind, w, l, ratio, dummies=True, strap=0.5, ring=0.41, kit="sky130A"):
+    def __init__(self, kind, w, l, ratio, dummies=True, strap=STRAP / 1000, ring=RING / 1000,
+                 kit="sky130A"):
         super().__init__(kind, w, l, dummies, strap, ring, kit)
         if not isinstance(ratio, (tuple, list)) or len(ratio) != 2:
             raise ValueError(f"ratio must be a pair of whole numbers (n, m), not {ratio!r}")
@@ -217,7 +221,7 @@ class RatioedMirror(MatchedBase):
         self.m = count("ratio output units", ratio[1])
         self.units = interleave(self.n, self.m)
         self.name = f"mr_{self.kind}_w{tag(self.finger_w)}_l{tag(self.l)}_{self.n}to{self.m}" \
-                    f"{'_d' if dummies else ''}"
+                    f"{'_d' if dummies else ''}{self.options()}"
 
     def layout(self):
         layout = Layout(self.name, self.kit)
@@ -274,12 +278,14 @@ class CommonCentroidPair(MatchedBase):
 
     ports = ("da", "db", "ga", "gb", "s", "b")
 
-    def __init__(self, kind, w, l, array=2, dummies=True, strap=0.5, ring=0.41, kit="sky130A"):
+    def __init__(self, kind, w, l, array=2, dummies=True, strap=STRAP / 1000, ring=RING / 1000,
+                 kit="sky130A"):
         super().__init__(kind, w, l, dummies, strap, ring, kit)
         if isinstance(array, bool) or array not in CENTROID_ROWS:
             raise ValueError(f"array must be 2 (2 x 2 units) or 4 (4 x 4 units), not {array!r}")
         self.array = array
-        self.name = f"cc_{kind}_w{tag(self.finger_w)}_l{tag(self.l)}_{array}x{array}{'_d' if dummies else ''}"
+        self.name = (f"cc_{kind}_w{tag(self.finger_w)}_l{tag(self.l)}_{array}x{array}"
+                     f"{'_d' if dummies else ''}{self.options()}")
 
     def rows(self):
         pad = DUMMY if self.dummies else ""

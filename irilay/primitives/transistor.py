@@ -4,10 +4,12 @@ from .. import kit as kits
 from ..geometry import Rect
 from ..magic import Layout
 from ..xschem import Device
-from .base import Primitive, count, dimension, tag
+from .base import Primitive, count, dimension, options, tag
 from .ring import draw_ring, ring_width
 
 RING_GAP = 300          # clearance from the drawn core to the ring's inner edge
+STRAP = 500
+RING = 410
 
 
 @dataclass
@@ -66,7 +68,9 @@ class Transistor(Primitive):
 
     ports = ("d", "g", "s", "b")
 
-    def __init__(self, kind, w, l, fingers=1, strap=0.5, ring=0.41, kit="sky130A"):
+    default_strap = STRAP
+
+    def __init__(self, kind, w, l, fingers=1, strap=STRAP / 1000, ring=RING / 1000, kit="sky130A"):
         super().__init__(kit)
         self.mos = self.kit.mos(kind)
         self.kind = kind
@@ -78,7 +82,10 @@ class Transistor(Primitive):
         self.finger_w = dimension("finger width", self.w / self.fingers / 1000, kits.MIN_W)
         self.strap = dimension("strap width", strap, kits.METAL1_MIN)
         self.ring = ring_width(ring)
-        self.name = f"tr_{kind}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}"
+        self.name = f"tr_{kind}_w{tag(self.w)}_l{tag(self.l)}_f{self.fingers}{self.options()}"
+
+    def options(self):
+        return options(strap=(self.strap, self.default_strap), ring=(self.ring, RING))
 
     def draw(self, layout):
         core = draw_core(layout, self.mos, self.finger_w, self.l, self.fingers, self.strap)

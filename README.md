@@ -11,9 +11,9 @@ make          # draw every layout, netlist and bench deck, then run signoff on e
 make test     # the same build, one CACE parameter, the unit tests, and the same sign-off
 ```
 
-`make cace` runs that CACE parameter on its own and prints its report, which names the CACE version and the run.
+`make test` first makes its own Python environment in `.venv` (the project with its test and characterisation extras, CACE among them) when it is missing or older than `pyproject.toml`, so it needs nothing installed by hand beyond the tools below. `make env` makes that environment alone. `make cace` runs the CACE parameter on its own and prints its report, which names the CACE version and the run.
 
-`.ci/run` installs the Python environment and runs `make test`, then prints `signoff/pending`.
+`.ci/run` checks the tools and Debian packages, runs `make test`, then prints `signoff/pending`.
 
 ## Tools
 
@@ -25,7 +25,7 @@ make test     # the same build, one CACE parameter, the unit tests, and the same
 | ngspice 45 | benches |
 | netgen, KLayout | used by `signoff` |
 | Python 3.11 with numpy, spicelib, klayout, pytest | the library, the guard-ring check and the tests |
-| CACE 2.13 | characterisation datasheets in `cace/` (installed by `.ci/run`) |
+| CACE 2.13 | characterisation datasheets in `cace/` (installed by `make test`) |
 
 The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign-off and nothing here repeats its checks. The last line of its run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
