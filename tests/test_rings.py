@@ -71,14 +71,47 @@ def nmos_switch(drawing, name="sw_n_test", distance=(500, 500, 500, 500), **ring
     return cell
 
 
-def pmos_switch(drawing, name="sw_p_test", outer=True):
+SIDES = ["left", "right", "bottom", "top"]
+RING = DEVICE.enlarged(500, 500)                           # inner edge of the ring round DEVICE
+OUTER_RING = RING.enlarged(WIDTH + 800, WIDTH + 800)       # inner edge of a PMOS's outer ring
+
+
+def pmos_switch(drawing, name="sw_p_test", outer=True, well=None):
+    """PMOS in its n-well ring, drawn over `well` when given instead of the ring's own n-well."""
     cell = drawing.cell(name)
     drawing.device(cell, "p", DEVICE)
-    inner = DEVICE.enlarged(500, 500)
-    drawing.ring(cell, NSDM, inner, well=True)
+    drawing.ring(cell, NSDM, RING, well=well is None)
+    if well is not None:
+        drawing.paint(cell, NWELL, well)
     if outer:
-        drawing.ring(cell, PSDM, inner.enlarged(WIDTH + 800, WIDTH + 800))
+        drawing.ring(cell, PSDM, OUTER_RING)
     return cell
+
+
+def reach(outer, side, depth):
+    """A 1 um stretch of `side` of the box `outer`, from 1 um outside it to `depth` inside it."""
+    middle = outer.center()
+    if side == "left":
+        return db.Box(outer.left - 1000, middle.y - 500, outer.left + depth, middle.y + 500)
+    if side == "right":
+        return db.Box(outer.right - depth, middle.y - 500, outer.right + 1000, middle.y + 500)
+    if side == "bottom":
+        return db.Box(middle.x - 500, outer.bottom - 1000, middle.x + 500, outer.bottom + depth)
+    return db.Box(middle.x - 500, outer.top - depth, middle.x + 500, outer.top + 1000)
+
+
+def pulled_in(outer, side, depth):
+    """The box `outer` with `side` moved `depth` inwards, or outwards for a negative depth."""
+    left, bottom, right, top = outer.left, outer.bottom, outer.right, outer.top
+    if side == "left":
+        left += depth
+    elif side == "right":
+        right -= depth
+    elif side == "bottom":
+        bottom += depth
+    else:
+        top -= depth
+    return db.Box(left, bottom, right, top)
 
 
 def findings(path, top="top"):
@@ -132,7 +165,7 @@ def test_wrong_implant_fails(tmp_path):
     drawing = Drawing()
     cell = drawing.cell("sw_n_test")
     drawing.device(cell, "n", DEVICE)
-    drawing.ring(cell, NSDM, DEVICE.enlarged(500, 500))
+    drawing.ring(cell, NSDM, RING)
     finding = findings(drawing.write(tmp_path))["sw_n_test"]
     assert not finding.passed and "substrate ring" in finding.text
 
@@ -159,6 +192,14 @@ def test_ring_open_in_metal_fails(tmp_path):
     assert not finding.passed and "metal 1" in finding.text
 
 
+@pytest.mark.parametrize("side", SIDES)
+def test_metal_plate_ending_on_the_ring_passes(tmp_path, side):
+    drawing = Drawing()
+    cell = nmos_switch(drawing)
+    drawing.paint(cell, MET1, pulled_in(RING.enlarged(WIDTH + 1000, WIDTH + 1000), side, 1000 + STEP))
+    assert findings(drawing.write(tmp_path))["sw_n_test"].passed
+
+
 @pytest.mark.parametrize("order", [("sw_n_a", "sw_n_b"), ("sw_n_b", "sw_n_a")])
 def test_two_cells_fail_on_the_unringed_one(tmp_path, order):
     drawing = Drawing()
@@ -177,6 +218,89 @@ def test_marked_cell_without_diffusion_fails(tmp_path):
     drawing.ring(cell, PSDM, DEVICE)
     finding = findings(drawing.write(tmp_path))["cmp_empty"]
     assert not finding.passed and "no diffusion" in finding.text
+
+
+# RINGS IN THE WRONG WELL
+
+def test_nmos_ring_wholly_over_nwell_fails(tmp_path):
+    drawing = Drawing()
+    cell = nmos_switch(drawing)
+    drawing.paint(cell, NWELL, frame(RING.enlarged(-100, -100), WIDTH + 200))
+    finding = findings(drawing.write(tmp_path))["sw_n_test"]
+    assert not finding.passed and "no substrate ring" in finding.text
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("depth", [STEP, WIDTH + 200])
+def test_nmos_ring_partly_over_nwell_fails(tmp_path, side, depth):
+    drawing = Drawing()
+    cell = nmos_switch(drawing)
+    drawing.paint(cell, NWELL, reach(RING.enlarged(WIDTH, WIDTH), side, depth))
+    finding = findings(drawing.write(tmp_path))["sw_n_test"]
+    assert not finding.passed and "no substrate ring" in finding.text
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_nmos_ring_touching_nwell_passes(tmp_path, side):
+    drawing = Drawing()
+    cell = nmos_switch(drawing)
+    drawing.paint(cell, NWELL, reach(RING.enlarged(WIDTH, WIDTH), side, 0))
+    assert findings(drawing.write(tmp_path))["sw_n_test"].passed
+
+
+def test_pmos_nwell_grown_over_outer_ring_fails(tmp_path):
+    drawing = Drawing()
+    pmos_switch(drawing, well=OUTER_RING.enlarged(WIDTH + 330, WIDTH + 330))
+    finding = findings(drawing.write(tmp_path))["sw_p_test"]
+    assert not finding.passed and "outer ring" in finding.text and "no substrate ring" in finding.text
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_pmos_nwell_one_step_into_outer_ring_fails(tmp_path, side):
+    drawing = Drawing()
+    pmos_switch(drawing, well=pulled_in(OUTER_RING, side, -STEP))
+    finding = findings(drawing.write(tmp_path))["sw_p_test"]
+    assert not finding.passed and "outer ring" in finding.text and "no substrate ring" in finding.text
+
+
+def test_pmos_nwell_up_to_outer_ring_passes(tmp_path):
+    drawing = Drawing()
+    pmos_switch(drawing, well=OUTER_RING)
+    assert findings(drawing.write(tmp_path))["sw_p_test"].passed
+
+
+def test_nwell_ring_wholly_outside_nwell_fails(tmp_path):
+    drawing = Drawing()
+    pmos_switch(drawing, well=DEVICE.enlarged(330, 330))
+    finding = findings(drawing.write(tmp_path))["sw_p_test"]
+    assert not finding.passed and "no n-well ring" in finding.text
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("depth", [STEP, WIDTH + 200])
+def test_nwell_ring_partly_outside_nwell_fails(tmp_path, side, depth):
+    drawing = Drawing()
+    pmos_switch(drawing, well=pulled_in(RING.enlarged(WIDTH, WIDTH), side, depth))
+    finding = findings(drawing.write(tmp_path))["sw_p_test"]
+    assert not finding.passed and "no n-well ring" in finding.text
+
+
+def test_nwell_ring_flush_with_nwell_edge_passes(tmp_path):
+    drawing = Drawing()
+    pmos_switch(drawing, well=RING.enlarged(WIDTH, WIDTH))
+    assert findings(drawing.write(tmp_path))["sw_p_test"].passed
+
+
+@pytest.mark.parametrize("order", [("sw_n_a", "sw_n_b"), ("sw_n_b", "sw_n_a")])
+def test_two_cells_fail_on_the_ring_over_nwell(tmp_path, order):
+    drawing = Drawing()
+    clean, over_well = order
+    nmos_switch(drawing, name=clean)
+    cell = nmos_switch(drawing, name=over_well)
+    drawing.paint(cell, NWELL, reach(RING.enlarged(WIDTH, WIDTH), "top", STEP))
+    result = findings(drawing.write(tmp_path))
+    assert result[clean].passed
+    assert not result[over_well].passed
 
 
 # INPUTS THAT STOP THE CHECK

@@ -76,7 +76,8 @@ class Cell:
 
 def enclosing_ring(cell, taps, box):
     """The tap polygon whose hole holds `box`, with that hole's bounding box, or (None, None)."""
-    for polygon in taps.each():
+    # A boolean's output can draw a hole as a cut line, so merge to get it back as a hole.
+    for polygon in taps.merged().each():
         for index in range(polygon.holes()):
             hole = cell.db.Polygon(list(polygon.each_point_hole(index)))
             if (cell.db.Region(box) - cell.db.Region(hole)).is_empty():
@@ -96,15 +97,31 @@ def contact_gap(cell, ring, cuts, gap_um):
     return not (ring - reach).is_empty()
 
 
-def check_ring(cell, implant, box, well=None):
-    """One ring of the given implant around `box`: (ring region or None, list of problems, distance um)."""
+def ring_taps(cell, implant):
+    """Tap shapes that count as rings: p+ wholly outside every n-well, n+ wholly inside one."""
     taps = cell[TAP] & cell[implant]
-    if well is not None:
-        taps = taps & cell[well]
-    name = "n-well" if implant == NSDM else "substrate"
-    polygon, hole = enclosing_ring(cell, taps, box)
+    if implant == NSDM:
+        return taps.inside(cell[NWELL])
+    return taps.not_overlapping(cell[NWELL])
+
+
+def missing_ring(cell, implant, box):
+    """Why no ring of `implant` counts around `box`."""
+    where = f"around the diffusion at {fmt_box(cell, box)}"
+    polygon, _ = enclosing_ring(cell, cell[TAP] & cell[implant], box)
     if polygon is None:
-        return None, [f"no closed {name} ring around the diffusion at {fmt_box(cell, box)}"], None
+        return f"no closed {'n-well' if implant == NSDM else 'substrate'} ring {where}"
+    if implant == NSDM:
+        return f"n+ ring {where} reaches outside the n-well, so it is no n-well ring"
+    return f"p+ ring {where} lies partly or wholly in n-well, so it is no substrate ring"
+
+
+def check_ring(cell, implant, box):
+    """One ring of the given implant around `box`: (ring region or None, list of problems, distance um)."""
+    name = "n-well" if implant == NSDM else "substrate"
+    polygon, hole = enclosing_ring(cell, ring_taps(cell, implant), box)
+    if polygon is None:
+        return None, [missing_ring(cell, implant, box)], None
     ring = cell.db.Region(polygon)
     problems = []
     gap = cell.um(distance(hole, box))
@@ -140,7 +157,7 @@ def check_cell(cell):
         if gap is not None:
             notes.append(f"NMOS in a substrate ring {gap:.3f} um out")
     if not pmos.is_empty():
-        inner, found, gap = check_ring(cell, NSDM, pmos.bbox(), well=NWELL)
+        inner, found, gap = check_ring(cell, NSDM, pmos.bbox())
         problems += [f"PMOS: {text}" for text in found]
         if inner is not None:
             notes.append(f"PMOS in an n-well ring {gap:.3f} um out")
