@@ -76,6 +76,11 @@ NWELL_TAP_ENCLOSURE = 330
 NWELL_PTAP_SPACE = 430
 NTAP_PTAP_SPACE = 760          # 5 V n-tap in n-well to p-tap
 
+# DEVICE LINE
+# The 5 V models fit their drain and source resistance at nrd = nrs = 0.14 / W, the default that an
+# extracted device gets. The kit's xschem symbol writes 0.29 / W, twice that, so our schematics set it.
+SERIES_SQUARES = "'0.14 / W'"        # quoted for the netlist
+
 # CELL MARKS read by the guard-ring check
 SWITCH_PREFIX = "sw_"
 COMPARATOR_PREFIX = "cmp_"

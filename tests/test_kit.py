@@ -1,3 +1,7 @@
+import os
+import re
+from pathlib import Path
+
 import pytest
 
 from irilay import kit
@@ -37,3 +41,35 @@ def test_unknown_device_type():
 ])
 def test_cell_marks(cell, mark):
     assert kit.marked(cell) == mark
+
+
+# DEVICE LINE
+
+def model_parameter(text, model, name):
+    """A parameter's default on the kit's subckt of model, with braces, spaces and case dropped."""
+    found = re.search(rf"^\.subckt\s+{model}\s[^\n]*\n(?:\+[^\n]*\n)*\.param\s+((?:[^\n]*\n)(?:\+[^\n]*\n)*)",
+                      text, re.M)
+    assert found, f"no .param line after .subckt {model}"
+    value = re.search(rf"(?:^|\s){name}\s*=\s*\{{([^}}]*)\}}", found.group(1))
+    assert value, f"{model} has no default {name}"
+    return value.group(1).replace(" ", "").lower()
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("name", ["nrd", "nrs"])
+def test_series_squares_are_the_models_default(kind, name):
+    sky = kit.load("sky130A")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    ours = kit.SERIES_SQUARES.strip("'").replace(" ", "").lower()
+    assert model_parameter(models.read_text(), sky.mos(kind).model, name) == ours
+
+
+def test_model_parameter_reads_only_its_own_subckt():
+    text = (".subckt other d g s b\n.param nrd = {0.29/w}\n.ends\n"
+            ".subckt mine d g s b mult=1\n+\n.param l = 1 nrd = {0.14/W} nrs = {0.14/w}\n+ x = 1\n")
+    assert model_parameter(text, "mine", "nrd") == "0.14/w"
+    assert model_parameter(text, "other", "nrd") == "0.29/w"
+    with pytest.raises(AssertionError, match="no default nrs"):
+        model_parameter(text, "other", "nrs")
+    with pytest.raises(AssertionError, match="no .param"):
+        model_parameter(text, "nokit_device", "nrd")

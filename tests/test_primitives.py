@@ -185,3 +185,10 @@ def test_build_draws_one_cell_given_twice_once():
 
     cells = [PowerSwitch("n", 200, 20, 0.5), PowerSwitch("n", 200, 20, 0.5)]
     assert [cell.name for cell in build.distinct(cells)] == ["sw_n_w200_fw20_l0p5"]
+
+
+def test_every_mos_line_carries_the_models_series_squares():
+    symbols = {mos.symbol for mos in kits.load().devices.values()}
+    lines = [device for cell in primitives() for device in cell.devices() if device.symbol in symbols]
+    assert lines
+    assert all(device.params.get("nrd") == device.params.get("nrs") == kits.SERIES_SQUARES for device in lines)

@@ -4,6 +4,7 @@ import re
 import numpy as np
 import pytest
 
+from irilay import kit as kits
 from irilay.measure import ron
 from irilay.sizing import benches, schematic
 from irilay.sizing.benches import BenchError, Run
@@ -13,6 +14,16 @@ from irilay.sizing.benches import BenchError, Run
 
 def test_committed_netlist_matches_generator():
     assert schematic.NETLIST.read_text() == schematic.netlist()
+
+
+def test_mos_lines_carry_the_models_series_squares():
+    squares = f"nrd={kits.SERIES_SQUARES} nrs={kits.SERIES_SQUARES}"
+    texts = [schematic.netlist("cmp_cg")] + [(schematic.SPICE_DIR / name).read_text()
+                                            for name in ("cmp_cg.spice", "bias.spice")]
+    for text in texts:
+        lines = [line for line in text.splitlines() if line.startswith("X") and " nrd=" in line]
+        assert lines
+        assert all(squares in line for line in lines), [line for line in lines if squares not in line]
 
 
 def lines_of(text, prefix):

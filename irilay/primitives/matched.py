@@ -163,7 +163,8 @@ class MatchedBase(Primitive):
         return draw_ring(layout, tap, inner, self.ring)
 
     def unit_devices(self, prefix, count_, nets):
-        params = {"W": f"{2 * self.finger_w / 1000:g}", "L": f"{self.l / 1000:g}", "nf": "2", "mult": "1"}
+        params = {"W": f"{2 * self.finger_w / 1000:g}", "L": f"{self.l / 1000:g}", "nf": "2",
+                  "nrd": kits.SERIES_SQUARES, "nrs": kits.SERIES_SQUARES, "mult": "1"}
         return [Device(f"{prefix}{i + 1}", self.mos.symbol, dict(nets), dict(params)) for i in range(count_)]
 
 

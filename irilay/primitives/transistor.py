@@ -105,5 +105,5 @@ class Transistor(Primitive):
 
     def devices(self):
         params = {"W": f"{self.w / 1000:g}", "L": f"{self.l / 1000:g}", "nf": str(self.fingers),
-                  "mult": "1"}
+                  "nrd": kits.SERIES_SQUARES, "nrs": kits.SERIES_SQUARES, "mult": "1"}
         return [Device("M1", self.mos.symbol, {"D": "d", "G": "g", "S": "s", "B": "b"}, params)]

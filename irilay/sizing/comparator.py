@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import SERIES_SQUARES
 from ..measure import read_data
 
 HERE = Path(__file__).resolve().parent
@@ -28,7 +29,7 @@ CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}  # na
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 GEOMETRY = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+            f"nrd={SERIES_SQUARES} nrs={SERIES_SQUARES} sa=0 sb=0 sd=0")
 
 # BENCH
 VOUT = 3.3

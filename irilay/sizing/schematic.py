@@ -3,6 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..kit import SERIES_SQUARES
+
 SPICE_DIR = Path(__file__).resolve().parent / "spice"
 NETLIST = SPICE_DIR / "rectifier_sch.spice"
 
@@ -58,11 +60,11 @@ def fingers(width_um):
 
 
 def mos(name, drain, gate, source, body, device, width_um, length_um=LENGTH_UM, count=1):
-    # diffusion geometry as the kit's xschem symbol writes it, so that a drawn schematic netlists alike
+    # the device line that our schematics netlist through the kit's xschem symbol
     return (f"{name} {drain} {gate} {source} {body} {device} L={number(length_um)} W={number(width_um)} nf={count} "
             "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-            "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+            f"nrd={SERIES_SQUARES} nrs={SERIES_SQUARES} sa=0 sb=0 sd=0")
 
 
 def netlist(comparator="ideal", wp_um=WP_UM, wn_um=WN_UM, delay_ns=0.0):
