@@ -48,18 +48,38 @@ A resistor is `segments` generator cells of `res_xhigh_po` (without their own gu
 
 ## Switch on-resistance
 
-The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds| = 50 mV, on the netlists extracted from their layouts, and compare Ron with the hand figure RonW / W (see `benches/primitives/README.md`). The rows allow 20 % either way. Figures from `signoff run signoff/primitives.toml` in a clean clone of commit aad6267 (CI run of 2026-12-21 under `taskset -c 0,1`):
+The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds| = 50 mV, on the netlists extracted from their layouts, and compare Ron with the hand figure RonW / W (see `benches/primitives/README.md`). The rows allow 20 % either way. The same bench runs on the schematic netlists under CACE (NMOS switch) and under `signoff sim --schematic` (both switches).
 
-| Cell | Corner | Ron (Ohm) | Hand (Ohm) | Error |
-|---|---|---|---|---|
-| `sw_n_w200_fw20_l0p5` | tt | 11.44 | 11.25 | +1.7 % |
-| | ss_cold | 9.46 | 9.37 | +1.0 % |
-| | ff_hot | 13.18 | 12.87 | +2.4 % |
-| `sw_p_w300_fw25_l0p5` | tt | 23.88 | 24.27 | -1.6 % |
-| | ss_cold | 20.55 | 20.86 | -1.5 % |
-| | ff_hot | 26.00 | 26.45 | -1.7 % |
+| Cell | Corner | Hand (Ohm) | Schematic (Ohm) | Extracted (Ohm) | Schematic before e7849c0 (Ohm) |
+|---|---|---|---|---|---|
+| `sw_n_w200_fw20_l0p5` | tt | 11.254 | 11.444 (+1.7 %) | 11.444 (+1.7 %) | 12.106 (+7.6 %) |
+| | ss_cold | 9.374 | 9.461 (+0.9 %) | 9.463 (+1.0 %) | 10.122 (+8.0 %) |
+| | ff_hot | 12.870 | 13.184 (+2.4 %) | 13.181 (+2.4 %) | 13.847 (+7.6 %) |
+| `sw_p_w300_fw25_l0p5` | tt | 24.265 | 23.883 (-1.6 %) | 23.883 (-1.6 %) | 25.378 (+4.6 %) |
+| | ss_cold | 20.856 | 20.546 (-1.5 %) | 20.550 (-1.5 %) | 22.037 (+5.7 %) |
+| | ff_hot | 26.446 | 26.008 (-1.7 %) | 26.003 (-1.7 %) | 27.504 (+4.0 %) |
 
-The extraction is capacitive only (the sign-off's default), so neither side includes the straps' resistance. Two planted faults draw the wide switches at half and at double their width under the same cell name. In the same run they read +100 % on `ron_n` and -50.8 % on `ron_p`, and both were caught.
+All figures are from runs on 2026-12-21. The NMOS schematic column is from `make cace` at commit e7849c0 (run `RUN_2026-12-21_22-37-47`), and `signoff sim signoff/primitives.toml ron_n --schematic` and `ron_p --schematic` at the same commit gave the same figures for both switches. The extracted column is from `python3 -m irilay.build` and `signoff run signoff/primitives.toml` at e7849c0, pinned with `taskset -c 0,1`. The last column is from `signoff sim ... --schematic` on an export of commit 07104a9 with its committed netlists copied into `build/netlist`, and the NMOS figures match `make cace` at that commit (run `RUN_2026-12-21_22-30-01`).
+
+The extraction is capacitive only (the sign-off's default), so neither side includes the straps' resistance. Two planted faults draw the wide switches at half and at double their width under the same cell name. In the same sign-off run they read +100 % on `ron_n` and -50.8 % on `ron_p`, and both were caught.
+
+### Schematic against extracted
+
+Up to commit 07104a9 the schematic read 5 to 7 points above the extracted layout. The cause is the drain and source resistance in the device line. The 5 V models put rsh times nrd in series with the drain and rsh times nrs with the source, where rsh is a fitted 443.5 + 89.1 nf / W Ohm per square for the NMOS (1489 + 361 nf / W for the PMOS), and nrd and nrs default to 0.14 / W. Magic writes each finger as its own device (W = 20, no nf, nrd, nrs, sa or sb), and the hand figure's unit device gives none of them, so both get the model's default. The kit's xschem symbol writes nrd = nrs = 0.29 / W, which doubles that resistance: 0.65 Ohm instead of 0.31 Ohm on each side of the 200 um NMOS switch. That put 0.66 Ohm, about 6 % of Ron, into the schematic that the extracted devices do not carry. Our primitives' schematics and the sizing netlists now set nrd = nrs = 0.14 / W, and a unit test holds that figure to the kit's model file.
+
+One-device decks at the three corners, changing one thing at a time on the NMOS switch's schematic line, located the difference (hand runs of ngspice with the kit's combined library, one thread, 2026-12-21, not kept in the project):
+
+| Change to the old schematic line | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (nrd = nrs = 0.29 / W) | +7.6 % | +8.0 % | +7.6 % |
+| nrd and nrs left out, or set to 0.14 / W | +1.7 % | +0.9 % | +2.4 % |
+| nrd = nrs = 0 | -3.8 % | -5.6 % | -2.4 % |
+| ad, as, pd and ps left out | +7.6 % | +8.0 % | +7.6 % |
+| sa, sb and sd left out, or sa = sb = 0.29 um | +7.6 % | +8.0 % | +7.6 % |
+| ten devices of W = 20 (the extracted netlist) | +1.7 % | +1.0 % | +2.4 % |
+| ten extracted devices with nrd = nrs = 0.29 / 20 | +7.6 % | +8.0 % | +7.6 % |
+
+The areas, perimeters and stress distances do not move Ron at DC. With the model's default squares, W = 200 in 10 fingers and ten 20 um devices agree to 0.03 %, and 10 um fingers (W = 200 in 20 fingers, and the PMOS at W = 300 in 30) reproduce the hand figure to 0.06 %. The remaining +0.9 to +2.4 % (NMOS) and -1.5 to -1.7 % (PMOS) is therefore the model's dependence on finger width, as the hand figure's unit device has 10 um fingers.
 
 ## Other bench figures
 

@@ -91,6 +91,24 @@ The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-
 
 The reverse-charge model reads 25 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
 
+### Device line of the schematic netlists
+
+Since commit e7849c0 the MOS lines of the schematic netlists (the rectifier from `irilay.sizing.schematic`, `cmp_cg.spice`, `bias.spice` and the switch of the common-gate comparator's bench) set nrd = nrs = 0.14 / W, the 5 V models' own default, in place of the kit symbol's 0.29 / W, which put about 6 % more resistance into every switch (design note "Primitives", section "Switch on-resistance"). The predictions do not move. `python3 -m irilay.sizing.rectifier` reads only the device table, measured at the models' default, and the adaptive comparator's table, whose study sets no nrd or nrs, and it printed the same widths and figures at 07104a9 and at e7849c0 on 2026-12-21.
+
+The recorded schematic runs (`check_tt.json`) and the common-gate comparator's table were made with the old line. Single runs at tt and the chosen widths, on an export of 07104a9 and at e7849c0 on 2026-12-21, show how far they move (`python3 -m irilay.sizing.benches ac|dc --cmp ideal|cmp_adc --wp 280 --wn 130`, the late run with `--delay-ns 1`, and the common-gate comparator's tt decks from `irilay.sizing.comparator`):
+
+| Figure | Old line | New line | Predicted |
+|---|---|---|---|
+| Vout/Vpeak, ideal comparator | 0.931 | 0.933 | 0.933 |
+| Vout/Vpeak, adaptive comparator | 0.905 | 0.907 | 0.913 |
+| DC efficiency, ideal comparator | 98.68 % | 98.76 % | 98.73 % |
+| DC efficiency, adaptive comparator | 97.54 % | 97.62 % | 97.20 % |
+| PCE, adaptive comparator (`.meas`) | 84.8 % | 85.1 % | 83.1 % |
+| reverse charge, ideal comparator 1 ns late | 5.54 % | 5.66 % | 4.17 % |
+| common-gate comparator at tt, turn-on and turn-off | 3.03 ns, 1.17 ns | 2.99 ns, 1.16 ns | |
+
+Every agreement of the check moves by less than 2 points, against its 20 % bound, and the reverse-charge miss goes from -24.7 % to -26.3 %. The common-gate comparator stays well outside the 0.7 ns turn-off budget. So `check --write`, `comparator --write` and `adc_study` were not run again, and `check_tt.json` and `comparator_cg.json` still hold the old line's figures.
+
 ## Misses
 
 - The reverse-charge model reads 25 % low against the late ideal comparator (above).
