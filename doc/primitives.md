@@ -50,7 +50,7 @@ A resistor is `segments` generator cells of `res_xhigh_po` (without their own gu
 
 The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds| = 50 mV, on the netlists extracted from their layouts, and compare Ron with the hand figure RonW / W (see `benches/primitives/README.md`). The rows allow 20 % either way. The same bench runs on the schematic netlists under CACE (NMOS switch) and under `signoff sim --schematic` (both switches).
 
-| Cell | Corner | Hand (Ohm) | Schematic (Ohm) | Extracted (Ohm) | Schematic before e7849c0 (Ohm) |
+| Cell | Corner | Hand (Ohm) | Schematic (Ohm) | Extracted (Ohm) | Schematic before 61e1752 (Ohm) |
 |---|---|---|---|---|---|
 | `sw_n_w200_fw20_l0p5` | tt | 11.254 | 11.444 (+1.7 %) | 11.444 (+1.7 %) | 12.106 (+7.6 %) |
 | | ss_cold | 9.374 | 9.461 (+0.9 %) | 9.463 (+1.0 %) | 10.122 (+8.0 %) |
@@ -59,7 +59,7 @@ The `ron` benches take the two wide switches fully on at |Vgs| = 3.1 V and |Vds|
 | | ss_cold | 20.856 | 20.546 (-1.5 %) | 20.550 (-1.5 %) | 22.037 (+5.7 %) |
 | | ff_hot | 26.446 | 26.008 (-1.7 %) | 26.003 (-1.7 %) | 27.504 (+4.0 %) |
 
-All figures are from runs on 2026-12-21. The NMOS schematic column is from `make cace` at commit e7849c0 (run `RUN_2026-12-21_22-37-47`), and `signoff sim signoff/primitives.toml ron_n --schematic` and `ron_p --schematic` at the same commit gave the same figures for both switches. The extracted column is from `python3 -m irilay.build` and `signoff run signoff/primitives.toml` at e7849c0, pinned with `taskset -c 0,1`. The last column is from `signoff sim ... --schematic` on an export of commit 07104a9 with its committed netlists copied into `build/netlist`, and the NMOS figures match `make cace` at that commit (run `RUN_2026-12-21_22-30-01`).
+All figures are from runs on 2026-12-21. The NMOS schematic column is from `make cace` at commit 61e1752 (run `RUN_2026-12-21_22-37-47`), and `signoff sim signoff/primitives.toml ron_n --schematic` and `ron_p --schematic` at the same commit gave the same figures for both switches. The extracted column is from `python3 -m irilay.build` and `signoff run signoff/primitives.toml` at 61e1752, pinned with `taskset -c 0,1`. The last column is from `signoff sim ... --schematic` on an export of commit 07104a9 with its committed netlists copied into `build/netlist`, and the NMOS figures match `make cace` at that commit (run `RUN_2026-12-21_22-30-01`).
 
 The extraction is capacitive only (the sign-off's default), so neither side includes the straps' resistance. Two planted faults draw the wide switches at half and at double their width under the same cell name. In the same sign-off run they read +100 % on `ron_n` and -50.8 % on `ron_p`, and both were caught.
 

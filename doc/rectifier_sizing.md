@@ -93,9 +93,9 @@ The reverse-charge model reads 25 % low against the late ideal comparator. The i
 
 ### Device line of the schematic netlists
 
-Since commit e7849c0 the MOS lines of the schematic netlists (the rectifier from `irilay.sizing.schematic`, `cmp_cg.spice`, `bias.spice` and the switch of the common-gate comparator's bench) set nrd = nrs = 0.14 / W, the 5 V models' own default, in place of the kit symbol's 0.29 / W, which put about 6 % more resistance into every switch (design note "Primitives", section "Switch on-resistance"). The predictions do not move. `python3 -m irilay.sizing.rectifier` reads only the device table, measured at the models' default, and the adaptive comparator's table, whose study sets no nrd or nrs, and it printed the same widths and figures at 07104a9 and at e7849c0 on 2026-12-21.
+Since commit 61e1752 the MOS lines of the schematic netlists (the rectifier from `irilay.sizing.schematic`, `cmp_cg.spice`, `bias.spice` and the switch of the common-gate comparator's bench) set nrd = nrs = 0.14 / W, the 5 V models' own default, in place of the kit symbol's 0.29 / W, which put about 6 % more resistance into every switch (design note "Primitives", section "Switch on-resistance"). The predictions do not move. `python3 -m irilay.sizing.rectifier` reads only the device table, measured at the models' default, and the adaptive comparator's table, whose study sets no nrd or nrs, and it printed the same widths and figures at 07104a9 and at 61e1752 on 2026-12-21.
 
-The recorded schematic runs (`check_tt.json`) and the common-gate comparator's table were made with the old line. Single runs at tt and the chosen widths, on an export of 07104a9 and at e7849c0 on 2026-12-21, show how far they move (`python3 -m irilay.sizing.benches ac|dc --cmp ideal|cmp_adc --wp 280 --wn 130`, the late run with `--delay-ns 1`, and the common-gate comparator's tt decks from `irilay.sizing.comparator`):
+The recorded schematic runs (`check_tt.json`) and the common-gate comparator's table were made with the old line. Single runs at tt and the chosen widths, on an export of 07104a9 and at 61e1752 on 2026-12-21, show how far they move (`python3 -m irilay.sizing.benches ac|dc --cmp ideal|cmp_adc --wp 280 --wn 130`, the late run with `--delay-ns 1`, and the common-gate comparator's tt decks from `irilay.sizing.comparator`):
 
 | Figure | Old line | New line | Predicted |
 |---|---|---|---|

@@ -72,7 +72,7 @@ The spec rows hold `ron_error_pct` within -20 % and +20 % at every corner, close
 
 `cace/scripts/ron_error.py` then works out `ron_hand_ohm` and `ron_error_pct` with the same hand table as the post script, and the datasheet holds `ron_error_pct` to the rows' -20 % and +20 %. `make cace` runs it into `build/cace/` and prints a short report that names the CACE version and the run. It fails when CACE fails, and also when CACE leaves no figures, because CACE exits with status 0 on a datasheet that it cannot read.
 
-At schematic level the switch reads 11.444, 9.461 and 13.184 Ohm at tt, ss_cold and ff_hot (+1.7, +0.9 and +2.4 %), within 0.03 % of the extracted netlist, from `make cace` at commit e7849c0 (run `RUN_2026-12-21_22-37-47`, 2026-12-21). `signoff sim signoff/primitives.toml ron_n --schematic` gives the same three figures. Before that commit the schematic's device line carried the kit symbol's nrd = nrs = 0.29 / W, twice the model's own 0.14 / W, and read 7.6 to 8.0 % above the hand figure. The design note "Primitives", section "Switch on-resistance", gives the comparison and the cause.
+At schematic level the switch reads 11.444, 9.461 and 13.184 Ohm at tt, ss_cold and ff_hot (+1.7, +0.9 and +2.4 %), within 0.03 % of the extracted netlist, from `make cace` at commit 61e1752 (run `RUN_2026-12-21_22-37-47`, 2026-12-21). `signoff sim signoff/primitives.toml ron_n --schematic` gives the same three figures. Before that commit the schematic's device line carried the kit symbol's nrd = nrs = 0.29 / W, twice the model's own 0.14 / W, and read 7.6 to 8.0 % above the hand figure. The design note "Primitives", section "Switch on-resistance", gives the comparison and the cause.
 
 ### Refreshing the unit figures
 
