@@ -48,7 +48,7 @@ every finding below, and no requirement was eased.
        comparator's static offset is -3.1 to +3.9 mV and the adaptive one's
        -6.4 to -12.5 mV, and the ``dc`` bench with the common-gate comparator
        read 96.7 to 97.2 % at all three corners. With the chosen adaptive
-       comparator it read 97.5 % at tt against 97.2 % predicted
+       comparator it read 97.6 % at tt against 97.2 % predicted
        (``tests/test_sizing_check.py``).
    * - 3
      - The quarter-width PMOS fault cannot fail the PCE row.

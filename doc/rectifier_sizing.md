@@ -81,15 +81,15 @@ At honest widths the quarter-width switch is predicted to pass both rows it is p
 |---|---|---|---|
 | on-resistance of the 280 um PMOS at \|Vgs\| 3.1 V | 26.00 Ohm | 25.59 Ohm | +1.6 % |
 | switching charge of one comparator and driver at 300 um a cycle | 2.68 pC | 2.99 pC | -10.5 % |
-| Vout/Vpeak, ideal comparator | 0.933 | 0.931 | +0.3 % |
-| Vout/Vpeak, adaptive comparator | 0.913 | 0.905 | +0.9 % |
-| DC efficiency, ideal comparator | 98.73 % | 98.68 % | +0.0 % |
-| DC efficiency, adaptive comparator | 97.20 % | 97.54 % | -0.4 % |
-| reverse charge, ideal comparator 1 ns late | 4.17 % | 5.54 % | -24.7 %, a listed miss |
+| Vout/Vpeak, ideal comparator | 0.933 | 0.933 | +0.0 % |
+| Vout/Vpeak, adaptive comparator | 0.913 | 0.907 | +0.7 % |
+| DC efficiency, ideal comparator | 98.73 % | 98.76 % | -0.0 % |
+| DC efficiency, adaptive comparator | 97.20 % | 97.62 % | -0.4 % |
+| reverse charge, ideal comparator 1 ns late | 4.17 % | 5.66 % | -26.3 %, a listed miss |
 
-The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-12-21 at the chosen widths (the `ac` bench 20 cycles to settle and 20 measured at a 100 ps step, the `dc` bench at 200 ps). The switching charge is the adaptive comparator's own characterisation at 300 um, against the per-um charge and fixed part that the sizing code takes from the same study's 150 um and 300 um runs. In the same `ac` run the adaptive comparator read 84.8 % PCE by `.meas` and 84.9 % by the numpy integration (83.1 % predicted), 0.00 % reverse charge (0.00 % predicted) and 21.8 uA of control current (18.5 uA predicted). Its `dc` run drew 1.8 uA of control current.
+The simulated figures are from `python3 -m irilay.sizing.check --write` on 2026-12-21 at commit 5dbc7d0 and the chosen widths (the `ac` bench 20 cycles to settle and 20 measured at a 100 ps step, the `dc` bench at 200 ps). The switching charge is the adaptive comparator's own characterisation at 300 um, against the per-um charge and fixed part that the sizing code takes from the same study's 150 um and 300 um runs. In the same `ac` run the adaptive comparator read 85.1 % PCE by `.meas` and 85.2 % by the numpy integration (83.1 % predicted), 0.00 % reverse charge (0.00 % predicted) and 22.0 uA of control current (18.5 uA predicted). Its `dc` run drew 1.9 uA at the `vctl` pin.
 
-The reverse-charge model reads 25 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
+The reverse-charge model reads 26 % low against the late ideal comparator. The ideal comparator at no delay already reads 0.69 % in the bench, which is the switch's gate charge leaving through its drain as the gate rises; the model has no such term. The test that holds this comparison to 20 % stays in as an expected failure.
 
 ### Device line of the schematic netlists
 
@@ -107,11 +107,11 @@ The recorded schematic runs (`check_tt.json`) and the common-gate comparator's t
 | reverse charge, ideal comparator 1 ns late | 5.54 % | 5.66 % | 4.17 % |
 | common-gate comparator at tt, turn-on and turn-off | 3.03 ns, 1.17 ns | 2.99 ns, 1.16 ns | |
 
-Every agreement of the check moves by less than 2 points, against its 20 % bound, and the reverse-charge miss goes from -24.7 % to -26.3 %. The common-gate comparator stays well outside the 0.7 ns turn-off budget. So `check --write`, `comparator --write` and `adc_study` were not run again, and `check_tt.json` and `comparator_cg.json` still hold the old line's figures.
+Every agreement of the check moves by less than 2 points, against its 20 % bound, and the reverse-charge miss goes from -24.7 % to -26.3 %. `check --write` was then run again at commit 5dbc7d0, so `check_tt.json` and the table above hold the new line's figures. The common-gate comparator stays well outside the 0.7 ns turn-off budget, so `comparator --write` and `adc_study` were not run again, and `comparator_cg.json` still holds the old line's figures.
 
 ## Misses
 
-- The reverse-charge model reads 25 % low against the late ideal comparator (above).
+- The reverse-charge model reads 26 % low against the late ideal comparator (above).
 - The common-gate comparator cannot meet the 0.7 ns turn-off budget in this current budget (1.04 to 1.27 ns effective).
 - The quarter-width fault is predicted to pass PCE and Vout/Vpeak (above).
 - One `ac` run of the adaptive comparator takes 75 to 105 s at schematic level, above the 1 minute budgeted for an extracted run, and needs about 35 cycles to settle where the bench settles for 20.
