@@ -9,9 +9,12 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | 9d1d926: 38 primitive cells, 7 benches, 7 planted faults, the guard-ring check, CACE on one parameter | 2 | 154 s | 128 s |
 | 716bae0: the same, with the rectifier sizing study's unit tests (three short ngspice bench runs and one device-table run among them) and `make sizing` | 2 | 254 s | 227 s |
 | 49e3d48: the same with the final adaptive comparator | 2 | 278 s | 251 s |
+| 7daf095: the same, with the ring check's new tests and `make test` making its own Python environment | 2 | about 210 s | 207 s, the installation included |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
 The run of 9d1d926 was made on 2026-12-21 in the same way, pinned to two cores. Its sign-off spent 77 s on the planted faults, each of which rebuilds every cell of the sweep in its copy of the project. The installation of the Python environment (CACE and KLayout among it) took about 25 s.
 
 Both runs of aad6267 were made on 2026-12-21 on an 8-core machine, the first pinned to cores 0 and 1. On two cores the sign-off spent 8 s in LVS and extraction, 11 s in DRC and 13 s on the planted faults, with the groups running side by side.
+
+The run of 7daf095 was made on 2026-12-21 in the same way, with `make test` now installing the Python environment itself, so its time holds the installation. Other simulations were running on the machine's other cores at the same time, and the unit tests took 48 s.
