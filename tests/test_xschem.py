@@ -87,6 +87,38 @@ def test_symbol_reads_back(tools, tmp_path):
     assert [".subckt", "leaf", "d", "g", "s", "b"] in words
 
 
+def test_own_symbol_from_the_library(tools, tmp_path):
+    library = tmp_path / "library"
+    cell_views(library, "leaf", [Device("M1", NFET, NETS, SIZE)])
+    pins = [Pin("a", "in"), Pin("z", "out")]
+    top = write_schematic(library / "top.sch", "top", pins, [
+        Device("x1", "leaf.sym", {"d": "z", "g": "a", "s": "gnd", "b": "gnd"}, {}),
+        Device("x2", "leaf.sym", {"d": "z", "g": "a", "s": "gnd", "b": "gnd"}, {}),
+    ], GENERATOR, library=[library])
+    assert "C {leaf.sym}" in top.read_text()
+
+    spice = netlist(top, tmp_path / "out", library=[library])
+    words = statements(spice)
+    assert ["x1", "z", "a", "gnd", "gnd", "leaf"] in words
+    assert ["x2", "z", "a", "gnd", "gnd", "leaf"] in words
+    assert [line[:2] for line in words].count([".subckt", "leaf"]) == 1
+    assert str(library) not in spice.read_text()
+
+
+def test_own_symbol_outside_the_library_fails(tools, tmp_path):
+    library = tmp_path / "library"
+    cell_views(library, "leaf", [Device("M1", NFET, NETS, SIZE)])
+    leaf = [Device("x1", "leaf.sym", {"d": "z", "g": "a", "s": "gnd", "b": "gnd"}, {})]
+    pins = [Pin("a", "in"), Pin("z", "out")]
+    with pytest.raises(ValueError, match="leaf.sym"):
+        write_schematic(tmp_path / "top.sch", "top", pins, leaf, GENERATOR)
+    assert not (tmp_path / "top.sch").exists()
+
+    top = write_schematic(tmp_path / "top.sch", "top", pins, leaf, GENERATOR, library=[library])
+    with pytest.raises(XschemError, match="leaf.sym"):
+        netlist(top, tmp_path / "out")
+
+
 def test_missing_symbol_fails(tools, tmp_path):
     schematic = cell_views(tmp_path, "garbled", [Device("M1", NFET, NETS, SIZE)])
     schematic.write_text(schematic.read_text().replace(NFET, "sky130_fd_pr/nfet_g5v0dXX10v5.sym"))

@@ -39,6 +39,7 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign
 | `irilay/primitives/` | one module for each primitive |
 | `irilay/checks/rings.py` | the guard-ring check, the one layout check of our own |
 | `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
+| `irilay/blocks/` | the rectifier, its comparator and its bias as device lists of kit devices, written as xschem views and netlists by the build (`doc/rectifier.md`) |
 | `irilay/sizing/` | device tables, the comparator candidates, the rectifier's schematic benches and its sizing (`doc/rectifier_sizing.md`) |
 | `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures) |
 | `irilay/views/` | CACE corner files and the report of a CACE run |
