@@ -1,0 +1,89 @@
+# Rectifier
+
+The rectifier charges the node's storage from the two rails of the yarn network, at DC in either polarity or from the patch at 13.56 MHz. A cross-coupled NMOS pair ties the lower rail to `gnd`, and two PMOS switches, each driven by its own adaptive comparator, connect the higher rail to `vout`. The comparators and their bias run from `vctl` behind an RC filter, and the gate drivers from `vout`. While `dis` is high (the data phase) the bias is off and both PMOS gates are held at `vout`.
+
+The block exists at schematic level. `irilay/blocks/` describes its three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `ra`, `rb` | inout | the two rails, or the patch terminals |
+| `vout` | inout | storage node, supply of the gate drivers and the gate hold |
+| `gnd` | inout | node ground |
+| `vctl` | inout | supply of the comparators, their bias and the ready detector, through the filter |
+| `dis` | in | high in the data phase, a `vout`-domain level, pulled low inside when it is not driven |
+
+The switch gates are the nets `gpa` (switch on `ra`) and `gpb` (switch on `rb`) of the top cell. The block's port named `gnd` needs `set no_auto_gnd` in every deck that instantiates it.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `rectifier` | `ra rb vout gnd vctl dis` | switches, two `cmp_adc`, one `rectifier_bias`, gate hold, `dis` keeper, bias start and ready detector, filter, decoupling |
+| `cmp_adc` | `rail vout gp vctl gnd nbias` | the adaptive comparator and gate driver (`doc/comparator_adc.md`) |
+| `rectifier_bias` | `vctl gnd nbias dis` | resistor reference into a diode-connected NMOS, off while `dis` is high |
+
+## Devices as drawn
+
+Every device is a kit device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`, `res_xhigh_po`), and each is checked by the primitive that will draw it, so a size the layout cannot draw is refused before any view is written. Our own cells are instantiated without `m=`, once for each copy.
+
+| Device | Size | As drawn |
+|---|---|---|
+| high side `MPA`, `MPB` | 280 um, L 0.5 um | 14 fingers of 20 um |
+| low side `MNA`, `MNB` | 130 um, L 0.5 um | 10 fingers of 13 um |
+| comparator bias units `XU11` to `XU41` | 4.2 um / 2 um | eight separate instances, one width constant (`BIAS_UNIT_W_UM`) |
+| comparator charge-sharing capacitor | 32 um by 32 um in the study | two units of 22.6 um by 22.6 um (2070 fF against 2067 fF) |
+| bias resistor `R1` | `res_xhigh_po_0p35`, 200 um | 8 segments of 25 um |
+| `vctl` filter | `res_xhigh_po_1p41` 2 um and two MIM units of 30 um | as in the study |
+| decoupling | sixteen MIM units of 30 um | as in the study |
+
+The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in module constants of `irilay/blocks/rectifier.py`. Even finger counts put sources on both outer stripes, so each rail sees the smaller number of drain stripes, and fingers of 13 to 20 um lie inside the range of finger widths (10 to 25 um) of the primitive sweep that sign-off judges. The study's netlists took about 25 um per finger and rounded the count (11 and 5), which puts the PMOS fingers off the drawing step and gives both switches an odd count. The study's 32 um capacitor is over the kit's 30 um MIM side. Folding the bias resistor adds heads and end trims that lower its value by 0.15 % at tt. Otherwise the comparator and the bias are the study's decks (`irilay/sizing/spice/`) device for device, and a unit test holds them so. The study's comparator deck gave no junction geometry, where the kit's symbols now give each device its drain and source areas.
+
+## Return from the data phase
+
+After a data phase `vout` may sit at 3.0 V while the basestation drives the rails to 3.3 V and 0 V and `dis` falls. The storage then carries the 1 mA load alone, and falls by 0.1 V/us, until the switch on the 3.3 V rail conducts. The block adds four small circuits for this case.
+
+- **Keeper.** `MK` (NMOS 0.42 um / 20 um) pulls `dis` to `gnd`, gated by `disb`, the inverted `dis` that also drives the hold. From 0 V and with `dis` undriven, `disb` follows `vout` and `dis` stays low, so the rectifier runs while the core is unpowered or in reset. Once `dis` is driven high, `disb` falls and the keeper turns off, so the data phase draws no current through it. A driver of `dis` has to supply at most 3.1 uA, at 0.99 V, before the inverter switches.
+- **Bias start.** `MSA` (gate `dis`) and `MSB` (gate `rdy`, PMOS 0.42 um / 2 um) in series charge `nbias` from `vcf` with up to 10 uA while `dis` is low and the bias is not ready. The resistor reference alone needs about 350 ns to bring `nbias` within 2 % of its value, because it charges the comparators' bias decoupling with about 2 uA.
+- **Ready detector.** Two replicas of the reference diode (`MQ1`, `MQ2`, NMOS 4.2 um / 2 um on `nbias`) pull `det` down against `MQP` (PMOS 0.42 um / 20 um from `vcf`, gate `rdy`). Two inverters give `rdy` and `nrdy`. Once `rdy` rises, `MQP` turns off, so the detector latches and draws no static current while the rectifier runs (below 1 pA in `MQP` 3 us after `dis` falls, at tt). `MQS` resets `det` while `dis` is high. The bias branch itself has no zero-current state, because it is a resistor into a diode.
+- **Gate hold.** `run` is NOR(`dis`, `nrdy`) from `vout`, and `MHA`, `MHB` (PMOS 2 um) hold `gpa` and `gpb` at `vout` while `run` is low, that is while `dis` is high or the bias is not ready.
+
+Ready comes when the replicas carry more than the pull-up, which is 0.32 to 0.57 of their settled current over the three corners and `vctl` from 2.5 to 3.5 V. Ready therefore always comes, and in the resume runs below it comes once `nbias` has passed its settled value.
+
+| Corner | `vctl` 2.5 V | 3.0 V | 3.5 V |
+|---|---|---|---|
+| tt 27 C | 0.33 | 0.42 | 0.49 |
+| ss -40 C | 0.36 | 0.48 | 0.57 |
+| ff 85 C | 0.32 | 0.39 | 0.46 |
+
+The fractions are from `python3 -m irilay.blocks.resume --margin 2.5 3.0 3.5` (an operating point with `det` held at half `vctl` and `MQP`'s gate low), run on 2026-12-21 at commit ade947e. The keeper figure is from a DC sweep of `dis` from 0 to 3 V with `vout` and `vctl` at 3.0 V and the rails driven, at tt. The start current's peak and the current in `MQP` are from the tt resume run below with those device currents saved. Both decks are under `build/` and not kept (same date and commit).
+
+### Resume runs
+
+`python3 -m irilay.blocks.resume` runs the case at the three corners in both polarities, two ngspice processes at a time, one thread each. The storage (10 nF, 1 mA sink) and the package (1 nH and 0.1 Ohm on each of `vout`, `vctl` and `gnd`) start at 3.0 V with `dis` high, the rails are driven to 3.3 V and 0 V from a floating source with 1 MOhm from one of its terminals to ground, and `dis` falls with a 1 ns edge 20 ns into the run. The filtered supply `vcf` is also started at 3.0 V, because without it the operating point of the study's block at ss_cold put it at 19 V. Each run lasts 3 us after `dis` falls, at a 200 ps maximum step. Times are counted from `dis` crossing half its swing.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| largest fall of the storage (mV), limit 30 | 5.73 | 6.16 | 5.29 |
+| hold released (ns) | 55.6 | 58.9 | 50.8 |
+| `nbias` first within 2 % of its final value (ns) | 48.1 | 50.7 | 43.7 |
+| `nbias` within 5 % for good (ns) | 58.0 | 77.0 | 55.2 |
+| `nbias` at release above its final value (mV) | 51 | 50 | 52 |
+| final `nbias` (V) | 0.894 | 0.987 | 0.810 |
+| largest gate drive while held (mV) | 0.06 | 0.05 | 0.08 |
+| largest gate drive of the switch on the 0 V rail (mV) | 6.1 | 5.6 | 6.5 |
+
+Both polarities give the same figures to within 0.01 mV of storage fall, 0.2 ns and 1 mV of `nbias`, and the table shows the larger of the two. Ready comes while the start current overshoots `nbias` by about 50 mV, and `nbias` stays within 5 % of its final value from 2 to 18 ns after the release. The 5 % band is used because the switching of the comparators' timer moves `nbias` by up to about 3 % during the first few hundred ns.
+
+The same runs with the hold on `dis` alone (variant `dis_hold`: `MHA`, `MHB` gated by `disb`, the rest as built) and with the sizing study's block (variant `study`: no bias start, no ready detector, hold on `dis` alone) give:
+
+| Storage fall (mV) | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| as built | 5.73 | 6.16 | 5.29 |
+| hold on `dis` alone | 5.73 | 6.16 | 5.29 |
+| the study's block | 27.0 | 33.3 | 23.6 |
+
+In the study's block `nbias` reaches 2 % of its final value after 350 to 370 ns, and the storage falls past the 30 mV limit at ss -40 C. The bias start is what brings the fall to about 6 mV. The hold itself changes nothing in these runs. The switch on the 0 V rail never conducts in any variant, its gate staying within 7 mV of `vout`, because the comparator's `sense` node can rise only through `M1`, whose source is the rail. The hold is there for a comparator whose state is not yet valid, as the architecture asks.
+
+The hold cannot overpower a comparator that drives its gate: the driver's last NMOS is 16 um wide against the hold's 2 um PMOS. It holds here because no comparator drives its gate before ready comes. In one trial with half the start current (`MSB` at L 4 um, the same command with `--variant ready --corner tt ss_cold --polarity 1`, on the working tree before ade947e), ready came at 86 ns at tt, and the comparator on the 3.3 V rail had already pulled its gate 3.0 V below `vout` while the hold was on (at ss -40 C it had not). The start current must therefore stay high enough that ready comes before the comparators act.
+
+The figures above are from `python3 -m irilay.blocks.resume`, run on 2026-12-21 at commit ade947e, which writes its run folders and `figures.json` under `build/blocks/resume/`.
