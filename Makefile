@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CACE ?= cace
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/rectifier.toml
 BUILD = build
 VENV ?= .venv
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
@@ -20,6 +20,7 @@ layouts:
 # BENCH DECKS from their generator
 decks:
 	$(PYTHON) -m irilay.measure.ron --decks sw_n_w200_fw20_l0p5 sw_p_w300_fw25_l0p5
+	$(PYTHON) -m irilay.measure.rectifier_decks
 
 # COMMITTED VIEWS refreshed from the build
 views:

@@ -59,7 +59,6 @@ def waves(gate_a=GATE_ON, gate_b=GATE_OFF_AT_CROSSING, cycles=CYCLES):
         "gate_b": periodic(gate_b, time, half),
         "pin_a": pin_a,
         "pin_b": periodic(PIN_MA, time, half) * 1e-3,
-        "source": -pin_a,                      # a floating source: what enters ra leaves its + terminal
         "storage": np.full_like(time, VOUT),
         "load": np.full_like(time, 1e-3),
         "store": np.zeros_like(time),
@@ -154,7 +153,6 @@ def supply_waves(start=0.0, cycles=4, peak_negative=None):
         "gate_a": storage, "gate_b": storage,
         "pin_a": np.maximum(across, 0) / R_SOURCE,
         "pin_b": np.maximum(-across, 0) / R_SOURCE,
-        "source": -across / R_SOURCE,
         "storage": storage,
         "load": np.full_like(time, I_LOAD),
         "store": np.full_like(time, C_STORE * RAMP),
@@ -199,11 +197,38 @@ def test_peak_is_the_larger_half(negative):
     assert result["vpeak_v"] == pytest.approx(max(VPEAK, negative), rel=1e-9)
 
 
-def test_source_sense_swapped_fails():
+def test_pin_sense_swapped_fails():
     data = supply_waves()
-    data["source"] = -data["source"]
+    data["pin_a"], data["pin_b"] = -data["pin_a"], -data["pin_b"]
     with pytest.raises(rectifier.RectifierError, match="sense"):
         rectifier.figures(data, PERIOD, 0.0, 4)
+
+
+# PCE ABOVE 100 % is a broken run
+
+def load_for(pce_pct, start_cycles=0, cycles=4):
+    """The load current at which the closed-form waveforms read pce_pct over the given cycles."""
+    duration = cycles * PERIOD
+    v0 = V_START + RAMP * start_cycles * PERIOD
+    v1 = v0 + RAMP * duration
+    supplied = VPEAK ** 2 / (2 * R_SOURCE) * duration
+    stored = C_STORE / 2 * (v1 ** 2 - v0 ** 2)
+    return (pce_pct / 100 * supplied - stored) / ((v0 + v1) / 2 * duration)
+
+
+@pytest.mark.parametrize("pce_pct, passes", [(99.99, True), (100.01, False)])
+def test_pce_at_100(tmp_path, capsys, pce_pct, passes):
+    data = supply_waves()
+    data["load"] = np.full_like(data["time"], load_for(pce_pct))
+    path = write_raw(tmp_path / "supply.raw", data)
+    status = run(path, "--cycles", "4")
+    out, err = capsys.readouterr()
+    if passes:
+        assert status == 0
+        assert printed(out)["pce_pct"] == pytest.approx(pce_pct, rel=1e-5)
+    else:
+        assert status == 1
+        assert "(PCE 100.01" in err and "broken" in err
 
 
 # NGSPICE RAW FILE of the same hand waveforms
@@ -231,8 +256,6 @@ def test_ngspice_raw(tmp_path, capsys):
         f"VRB sb 0 {pwl(time, data['rail_b'])}",
         "VMB sb rb 0",
         f"IB rb 0 {pwl(time, data['pin_b'])}",
-        f"ISRC 0 s1 {pwl(time, data['source'])}",
-        "VSRC s1 0 0",
         f"VOUT vout 0 {VOUT}",
         "VGND node_gnd 0 0",
         f"VSP sp 0 {VOUT}",
@@ -362,3 +385,131 @@ def test_module_exits_nonzero(tmp_path):
     )
     assert result.returncode == 1
     assert "is missing" in result.stderr
+
+
+# POST SCRIPT of a sign-off run
+
+LOG = """pce_pct = {pce}
+control_ua = 2.1294760000e+01
+rf_period_ns = {period_ns}
+settle_cycles = {settle}
+measured_cycles = 2.0000000000e+01
+"""
+
+
+def run_folder(tmp_path, data=None, pce="8.5e+01", period_ns=f"{PERIOD * 1e9:.10e}", settle="1.0000000000e+00",
+               measured="2.0000000000e+00"):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    log = LOG.format(pce=pce, period_ns=period_ns, settle=settle).replace("2.0000000000e+01\n", measured + "\n")
+    (folder / "run.log").write_text(log)
+    write_raw(folder / "run.raw", supply_waves(cycles=4) if data is None else data)
+    return folder
+
+
+def expected_pce(start_cycles, cycles):
+    start, stop = start_cycles * PERIOD, (start_cycles + cycles) * PERIOD
+    v0, v1 = V_START + RAMP * start, V_START + RAMP * stop
+    loaded = I_LOAD * (v0 + v1) / 2 * (stop - start)
+    return 100 * (loaded + C_STORE / 2 * (v1 ** 2 - v0 ** 2)) / (VPEAK ** 2 / (2 * R_SOURCE) * (stop - start))
+
+
+def test_post(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    assert rectifier.main(["--post", "--run-dir", str(folder)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pce_numpy_pct"] == pytest.approx(expected_pce(1, 2), rel=1e-4)
+    assert figures["pce_difference_pct"] == pytest.approx(85 - expected_pce(1, 2), rel=1e-3)
+    assert figures["ground_mv"] == pytest.approx(1e3 * GROUND)
+    assert "pce_pct" not in figures
+
+
+def test_post_from_signoff_dir(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path)))
+    assert rectifier.main(["--post"]) == 0
+    assert printed(capsys.readouterr().out)["pce_numpy_pct"] == pytest.approx(expected_pce(1, 2), rel=1e-4)
+
+
+def test_post_without_run_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rectifier.main(["--post"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options", [["run.raw"], ["--cycles", "2"], ["--period", "1e-7"]])
+def test_post_takes_no_window(tmp_path, options):
+    with pytest.raises(SystemExit) as stop:
+        rectifier.main(["--post", "--run-dir", str(tmp_path)] + options)
+    assert stop.value.code != 0
+
+
+def test_post_missing_raw(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.raw").unlink()
+    assert rectifier.main(["--post", "--run-dir", str(folder)]) == 1
+    assert "run.raw is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("content", [b"", b"Title: ac\nNo. Variables: 3\ngarbage\n", bytes(range(256)) * 8])
+def test_post_garbled_raw(tmp_path, capsys, content):
+    folder = run_folder(tmp_path)
+    (folder / "run.raw").write_bytes(content)
+    assert rectifier.main(["--post", "--run-dir", str(folder)]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_post_missing_log(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").unlink()
+    assert rectifier.main(["--post", "--run-dir", str(folder)]) == 1
+    assert "run.log is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("settle", "1.5000000000e+00", "not a whole number"),
+    ("measured", "2.5000000000e+00", "not a whole number"),
+    ("period_ns", "nan", "not a finite number"),
+    ("pce", "abc", "not a number"),
+    ("measured", "4.0000000000e+00", "past the data"),
+])
+def test_post_bad_log(tmp_path, capsys, field, value, message):
+    folder = run_folder(tmp_path, **{field: value})
+    assert rectifier.main(["--post", "--run-dir", str(folder)]) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pce, passes", [("9.9990000000e+01", True), ("1.0001000000e+02", False)])
+def test_post_printed_pce_at_100(tmp_path, capsys, pce, passes):
+    folder = run_folder(tmp_path, pce=pce)
+    status = rectifier.main(["--post", "--run-dir", str(folder)])
+    if passes:
+        assert status == 0
+    else:
+        assert status == 1
+        assert "above 100 %" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pce_pct, passes", [(99.99, True), (100.01, False)])
+def test_post_numpy_pce_at_100(tmp_path, capsys, pce_pct, passes):
+    data = supply_waves(cycles=4)
+    data["load"] = np.full_like(data["time"], load_for(pce_pct, 1, 2))
+    folder = run_folder(tmp_path, data=data)
+    status = rectifier.main(["--post", "--run-dir", str(folder)])
+    out, err = capsys.readouterr()
+    if passes:
+        assert status == 0
+        assert printed(out)["pce_numpy_pct"] == pytest.approx(pce_pct, rel=1e-5)
+    else:
+        assert status == 1
+        assert "broken" in err
+
+
+@pytest.mark.parametrize("ground, passes", [(0.011e-3, True), (0.009e-3, False)])
+def test_post_ground_must_move(tmp_path, capsys, ground, passes):
+    data = supply_waves(cycles=4)
+    data["ground"] = np.full_like(data["time"], ground)
+    folder = run_folder(tmp_path, data=data)
+    status = rectifier.main(["--post", "--run-dir", str(folder)])
+    assert status == (0 if passes else 1)
+    if not passes:
+        assert "no_auto_gnd" in capsys.readouterr().err

@@ -1,16 +1,18 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, read_figure
 
 GATE_ON_V = 0.5            # a switch conducts while its gate is more than this below vout
 WHOLE_CYCLE_SLACK = 1e-6   # of a period, for window edges and whole-cycle checks
+MIN_GROUND_MV = 0.01       # the block's ground must move through the package, or no_auto_gnd is missing
 
-# BENCH VECTORS; currents are positive into the named pin, and into the source's + terminal
+# BENCH VECTORS; currents are positive into the named pin
 VECTORS = {
     "rail_a": "v(ra)",
     "rail_b": "v(rb)",
@@ -20,7 +22,6 @@ VECTORS = {
     "gate_b": "v(x1.gpb)",
     "pin_a": "i(vma)",
     "pin_b": "i(vmb)",
-    "source": "i(vsrc)",
     "storage": "v(sp)",
     "load": "i(vml)",
     "store": "i(vms)",
@@ -183,13 +184,17 @@ def figures(waves, period, start, cycles):
     time = part["time"]
     duration = time[-1] - time[0]
 
-    # power
-    across = part["rail_a"] - part["rail_b"]
-    supplied = -energy(time, across, part["source"])
+    # power at the rail pins, so that the bench's common-mode resistor is no part of the input
+    supplied = energy(time, part["rail_a"], part["pin_a"]) + energy(time, part["rail_b"], part["pin_b"])
     if supplied <= 0:
-        raise RectifierError(f"the source delivers {supplied:.3g} J over the window, so there is no efficiency; "
-                             f"either the block returns more than it takes or {VECTORS['source']} has the wrong sense")
+        raise RectifierError(f"the rails deliver {supplied:.3g} J over the window, so there is no efficiency; "
+                             f"either the block returns more than it takes or {VECTORS['pin_a']} and "
+                             f"{VECTORS['pin_b']} have the wrong sense")
     delivered = energy(time, part["storage"], part["load"]) + energy(time, part["storage"], part["store"])
+    if delivered > supplied:
+        raise RectifierError(f"the block delivers {delivered:.6g} J over the window against {supplied:.6g} J "
+                             f"supplied (PCE {100 * delivered / supplied:.3f} %), which no rectifier can; "
+                             "the run is broken")
 
     # charge
     forward_a, reverse_a = rail_charges(part, "rail_a", "gate_a", "pin_a")
@@ -202,7 +207,7 @@ def figures(waves, period, start, cycles):
     # output
     output = part["vout"] - part["ground"]
     level = mean(time, output)
-    peak = np.max(np.abs(across))
+    peak = np.max(np.abs(part["rail_a"] - part["rail_b"]))
     if level <= 0:
         raise RectifierError(f"mean vout {level:.3g} V is not positive")
     if peak <= 0:
@@ -227,6 +232,43 @@ def measure(path, period, start, cycles):
     return figures(read_raw(path), period, start, cycles)
 
 
+# POST SCRIPT of a sign-off run
+
+def whole(value, name, origin):
+    if value != round(value):
+        raise RectifierError(f"{origin}: {name} = {value:g} is not a whole number of cycles")
+    return int(round(value))
+
+
+def post(run_dir):
+    """The numpy figures of one ac run, its window as the deck printed it in run.log."""
+    if not run_dir:
+        raise RectifierError("no run folder: SIGNOFF_DIR is not set and --run-dir was not given")
+    run_dir = Path(run_dir)
+    log = run_dir / "run.log"
+    period = read_figure(log, "rf_period_ns", RectifierError) * 1e-9
+    settle = whole(read_figure(log, "settle_cycles", RectifierError), "settle_cycles", log)
+    cycles = whole(read_figure(log, "measured_cycles", RectifierError), "measured_cycles", log)
+    printed_pce = read_figure(log, "pce_pct", RectifierError)
+    if printed_pce > 100:
+        raise RectifierError(f"{log}: pce_pct = {printed_pce:g} by .meas, above 100 %, so the run is broken")
+
+    waves = read_raw(run_dir / "run.raw")
+    start = settle * period
+    results = figures(waves, period, start, cycles)
+    inside = (waves["time"] >= start) & (waves["time"] <= start + cycles * period)
+    ground_mv = 1e3 * np.max(np.abs(waves["ground"][inside]))
+    if ground_mv < MIN_GROUND_MV:
+        raise RectifierError(f"the block's gnd moves by {ground_mv:.3g} mV only, so it bypasses the package; "
+                             "is no_auto_gnd set?")
+    return {
+        "pce_numpy_pct": results["pce_pct"],
+        "pce_difference_pct": printed_pce - results["pce_pct"],
+        **{name: value for name, value in results.items() if name != "pce_pct"},
+        "ground_mv": ground_mv,
+    }
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -234,21 +276,36 @@ def main(argv=None):
         prog="python3 -m irilay.measure.rectifier",
         description="Efficiency, reverse charge, Vout/Vpeak and drift of the rectifier's ac bench "
                     "from its raw file, over whole RF cycles.")
-    parser.add_argument("raw", help="ngspice raw file of the ac bench")
-    parser.add_argument("--period", type=float, required=True, help="RF period, s")
-    parser.add_argument("--start", type=float, required=True, help="window start, s")
-    length = parser.add_mutually_exclusive_group(required=True)
+    parser.add_argument("raw", nargs="?", help="ngspice raw file of the ac bench")
+    parser.add_argument("--period", type=float, help="RF period, s")
+    parser.add_argument("--start", type=float, help="window start, s")
+    length = parser.add_mutually_exclusive_group()
     length.add_argument("--cycles", type=int, help="window length in whole periods")
     length.add_argument("--stop", type=float, help="window end, s (must be whole periods after the start)")
+    parser.add_argument("--post", action="store_true",
+                        help="post script of a sign-off run: run.raw and the window printed in run.log, "
+                             "both in $SIGNOFF_DIR or --run-dir")
+    parser.add_argument("--run-dir", help="run folder for --post (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
+    window = (args.raw, args.period, args.start, args.cycles, args.stop)
+    if args.post and any(value is not None for value in window):
+        parser.error("--post takes its raw file and window from the run folder")
+    if not args.post:
+        if args.run_dir:
+            parser.error("--run-dir goes with --post")
+        if args.raw is None or args.period is None or args.start is None or (args.cycles, args.stop) == (None, None):
+            parser.error("give a raw file, --period, --start and --cycles or --stop (or --post)")
 
     try:
-        cycles = args.cycles
-        if cycles is None:
-            if not (math.isfinite(args.period) and args.period > 0):
-                raise RectifierError(f"period {args.period!r} is not a positive time")
-            cycles = cycles_between(args.start, args.stop, args.period)
-        results = measure(args.raw, args.period, args.start, cycles)
+        if args.post:
+            results = post(args.run_dir or os.environ.get("SIGNOFF_DIR"))
+        else:
+            cycles = args.cycles
+            if cycles is None:
+                if not (math.isfinite(args.period) and args.period > 0):
+                    raise RectifierError(f"period {args.period!r} is not a positive time")
+                cycles = cycles_between(args.start, args.stop, args.period)
+            results = measure(args.raw, args.period, args.start, cycles)
     except RectifierError as error:
         print(f"rectifier: error: {error}", file=sys.stderr)
         return 1

@@ -41,9 +41,10 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign
 | `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
 | `irilay/blocks/` | the rectifier, its comparator and its bias as device lists of kit devices, written as xschem views and netlists by the build (`doc/rectifier.md`) |
 | `irilay/sizing/` | device tables, the comparator candidates, the rectifier's schematic benches and its sizing (`doc/rectifier_sizing.md`) |
-| `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures) |
+| `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures, the rectifier's efficiency and reverse charge from its raw file) and the rectifier's deck writer |
 | `irilay/views/` | CACE corner files and the report of a CACE run |
 | `benches/primitives/` | bench schematics, the decks netlisted from them, and their hand figures |
+| `benches/rectifier/` | the rectifier's `ac`, `dc` and `dcstart` testbenches and the decks netlisted from them |
 | `cace/` | CACE datasheets, their templates and post-processing scripts |
 | `xschem/`, `netlist/` | generated symbols, schematics and netlists, committed and compared with each build |
 | `signoff/` | sign-off configurations, locked limits and `pending`, the list of what is not met yet |

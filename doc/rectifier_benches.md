@@ -57,7 +57,7 @@ Reverse charge is the current out of a rail pin while that rail is below `vout` 
 
 ## Measurement from the raw file
 
-`python3 -m irilay.measure.rectifier RAW --period P --start T0 --cycles N` (or `--stop T1`) prints the figures of a window of whole cycles. The waveforms are taken as linear between samples. Each interval is split where a condition of the reverse or forward charge changes, and products of voltage and current are integrated exactly for linear pieces, so a hand-written piecewise-linear waveform gives its closed-form charge. The script exits with status 1 on a missing or unreadable file, a missing vector, a raw file without a time axis, a window that is not whole cycles or leaves the data, and a source whose current sense makes it absorb power.
+`python3 -m irilay.measure.rectifier RAW --period P --start T0 --cycles N` (or `--stop T1`) prints the figures of a window of whole cycles. The waveforms are taken as linear between samples. Each interval is split where a condition of the reverse or forward charge changes, and products of voltage and current are integrated exactly for linear pieces, so a hand-written piecewise-linear waveform gives its closed-form charge. The input power is taken at the two rail pins (`v(ra)` times `i(vma)` plus `v(rb)` times `i(vmb)`), which in these benches equals the source's power. The script exits with status 1 on a missing or unreadable file, a missing vector, a raw file without a time axis, a window that is not whole cycles or leaves the data, rail currents whose sense makes the rails absorb power, and a window in which the block delivers more energy than the rails supplied (a PCE above 100 %).
 
 ## Simulator settings
 

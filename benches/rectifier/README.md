@@ -1,0 +1,69 @@
+# Rectifier benches
+
+The benches are the xschem schematics `ac.sch`, `dc.sch` and `dcstart.sch`, each drawn around the block's symbol `rectifier.sym` as `x1`. The decks that signoff runs (`ac.sp`, `dc.sp`, `dcstart.sp`) are their netlists, written by xschem through `deck(bench)` in `irilay/measure/rectifier_decks.py` and committed. A unit test holds each one equal to a fresh netlist.
+
+```
+python3 -m irilay.measure.rectifier_decks           # every deck; or name some of ac, dc, dcstart
+```
+
+As for the primitive benches, the block's symbol goes in as a primitive, so a deck holds the instance line `x1 ra rb vout node_gnd vctl dis rectifier` and no copy of the block. Until the block's views are committed, the symbol is made from the ports alone (`ra rb vout gnd vctl dis`). Once `xschem/rectifier.sym` exists it is used, and the writer refuses it if its pins differ from those ports. A deck sets no corner or temperature, and the DC benches take their rail voltage from `{vdd}` and their sign from the parameter `polarity`.
+
+To open a bench in xschem, start it in this folder, where `xschemrc` adds `xschem/` to the kit's symbol path.
+
+## Circuit around the block
+
+| Part | Elements | Nets |
+|---|---|---|
+| Source | `VSRC` floating across the rails, with 1 MOhm (`RCM`) from its `sb` terminal to ground | `sa`, `sb` |
+| Rail pins | 0 V sources `VMA`, `VMB`, positive into the block | `ra`, `rb` |
+| `dis` | tied to the block's ground by `VDIS` | `dis` |
+| Package | 0.1 Ohm and 1 nH on each of `vout`, `vctl` and the block's ground, `VMC` in the `vctl` path | `pv`, `pc`, `pcs`, `pg` |
+| Storage | 10 nF (`CS`) through `VMS` (`ac` and `dcstart` only) | `sp`, `cs` |
+| Load | 1 mA (`IL`) through `VML` | `sp`, `ld` |
+
+The block's ground pin is the net `node_gnd`, reached from ground through the package. It must not be named `gnd`, because ngspice joins that name to node 0, and the block's own port `gnd` needs `set no_auto_gnd` in every run (`[spice] init` in `signoff/rectifier.toml`). Without the 1 MOhm the floating source has no DC path to ground, and runs of the sizing study's benches without it jumped to tens of volts in their first picosecond.
+
+Every current is read at a pin of the block or at a bench element, never inside the block, because device names change after extraction. The input power is taken at the rail pins, `v(ra) i(vma) + v(rb) i(vmb)`, so the 1 MOhm resistor's loss is no part of it.
+
+## Benches
+
+| | `ac` | `dc` | `dcstart` |
+|---|---|---|---|
+| Source | 3.8 V peak at 13.56 MHz | `polarity` times `vdd` (3.3 V), up from 0 V in 1 ns | the same |
+| Storage | 10 nF | none | 10 nF |
+| Start of `vout` and `vctl` | 3.04 V (0.80 of the peak), by `.ic` | 3.25 V, by `.ic` | 0 V, by `.ic` |
+| Length | 20 RF cycles to settle, 20 measured | 10 RF cycles to settle, 4 measured | until the storage passes 3 V, at most 40 us |
+| Maximum step | 100 ps | 200 ps | 1 ns |
+
+Every bench uses gear integration, because the package's GHz mode rings from step to step under trapezoidal integration. The `ac` bench starts below the 0.82 row, so the window's mean output can pass it only if the switches deliver charge.
+
+The DC benches raise the source from 0 V rather than starting with the rails at 3.3 V. With the rails at 3.3 V at the operating point, three of twelve runs on the stand-in block (below) converged to a state that no circuit can reach: the comparators' filtered supply (`x1.vcf`) at 19 V (`dc`, ss_cold, polarity -1), 32 V (`dcstart`, tt, polarity -1) and -3.0 V (`dcstart`, ff_hot, polarity 1). Those runs read 2.7 % efficiency, never crossed 3 V, and crossed in 0.23 us, against 97.2 to 97.9 % and 1.5 to 1.7 us for the others.
+
+| Figure | Bench | Made by | Meaning |
+|---|---|---|---|
+| `pce_pct` | `ac` | `.meas` | load power (storage voltage times load current) plus the storage's change of energy over the window, over the mean input power |
+| `pce_numpy_pct` | `ac` | post script | the same ratio integrated again from the raw file, the storage's energy from its own voltage and current |
+| `vout_ratio` | `ac` | post script | mean of `vout` less the block's ground over the source's peak |
+| `reverse_pct` | `ac` | post script | reverse charge over forward charge, both rails, as in the sizing study's benches |
+| `drift_pct` | `ac` | post script | change of the storage voltage over the window, relative to mean `vout` |
+| `efficiency_pct` | `dc` | `.meas` | load power over input power |
+| `control_ua` | `dc` | `.meas` | mean current into the block at the high rail pin, less the mean load current |
+| `vctl_ua` | `dc` | `.meas` | mean current into the `vctl` pin |
+| `t_3v_us` | `dcstart` | `.meas` | time at which the storage passes 3 V, or 40 when it never does |
+
+At DC all of the block's current enters at the high rail and leaves at the low rail, so the current at the high rail pin less the load counts every control branch, whether fed from the rail, from `vout` or from `vctl`. The `ac` bench also prints `control_ua`, which there is the `vctl` pin's current alone.
+
+## Post script
+
+`python3 -m irilay.measure.rectifier --post` runs after each `ac` run. It reads the window from the deck's printed `rf_period_ns`, `settle_cycles` and `measured_cycles`, and `pce_pct`, in `$SIGNOFF_DIR/run.log`, and the waveforms from `$SIGNOFF_DIR/run.raw` (or `--run-dir DIR`). It prints `pce_numpy_pct`, `pce_difference_pct` (`pce_pct` less `pce_numpy_pct`), `vout_ratio`, `reverse_pct`, `drift_pct`, the charges per cycle, the powers, `vout_v`, `vpeak_v` and `ground_mv`.
+
+It exits with status 1 and a message on a missing run folder, a missing or garbled `run.log` or `run.raw`, a window figure that is missing, not finite or not a whole number of cycles, a window that leaves the data, a block ground that moves by less than 10 uV (the mark of a run without `no_auto_gnd`), and a window in which the block delivers more energy than the rails supplied, by either measure. A PCE above 100 % is a broken run, not a pass.
+
+## Step and length
+
+The runs below were made with `signoff sim` on 2026-12-21, on a stand-in for the block (`python3 -m irilay.sizing.schematic --cmp cmp_adc --wp 280 --wn 130` with the study's `cmp_adc.spice` and `bias.spice`), at tt and from commit ff53bf0 with these benches.
+
+- `ac`, one 80-cycle run at each maximum step, `pce_pct` over the bench's window (cycles 20 to 40): 85.015 % at 50 ps, 85.010 % at 100 ps and 85.002 % at 200 ps. The run at 200 ps took 137 s against 147 s at 100 ps, because the switching edges set the step, so the bench keeps 100 ps.
+- `ac`, the same 100 ps run over later windows: `pce_numpy_pct` 85.09, 85.25 and 85.04 % and `vout_ratio` 0.877, 0.895 and 0.902 over cycles 20 to 40, 40 to 60 and 60 to 80. Over cycles 0 to 10 the comparators are still adapting (31 % reverse charge), and over 10 to 20 they read 0.81 %.
+- `dc`, the mean of the control current over windows of a 3 us run: 11.545 uA from 0.6 us on at tt (polarity 1), 9.747 uA at ss_cold and 13.973 uA at ff_hot (polarity -1), with the windows before 0.6 us up to 4.7 uA higher while the comparators start. The bench's window (0.74 to 1.03 us) reads the same figures, and a run at 50 ps reads the same efficiency and control current to five digits.
+- `dcstart`, `t_3v_us` at tt: 1.5923 and 1.5930 us (polarity 1 and -1) at 1 ns, against 1.5942 and 1.5944 us at 200 ps.
