@@ -1,29 +1,32 @@
-# Irilay: draw every primitive, then judge it with signoff.
+# Irilay: draw every primitive and block, then judge them with signoff.
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
-CACE ?= cace
 CONFIGS = signoff/primitives.toml signoff/rectifier.toml
 BUILD = build
 VENV ?= .venv
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV_BIN = $(abspath $(VENV))/bin
+PYTHON ?= $(VENV_BIN)/python
+CACE ?= $(VENV_BIN)/cace
+
+# signoff runs the bench post scripts as python3, which must be the environment's
+export PATH := $(VENV_BIN):$(PATH)
 
 .PHONY: all env layouts views decks rings sizing signoff cace test clean
 
 all: decks signoff
 
 # LAYOUTS, SCHEMATICS AND NETLISTS from source
-layouts:
+layouts: env
 	$(PYTHON) -m irilay.build --out $(BUILD)
 
 # BENCH DECKS from their generator
-decks:
+decks: env
 	$(PYTHON) -m irilay.measure.ron --decks sw_n_w200_fw20_l0p5 sw_p_w300_fw25_l0p5
 	$(PYTHON) -m irilay.measure.rectifier_decks
 
 # COMMITTED VIEWS refreshed from the build
-views:
+views: env
 	rm -rf $(BUILD)/views
 	$(PYTHON) -m irilay.build --out $(BUILD)/views
 	mkdir -p xschem netlist
@@ -32,11 +35,11 @@ views:
 	cp $(BUILD)/views/netlist/*.spice netlist/
 
 # GUARD RINGS of every power switch and comparator
-rings:
+rings: env
 	@set -e; for gds in $(BUILD)/gds/sw_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
 # RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs
-sizing:
+sizing: env
 	$(PYTHON) -m irilay.sizing.rectifier
 	$(PYTHON) -m irilay.sizing.check
 
@@ -46,7 +49,7 @@ signoff: layouts
 	done
 
 # CACE on one parameter of the primitives datasheet, at schematic level
-cace:
+cace: env
 	rm -rf $(BUILD)/cace
 	$(PYTHON) -m irilay.views.cace corners $(BUILD)/cace/corners
 	mkdir -p "$$HOME/.xschem"
@@ -65,14 +68,11 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/cace --version
 	touch $@
 
-test: export PATH := $(VENV_BIN):$(PATH)
-test: PYTHON = $(VENV_BIN)/python
-test: CACE = $(VENV_BIN)/cace
-test: env layouts
+test: layouts
 	$(PYTHON) -m pytest -q
-	$(MAKE) rings PYTHON=$(PYTHON)
-	$(MAKE) sizing PYTHON=$(PYTHON)
-	$(MAKE) cace PYTHON=$(PYTHON) CACE=$(CACE)
+	$(MAKE) rings
+	$(MAKE) sizing
+	$(MAKE) cace
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

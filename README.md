@@ -11,7 +11,7 @@ make          # draw every layout, netlist and bench deck, then run signoff on e
 make test     # the same build, one CACE parameter, the unit tests, and the same sign-off
 ```
 
-`make test` first makes its own Python environment in `.venv` (the project with its test and characterisation extras, CACE among them) when it is missing or older than `pyproject.toml`, so it needs nothing installed by hand beyond the tools below. `make env` makes that environment alone. `make cace` runs the CACE parameter on its own and prints its report, which names the CACE version and the run.
+Both first make their own Python environment in `.venv` (the project with its test and characterisation extras, CACE among them) when it is missing or older than `pyproject.toml`, and run every Python step in it, so they need nothing installed by hand beyond the tools below. `make env` makes that environment alone. `make cace` runs the CACE parameter on its own and prints its report, which names the CACE version and the run.
 
 `.ci/run` checks the tools and Debian packages, runs `make test`, then prints `signoff/pending`.
 
