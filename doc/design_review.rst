@@ -29,10 +29,10 @@ every finding below, and no requirement was eased.
      - Reverse charge is counted only while the rail is below ``vout`` and the
        gate of that rail's PMOS (``gpa`` or ``gpb``, labelled in the top cell) is
        on.
-     - A unit test of the reverse-charge integral on a waveform written by
-       hand, and a run of the ``ac`` bench with ideal comparators, which must
-       read close to 0 %. Not built yet. Both come with the rectifier
-       benches.
+     - Unit tests of the reverse-charge integral on waveforms written by
+       hand (``tests/test_rectifier_measure.py``), and a study run of the
+       ``ac`` bench at tt with ideal comparators, which reads 0.39 % (the
+       switch's gate charge leaving through its drain).
    * - 2
      - A fixed turn-off offset fails the DC efficiency row.
      - high
@@ -131,9 +131,9 @@ every finding below, and no requirement was eased.
      - A binding row added by the project, ``dc_start``, from 0 V to 3 V into
        10 nF and 1 mA from 3.3 V DC, in both polarities and at every corner.
        Its run stops at the crossing and always prints a figure.
-     - The ``dcstart`` bench, and the crossing run at slow and cold. Not built
-       yet. The bench comes with the rectifier benches, and the crossing run
-       with the rectifier's crossing runs.
+     - The ``dcstart`` bench, which reaches 3 V in 1.47 to 1.61 us at the
+       three corners in both polarities at schematic level. The crossing run
+       at slow and cold comes with the rectifier's crossing runs.
    * - 9
      - The switching loss was four times too low.
      - low
@@ -151,3 +151,92 @@ every finding below, and no requirement was eased.
 
 The reviews found no fault in the reset's threshold budget, its hysteresis or
 its quiescent current, nor in the area budget, so none of these was taken up.
+
+Second review
+-------------
+
+A second reading of the plan against the specification found five more
+cases. They were worked by hand, not simulated, and the plan was changed for
+each.
+
+.. list-table:: Findings of the second review
+   :header-rows: 1
+   :widths: 3 14 7 30 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - The Vout/Vpeak row passes with no charge delivered.
+     - high
+     - Started at 0.90 of the 3.8 V peak on 10 nF with a 1 mA sink, ``vout``
+       falls by only 0.1 V/us when the switches deliver nothing, so the
+       window's mean, about 2.2 us in, gives a ratio of about 0.84. A
+       rectifier whose steady ratio is 0.78 would pass, and so could the
+       quarter-width fault.
+     - The ``ac`` bench starts ``vout`` and ``vctl`` at 0.80 of the peak,
+       below the row, so only real charging lifts the mean above 0.82.
+     - The ``ac`` bench as built, which reads 0.871 to 0.885 at the three
+       corners, and a study run at tt with both PMOS gates tied to ``vout``,
+       which reads 0.742. The quarter-width fault now fails the row at tt and
+       ff_hot (0.815 and 0.812). Figures in the rectifier's design note.
+   * - 11
+     - The reset's droop bench never crosses its threshold.
+     - high
+     - With the release at 2.6 V and 100 mV of hysteresis, reset asserts at
+       2.5 V. Droops of 300 mV from 3.0 and 3.3 V reach 2.7 and 3.0 V, so a
+       reset with no droop filter passes. In use the core is released at
+       2.6 V while a large storage still charges, and its first load burst
+       pulls the supply from 2.65 V to 2.35 V for 50 ns.
+     - A ``droop_low`` bench settles 20 mV above the release voltage it has
+       just measured, then droops three times, held to zero trips
+       (``por:droop_near_release``).
+     - Not built yet. The bench comes with the reset, with a run of a reset
+       whose filter is removed, which must trip. The row stands in the
+       pending list until then.
+   * - 12
+     - The return from the data phase was undefined.
+     - high
+     - ``vout`` at 3.0 V, the rails driven to 3.3 V and 0 V, and ``dis``
+       falls. With bias switch-on and gate release on one edge, an unbiased
+       comparator could pull the gate of the switch on the 0 V rail low and
+       short the storage into that rail, and a bias branch with a
+       zero-current state might never restart from a steady ``vctl``.
+     - Both gates are held at ``vout`` until a ready detector on the bias
+       reports it settled, a start current brings the bias up, the bias is a
+       resistor into a diode with no zero-current state, and a keeper holds
+       an undriven ``dis`` low. The circuit is described in the rectifier's
+       design note.
+     - Study runs at the three corners in both polarities
+       (``python3 -m irilay.blocks.resume``): the storage falls by 5.3 to
+       6.2 mV against the 30 mV row. The ``resume`` bench and its row come
+       with the rectifier's remaining benches and stand in the pending list
+       until then.
+   * - 13
+     - The control current missed branches fed from the inputs.
+     - high
+     - A comparator with its inputs on source terminals draws its input
+       branches from a rail and from ``vout``. 20 uA into ``vctl`` plus
+       8 uA in each of three such branches is 44 uA, where a row read at
+       ``vctl`` sees 20 uA, and the efficiency row does not catch it.
+     - ``dc.control_ua`` is the mean current into the block at the high rail
+       pin, less the 1 mA load, at steady state. At DC every branch current
+       enters there, whatever it feeds.
+     - The ``dc`` bench as built, which reads 9.8 to 14.0 uA at the three
+       corners. At tt it reads 11.578 uA, and the sum of the comparators' pin
+       currents and the ``vctl`` pin is 11.578 uA, of which the ``vctl`` pin
+       carries 1.855 uA.
+   * - 14
+     - The reset's fast ramp was ten times slower than the rectifier's start.
+     - medium
+     - 10 nF charged from 3.3 V DC through about 45 Ohm reaches 2.3 V in
+       about 0.55 us, while the fast test ramp took 5.75 us. A reset built
+       for 1 uA could let ``rst_n`` follow ``vdd`` on the real ramp and still
+       pass both tested ramps.
+     - ``held_low`` also runs a 1 us ramp from 0 to 4 V.
+     - Not built yet. The ``ramp`` bench at 1 us comes with the reset, and
+       ``por:held_low`` stands in the pending list until then.
+

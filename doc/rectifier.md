@@ -38,6 +38,44 @@ Every device is a kit device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`
 
 The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in module constants of `irilay/blocks/rectifier.py`. Even finger counts put sources on both outer stripes, so each rail sees the smaller number of drain stripes, and fingers of 13 to 20 um lie inside the range of finger widths (10 to 25 um) of the primitive sweep that sign-off judges. The study's netlists took about 25 um per finger and rounded the count (11 and 5), which puts the PMOS fingers off the drawing step and gives both switches an odd count. The study's 32 um capacitor is over the kit's 30 um MIM side. Folding the bias resistor adds heads and end trims that lower its value by 0.15 % at tt. Otherwise the comparator and the bias are the study's decks (`irilay/sizing/spice/`) device for device, and a unit test holds them so. The study's comparator deck gave no junction geometry, where the kit's symbols now give each device its drain and source areas.
 
+## Results at schematic level
+
+`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the layout is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from the run at commit 682a273 on 2026-12-21, pinned to two cores with `taskset -c 0,1`:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `pce` (`.meas`) | >= 70 % | 84.83 % | 85.96 % | 84.05 % |
+| `pce_numpy` | >= 70 % | 84.90 % | 86.03 % | 84.13 % |
+| `vout_ratio` | >= 0.82 | 0.875 | 0.885 | 0.871 |
+| `dc_efficiency`, polarity 1 / -1 | >= 93 % | 97.63 / 97.63 % | 97.99 / 97.99 % | 97.25 / 97.25 % |
+| `control_current`, polarity 1 / -1 | <= 40 uA | 11.58 / 11.58 uA | 9.77 / 9.77 uA | 14.02 / 14.02 uA |
+| `dc_start`, polarity 1 / -1 | <= 20 us | 1.518 / 1.518 us | 1.605 / 1.605 us | 1.466 / 1.467 us |
+
+`reverse_charge_mismatch` read 0 to 0.0040 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it (drift +3.5 % at tt), so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
+
+### Planted faults
+
+The patch `tests/faults/high_side_quarter.patch` draws both high-side PMOS switches at a quarter of their width (70 um, 14 fingers of 5 um). In the same run:
+
+| Fault | Row | tt | ss_cold | ff_hot | Caught |
+|---|---|---|---|---|---|
+| `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.815 | 0.823 | 0.812 | yes, at tt and ff_hot |
+| `high_side_quarter_pce` | `pce` >= 70 % | 80.3 % | 81.4 % | 79.5 % | no |
+
+The PCE fault is not caught, as the sizing predicted (79.1, 80.9 and 77.7 %): the gate charge that the narrow switch saves nearly pays for its added conduction loss. The switch is not widened to catch it, and the fault stays in `signoff/pending` with these figures.
+
+### Comparisons
+
+Three study runs at tt on copies of the block's netlist, with the committed benches (`signoff sim` on a study configuration under `build/study/`, 2026-12-21, commit 682a273):
+
+- With both PMOS gates tied to `vout`, so that only the body diodes conduct, the `ac` bench reads `vout_ratio` 0.742 (PCE 50.9 %, the storage falling by 4.8 % over the window). A rectifier that delivers no charge through its switches therefore fails the 0.82 row from the bench's start at 0.80 of the peak.
+- In the `dc` bench, `control_ua` (current into the block at the high rail pin less the 1 mA load) reads 11.578 uA in both polarities. With 0 V sources on every pin of both comparators, the bias cell and the other small circuits, the sum of the comparators' rail and `vout` pins and the block's `vctl` pin is 11.578 uA: 3.243 uA into the active comparator's rail pin, 3.240 uA into each comparator's `vout` pin, and 1.855 uA at `vctl` (1.595 uA of bias and 0.26 uA into the two comparators). The `vctl` pin alone would have shown 16 % of the control current.
+- With both comparators replaced by the ideal comparator of the sizing study, the `ac` bench reads 0.39 % reverse charge (0.51 pC against 129 pC of forward charge a cycle, the same at a 50 ps step). That is the switch's gate charge leaving through its drain as the gate rises, and the measure counts nothing of the rails' own capacitance. The adaptive comparator reads 0 % in the same bench, its gate staying within about 20 mV of `vout` whenever current leaves a rail below `vout`.
+
+### Time
+
+The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on two cores (6 min 44 s in the benches, 4 min 16 s in the two faults), with other simulations on the machine's other cores. One `ac` run takes about 75 s on one core; the run makes 20 bench runs (`ac` 8, `dc` 6, `dcstart` 6) and each fault 3 more `ac` runs.
+
 ## Return from the data phase
 
 After a data phase `vout` may sit at 3.0 V while the basestation drives the rails to 3.3 V and 0 V and `dis` falls. The storage then carries the 1 mA load alone, and falls by 0.1 V/us, until the switch on the 3.3 V rail conducts. The block adds four small circuits for this case.
