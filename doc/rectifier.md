@@ -76,6 +76,8 @@ Three study runs at tt on copies of the block's netlist, with the committed benc
 
 The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on two cores (6 min 44 s in the benches, 4 min 16 s in the two faults), with other simulations on the machine's other cores. One `ac` run takes about 75 s on one core; the run makes 20 bench runs (`ac` 8, `dc` 6, `dcstart` 6) and each fault 3 more `ac` runs.
 
+In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `make test` took 836 s, of which the rectifier's sign-off was about 630 s (`doc/ci_time.md`).
+
 ## Return from the data phase
 
 After a data phase `vout` may sit at 3.0 V while the basestation drives the rails to 3.3 V and 0 V and `dis` falls. The storage then carries the 1 mA load alone, and falls by 0.1 V/us, until the switch on the 3.3 V rail conducts. The block adds four small circuits for this case.
