@@ -96,3 +96,20 @@ def test_garbled_schematic(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "BENCH_DIR", tmp_path)
     with pytest.raises(decks.DeckError):
         decks.deck("ac")
+
+
+def test_start_of_the_data_resume_and_start_benches():
+    data = (decks.BENCH_DIR / "data.sp").read_text()
+    lines = data.splitlines()
+    # the data phase starts from its own operating point: rails at the reference, the node floated onto them
+    assert not [line for line in lines if line.startswith(".ic ")]
+    assert "VST sp sg {vdd}" in lines and "CG sg 0 10p m=1" in lines
+    assert "CRA sa 0 {crail} m=1" in lines and "CRB sb 0 {crail} m=1" in lines
+    assert "VDIS dis node_gnd {vdd}" in lines
+    assert ".option gmin=1e-15" in lines
+    resume = initial((decks.BENCH_DIR / "resume.sp").read_text())
+    assert resume["vout"] == 3.0 and resume["vctl"] == 3.0 and resume["cs"] == 3.0
+    start_text = (decks.BENCH_DIR / "start.sp").read_text()
+    start = initial(start_text)
+    assert start["vout"] == 0 and start["vctl"] == 0 and start["cs"] == 0
+    assert not [line for line in start_text.splitlines() if line.startswith(("IL ", "VML "))]

@@ -78,6 +78,51 @@ The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on t
 
 In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `make test` took 836 s, of which the rectifier's sign-off was about 630 s (`doc/ci_time.md`).
 
+## Data phase
+
+With `dis` high the bias is off and both switch gates are held at `vout`, so the block draws from the storage only the leakage of its off devices. The rails float near the network's mid-level with the data on them. The node's ground is tied to nothing but the rails, through the block, so the node floats with them. The cross-coupled pair carries the rails' net current, and the rails settle within a few tens of mV of the block's ground rather than at the middle of the storage voltage. Each switch therefore blocks the whole storage voltage.
+
+The `data` bench holds the storage at 3.3 V against the floating node and reads the mean current into `vout` and `vctl` while a 50 mV ternary pattern at 10 Mb/s runs across the rails (Rectifier benches, Data, resume and start benches). The row `data_leakage` (at most 1 uA) is met at every corner and rail load by more than two orders of magnitude.
+
+| `leakage_ua` (nA) | `crail` 30 pF | 35 pF | 40 pF |
+|---|---|---|---|
+| tt 27 C | 0.1419 | 0.1419 | 0.1418 |
+| ss -40 C | 0.00390 | 0.00388 | 0.00386 |
+| ff 85 C | 8.105 | 8.106 | 8.106 |
+
+| At `crail` 35 pF | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| into `vout` (nA) | 0.0471 | 0.00329 | 2.928 |
+| into `vctl` (nA) | 0.0947 | 0.00059 | 5.178 |
+| rails above the block's ground (mV) | 0.69 | 40.4 | 5.25 |
+| `rail_droop_mv` (uV) | 0.17 | 0.30 | -6.4 |
+
+The rail load moves the leakage by 1 % at most. The rails' common mode moves by less than 0.5 uV over the two measured pattern periods at tt and ss -40 C. At ff 85 C the block puts a net 0.54 nA into the rails under the pattern, and they rise by 5.7 to 7.4 uV.
+
+The figures are from `signoff sim signoff/rectifier.toml data --schematic --samples 0 -j 2`, run on 2026-12-22 at commit 682a273 with these benches.
+
+### Leakage against a hand sum
+
+At tt and 3.3 V the bench reads 141.9 pA (`crail` 35 pF). For the hand sum, the state of every gate was read from the bench's operating point, and each device that blocks a voltage was run alone at tt with its gate on its source and its drain at that voltage (3.3 V unless the table says otherwise). A series stack counts once, at its smaller device.
+
+| Path | Devices | Each (pA) | Number | Sum (pA) |
+|---|---|---|---|---|
+| storage to the rails | switches `MPA`, `MPB`, gate at `vout`, channel and drain junction | 0.271 | 2 | 0.54 |
+| `vout` to `gnd` | last driver NMOS `XD3n`, 16 um | 16.07 | 2 | 32.14 |
+| | first driver NMOS `XD1n`, 1 um | 4.43 | 2 | 8.86 |
+| | reference branch units `XU21`, `XU22` at 2.7 V | 0.131 | 4 | 0.52 |
+| | off PMOS of the `vout` gates | | 4 | 0.06 |
+| `vctl` to `gnd` | off NMOS of 0.42 um by 0.5 um in the comparators' gates and the ready inverter | 4.03 | 19 | 76.53 |
+| | `XIBn`, 1 um | 4.43 | 2 | 8.86 |
+| | lateness detector tail `XLT`, 2 um, at 2.6 V | 3.45 | 2 | 6.90 |
+| | longer NMOS (L of 1 to 4 um), the ready replicas and the stacks under `nbias` | | 14 | 1.38 |
+| | off PMOS of the `vctl` gates | | 41 | 0.56 |
+| all | | | | 136.4 |
+
+The bench reads 1.04 times the hand sum. Almost all of the difference is on `vout` (47.1 pA against 42.1 pA), where the block's operating point without the pattern draws 42.1 pA. The switches, the only devices between the storage and the rails, carry 0.54 pA, or 0.4 % of the figure. At tt the figure is the subthreshold current of the block's own gates with 3.3 V across them, about 4 pA for each minimum NMOS. The n-well of each switch, at `vout` over the substrate at `gnd`, also leaks, but the kit's transistor model does not include that junction, so no bench here counts it.
+
+The unit currents came from one deck of single devices at tt, and the states from the operating point printed in the bench's run log (tt, `crail` 35 pF), on 2026-12-21 and 2026-12-22 at commit 682a273. The deck of single devices is not kept.
+
 ## Return from the data phase
 
 After a data phase `vout` may sit at 3.0 V while the basestation drives the rails to 3.3 V and 0 V and `dis` falls. The storage then carries the 1 mA load alone, and falls by 0.1 V/us, until the switch on the 3.3 V rail conducts. The block adds four small circuits for this case.
@@ -127,3 +172,35 @@ In the study's block `nbias` reaches 2 % of its final value after 350 to 370 ns,
 The hold cannot overpower a comparator that drives its gate: the driver's last NMOS is 16 um wide against the hold's 2 um PMOS. It holds here because no comparator drives its gate before ready comes. In one trial with half the start current (`MSB` at L 4 um, the same command with `--variant ready --corner tt ss_cold --polarity 1`, on the working tree before ade947e), ready came at 86 ns at tt, and the comparator on the 3.3 V rail had already pulled its gate 3.0 V below `vout` while the hold was on (at ss -40 C it had not). The start current must therefore stay high enough that ready comes before the comparators act.
 
 The figures above are from `python3 -m irilay.blocks.resume`, run on 2026-12-21 at commit ade947e, which writes its run folders and `figures.json` under `build/blocks/resume/`.
+
+### Resume bench
+
+The `resume` bench runs the same case from the xschem bench that sign-off runs. Unlike the study's deck, it raises the rails from 0 V in 1 ns with `dis` high, as the DC benches do, and lets `dis` fall 20 ns later. The rails thus start where the data phase leaves them, at the block's ground, and the operating point has no driven rail. `vcf` needs no `.ic` from that start, and reads 2.998 to 2.999 V when `dis` falls at every corner. `drop_mv` is counted from the storage's voltage at that moment, 2.998 V after 20 ns of the 1 mA load.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| `drop_mv`, polarity 1 (limit 30) | 5.904 | 6.247 | 5.384 |
+| `drop_mv`, polarity -1 | 5.904 | 6.247 | 5.382 |
+| largest gate drive of the switch on the 0 V rail (mV) | 5.9 | 5.3 | 6.3 |
+| largest gate drive of the switch on the 3.3 V rail (V) | 3.259 | 3.265 | 3.254 |
+
+The row `resume` is met at every corner in both polarities. The figures are from `signoff run signoff/rectifier.toml -j 2`, run on 2026-12-22 at commit 682a273 with these benches. The same bench at tt with a 100 ps step reads 5.909 mV.
+
+Two copies of the block were run through the same bench, to show the case with the hold and the bias both tied to `dis`, as *Irilay architecture* had them before its second review. Each was built in a copy of the project with `python3 -m irilay.build` and run with `signoff sim signoff/rectifier.toml resume --schematic --samples 0 -j 2` on 2026-12-22.
+
+- Hold on `dis`: `MHA` and `MHB` gated by `disb` in place of `run`, so that the hold ends on the same edge as the bias switch-on, with the bias start kept.
+- Hold on `dis` without the bias start: the same, with `MSA` and `MSB` removed, so that the bias comes up through its resistor alone, as in that earlier design.
+
+| Storage fall (mV), the larger polarity | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| as drawn | 5.904 | 6.247 | 5.384 |
+| hold on `dis` | 5.908 | 6.249 | 5.384 |
+| hold on `dis` without the bias start | 30.87 | 40.29 | 23.96 |
+
+The short into the low rail that was expected of that circuit does not appear in either copy. The gate of the switch on the 0 V rail stays within 6.6 mV of `vout` at every corner and in both polarities, as in the study, because the comparator's `sense` node can rise only through `M1`, whose source is the rail at 0 V. What the copy without the bias start shows instead is the late turn-on of the switch on the 3.3 V rail. The storage carries the load alone while the bias comes up through the resistor, and falls past the 30 mV row at tt and ss -40 C. The hold changes nothing in these runs, and the bias start is what meets the row.
+
+## Cold start
+
+From 0 V on the 13.56 MHz source (3.8 V peak), into 10 nF with no load, the storage passes 3 V after 2.343 us at tt, against the 20 us of the stretch row `cold_start`. The `start` bench stops at the crossing, and its run took 46 s on one core, so it needs no longer step while the storage is far from 3 V. A step of 100 ps reads 2.3434 us against 2.3431 us at 200 ps. The row runs at tt only. As in the `ac` bench, `dis` is driven low. A start with `dis` left to the keeper was not run.
+
+The figure is from `signoff run signoff/rectifier.toml -j 2`, run on 2026-12-22 at commit 682a273 with these benches.

@@ -67,3 +67,51 @@ The runs below were made with `signoff sim` on 2026-12-21, on a stand-in for the
 - `ac`, the same 100 ps run over later windows: `pce_numpy_pct` 85.09, 85.25 and 85.04 % and `vout_ratio` 0.877, 0.895 and 0.902 over cycles 20 to 40, 40 to 60 and 60 to 80. Over cycles 0 to 10 the comparators are still adapting (31 % reverse charge), and over 10 to 20 they read 0.81 %.
 - `dc`, the mean of the control current over windows of a 3 us run: 11.545 uA from 0.6 us on at tt (polarity 1), 9.747 uA at ss_cold and 13.973 uA at ff_hot (polarity -1), with the windows before 0.6 us up to 4.7 uA higher while the comparators start. The bench's window (0.74 to 1.03 us) reads the same figures, and a run at 50 ps reads the same efficiency and control current to five digits.
 - `dcstart`, `t_3v_us` at tt: 1.5923 and 1.5930 us (polarity 1 and -1) at 1 ns, against 1.5942 and 1.5944 us at 200 ps.
+
+## Data, resume and start benches
+
+`data.sch`, `resume.sch` and `start.sch` are drawn and netlisted in the same way, around the same block instance, package and meters. The `resume` and `start` benches are `dcstart` and `ac` with the changes below. The `data` bench holds the node in the data phase, where the node's whole side (storage, `vout`, `gnd`) floats against the network.
+
+| | `data` | `resume` | `start` |
+|---|---|---|---|
+| Source | ternary pattern across the rails, `ra` less `rb` at +50, 0 or -50 mV, 10 Mb/s, 1 ns edges | `polarity` times `vdd`, up from 0 V in 1 ns | 3.8 V peak at 13.56 MHz |
+| Rails | `crail` from each (`CRA`, `CRB`) and 1 MOhm to the reference | as `dc` | as `ac` |
+| `dis` | `vdd` above the block's ground | 3.0 V until 20 ns, then 0 V in 1 ns | 0 V |
+| Storage | held at `vdd` by `VST`, from `sp` to the board ground `sg` | 10 nF | 10 nF |
+| Load | none | 1 mA | none |
+| Node ground | `sg`, 10 pF (`CG`) to the reference | the reference | the reference |
+| Start | the operating point | `vout`, `vctl` and the storage at 3.0 V, by `.ic` | `vout`, `vctl` and the storage at 0 V, by `.ic` |
+| Length | one pattern period (9 bits) to settle, 2 measured | 3 us from `dis` crossing half its swing (20.5 ns) | until the storage passes 3 V, at most 40 us |
+| Maximum step | 200 ps | 200 ps | 200 ps |
+
+The pattern is the word 0 0 + 0 - + + - -, repeated every 900 ns. It holds every pair of successive levels once and each level three times, so a whole period moves no net charge through the rails' capacitance. `VMV` meters the `vout` path in the `data` bench as `VMC` meters the `vctl` path.
+
+| Figure | Bench | Meaning |
+|---|---|---|
+| `leakage_ua` | `data` | mean current drawn from the storage into the `vout` and `vctl` pins over the window |
+| `vout_ua`, `vctl_ua` | `data` | the same for each pin alone |
+| `rail_ua`, `dis_ua` | `data` | mean current into the block at both rail pins, and at `dis` |
+| `ground_mv` | `data` | mean of the rails' common mode above the block's ground |
+| `rail_droop_mv` | `data` | fall of the rails' common mode against the reference, from the first measured pattern period to the second |
+| `drop_mv` | `resume` | largest fall of the storage below its voltage when `dis` crosses half its swing, over the next 3 us |
+| `start_v`, `vcf_start_v` | `resume` | the storage and the comparators' filtered supply (`x1.vcf`) at that moment |
+| `gate_a_v`, `gate_b_v` | `resume` | largest drive of each switch's gate (`gpa`, `gpb`) below `vout` after `dis` falls |
+| `t_3v_us` | `start` | time at which the storage passes 3 V, or 40 when it never does |
+
+### Data phase set-up
+
+The reference is the network's mid-level. The rails' only DC path to it is the pattern source's 1 MOhm, so the operating point puts them at mid-level, and the node, which has no DC path of its own, settles onto them. In that state the cross-coupled pair carries the rails' net current, and the rails sit only 0.7 mV (tt) to 40 mV (ss -40 C) above the block's ground, with the switches blocking the whole storage voltage. The bench starts from this operating point rather than from an `.ic`. With `.ic` putting the rails at the middle of the storage voltage, 1.65 V above the block's ground, both NMOS turn fully on, the node rises about 1 V onto the rails within nanoseconds and the rails droop by about 145 mV. The rails then approach the node's ground only logarithmically, and the pin current falls roughly as 1/t while they move. That run read 6.35 nA over 0.9 to 3.6 us, 1.80, 1.12 and 0.89 nA over 5.4 to 12.6, 12.6 to 21.6 and 21.6 to 30.6 us, and 1.23 nA over 5.4 to 30.6 us, against 0.548 nA in every one of those windows from the operating point. Both runs were at tt, `crail` 35 pF and the simulator's default gmin. These runs, and the two below on gmin and the step, were made on 2026-12-21 and 2026-12-22 from commit 682a273 with these benches, the first two from the bench's deck with an `.ic` line added or its gmin line removed and run for 30.6 us, the operating point from a deck of the block alone. None of the decks is kept.
+
+The deck sets gmin to 1 fS. At the default 1 pS every reverse-biased junction carries 1 pS across it, and those conductances alone read 0.41 nA at tt (0.548 nA against 0.142 nA). An operating point of the block alone at tt, with the rails 8 mV above its ground, drew 140.9, 136.7 and 136.4 pA from `vout` and `vctl` at a gmin of 10 fS, 1 fS and 0.01 fS.
+
+Each edge of the pattern drives a short spike of current through the capacitance between `vout` and the rails, and the window's mean of those spikes comes out right only at a short step. Over 0.9 to 3.6 us a maximum step of 1 ns or 5 ns read 211 and 197 pA at tt, and 64 and 59 pA at ss -40 C, against 142 and 3.9 pA at 200 ps.
+
+### Step and length of the data, resume and start benches
+
+These runs were made on 2026-12-22 from commit 682a273 with these benches, each deck as `signoff sim` wrote it, with only its `tran` line and windows changed and run by ngspice in its run folder.
+
+- `data`, `crail` 35 pF, one 30.6 us run at each corner: the mean over 5.4 to 30.6 us (28 pattern periods) read 141.85 pA at tt, 3.861 pA at ss -40 C and 8.1077 nA at ff 85 C, against 141.85 pA, 3.879 pA and 8.1055 nA over the bench's window (0.9 to 2.7 us). Its thirds (5.4 to 12.6, 12.6 to 21.6 and 21.6 to 30.6 us) agree within 0.02 % at tt and ff and 0.4 % at ss. A window of one period, 0.9 to 1.8 us, read 138.6 pA at tt and 0.80 pA at ss, and one from the start of the run (0 to 1.8 us) read 145.0 pA and 6.8 pA, so the bench settles one period and measures two.
+- `resume` at tt, polarity 1: `drop_mv` 5.909 at 100 ps against 5.904 at 200 ps.
+- `start` at tt: `t_3v_us` 2.34336 at 100 ps against 2.34312 at 200 ps, in 62 s against 46 s.
+
+One run on one core took 22 to 23 s for `data`, 28 to 34 s for `resume` and 46 s for `start`. The rows run `data` nine times (three corners, three values of `crail`), `resume` six times and `start` once, about 7 core-minutes in all.
