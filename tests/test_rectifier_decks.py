@@ -1,6 +1,7 @@
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from irilay import xschem
@@ -113,3 +114,97 @@ def test_start_of_the_data_resume_and_start_benches():
     start = initial(start_text)
     assert start["vout"] == 0 and start["vctl"] == 0 and start["cs"] == 0
     assert not [line for line in start_text.splitlines() if line.startswith(("IL ", "VML "))]
+# BURST BENCH
+
+PRBS5 = "1111100011011101010000100101100"
+RF_PERIOD = 1 / 13.56e6
+
+
+def deck_line(text, name):
+    """One element's line of a deck, continuation lines joined."""
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith(f"{name} "))
+    joined = lines[index]
+    for line in lines[index + 1:]:
+        if not line.startswith("+"):
+            break
+        joined += " " + line[1:].strip()
+    return joined
+
+
+def pwl_points(line):
+    body = re.search(r"PWL\((.*)\)", line)[1].split()
+    scale = {"n": 1e-9, "m": 1e-3}
+
+    def value(token):
+        return float(token[:-1]) * scale[token[-1]] if token[-1] in scale else float(token)
+
+    return [(value(t), value(v)) for t, v in zip(body[::2], body[1::2])]
+
+
+def test_prbs5_is_the_maximal_sequence():
+    bits = decks.prbs5()
+    assert "".join(map(str, bits)) == PRBS5
+    # every nonzero 5-bit state once per period
+    states = {tuple((bits * 2)[i:i + 5]) for i in range(31)}
+    assert len(states) == 31 and (0, 0, 0, 0, 0) not in states
+
+
+def test_burst_load_on_the_block_pins():
+    text = (decks.BENCH_DIR / "burst.sp").read_text()
+    lines = text.splitlines()
+    assert "VML vout ld 0" in lines
+    assert deck_line(text, "IL").startswith("IL ld node_gnd PWL(")
+    # no load at the storage, and the storage through the package as in ac
+    assert "VMS sp cs 0" in lines and "CS cs 0 10n m=1" in lines
+    assert not [line for line in lines if line.startswith("VML sp")]
+    start = initial(text)
+    assert start["vout"] == pytest.approx(0.80 * 3.8) and start["vctl"] == pytest.approx(0.80 * 3.8)
+
+
+def test_burst_load_is_prbs5_at_10_mbps():
+    text = (decks.BENCH_DIR / "burst.sp").read_text()
+    points = pwl_points(deck_line(text, "IL"))
+    assert deck_line(text, "IL").endswith(")")
+    times = np.array([t for t, _ in points])
+    current = np.array([v for _, v in points])
+    assert np.all(np.diff(times) > 0)
+    stop = float(re.search(r"^tran 100p (\S+) 0 100p$", text, re.M)[1])
+    assert times[-1] >= stop
+    bits = "".join("1" if np.interp(k * 100e-9 + 50e-9, times, current) == pytest.approx(2e-3) else "0"
+                   for k in range(int(stop / 100e-9)))
+    assert bits == (PRBS5 * 2)[:len(bits)]
+    assert set(np.round(current * 1e3, 9)) == {0.0, 2.0}
+    # every edge takes 1 ns from a bit boundary
+    edges = np.nonzero(np.diff(current))[0]
+    assert len(edges) > 0
+    for index in edges:
+        assert times[index + 1] - times[index] == pytest.approx(1e-9)
+        assert times[index] / 100e-9 == pytest.approx(round(times[index] / 100e-9))
+
+
+def test_burst_window_holds_one_pattern_period():
+    text = (decks.BENCH_DIR / "burst.sp").read_text()
+    settle = int(re.search(r"let settle_cycles = (\d+)", text)[1])
+    measured = int(re.search(r"let measured_cycles = (\d+)", text)[1])
+    stop = float(re.search(r"^tran 100p (\S+) 0 100p$", text, re.M)[1])
+    assert settle == 20
+    # the fewest whole RF cycles that hold 31 bits of 100 ns
+    assert (measured - 1) * RF_PERIOD < 3.1e-6 <= measured * RF_PERIOD
+    assert stop == pytest.approx((settle + measured) * RF_PERIOD, rel=1e-12)
+    window = re.findall(r"from=(\S+) to=(\S+)", text)
+    assert window and all(float(a) == pytest.approx(settle * RF_PERIOD, rel=1e-12)
+                          and float(b) == pytest.approx(stop, rel=1e-12) for a, b in window)
+
+
+def test_burst_load_from_the_generator():
+    text = (decks.BENCH_DIR / "burst.sch").read_text()
+    assert f'name=IL value="{decks.burst_load()}"' in text
+
+
+@pytest.mark.parametrize("bits, expected", [
+    ([1, 0, 1], "PWL(0 2m 100n 2m 101n 0 200n 0 201n 2m 300n 2m)"),
+    ([0, 1, 1], "PWL(0 0 100n 0 101n 2m 300n 2m)"),
+])
+def test_burst_load_of_a_short_pattern(bits, expected):
+    assert decks.burst_load(bits, len(bits)) == expected

@@ -513,3 +513,84 @@ def test_post_ground_must_move(tmp_path, capsys, ground, passes):
     assert status == (0 if passes else 1)
     if not passes:
         assert "no_auto_gnd" in capsys.readouterr().err
+
+
+# BURST BENCH: the load sits on the block's own vout and gnd, inside the package
+
+BLOCK_DROP = 0.3         # vout less gnd below the storage, so the two loads read apart
+
+
+def block_waves(cycles=4):
+    data = supply_waves(cycles=cycles)
+    data["vout"] = data["storage"] + GROUND - BLOCK_DROP
+    return data
+
+
+def expected_block_pce(drop, cycles=4):
+    duration = cycles * PERIOD
+    v_end = V_START + RAMP * duration
+    supplied = VPEAK ** 2 / (2 * R_SOURCE) * duration
+    loaded = I_LOAD * ((V_START + v_end) / 2 - drop) * duration
+    stored = C_STORE / 2 * (v_end ** 2 - V_START ** 2)
+    return 100 * (loaded + stored) / supplied
+
+
+@pytest.mark.parametrize("bench, drop", [("ac", 0.0), ("burst", BLOCK_DROP)])
+def test_load_of_each_bench(tmp_path, capsys, bench, drop):
+    path = write_raw(tmp_path / "block.raw", block_waves())
+    assert run(path, "--cycles", "4", "--bench", bench) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["pce_pct"] == pytest.approx(expected_block_pce(drop), rel=1e-5)
+
+
+def test_burst_load_reads_the_block_not_the_storage():
+    data = block_waves()
+    ac = rectifier.figures(data, PERIOD, 0.0, 4)["pce_pct"]
+    burst = rectifier.figures(data, PERIOD, 0.0, 4, "burst")["pce_pct"]
+    assert ac - burst == pytest.approx(expected_block_pce(0.0) - expected_block_pce(BLOCK_DROP), rel=1e-5)
+    assert ac - burst > 1
+
+
+@pytest.mark.parametrize("pce_pct, passes", [(99.99, True), (100.01, False)])
+def test_burst_pce_at_100(pce_pct, passes):
+    data = block_waves()
+    # the load that makes the block's side read pce_pct
+    data["load"] = np.full_like(data["time"], load_for(pce_pct) * (V_START + RAMP * 2 * PERIOD)
+                                / (V_START + RAMP * 2 * PERIOD - BLOCK_DROP))
+    if passes:
+        assert rectifier.figures(data, PERIOD, 0.0, 4, "burst")["pce_pct"] == pytest.approx(pce_pct, rel=1e-5)
+    else:
+        with pytest.raises(rectifier.RectifierError, match="broken"):
+            rectifier.figures(data, PERIOD, 0.0, 4, "burst")
+
+
+def test_unknown_bench():
+    with pytest.raises(rectifier.RectifierError, match="unknown bench 'nokit'"):
+        rectifier.figures(block_waves(), PERIOD, 0.0, 4, "nokit")
+    with pytest.raises(SystemExit) as stop:
+        rectifier.main(["--post", "--bench", "nokit"])
+    assert stop.value.code != 0
+
+
+def test_post_burst(tmp_path, capsys):
+    folder = run_folder(tmp_path, data=block_waves())
+    assert rectifier.main(["--post", "--bench", "burst", "--run-dir", str(folder)]) == 0
+    figures = printed(capsys.readouterr().out)
+    start, stop = PERIOD, 3 * PERIOD
+    v0, v1 = V_START + RAMP * start, V_START + RAMP * stop
+    loaded = I_LOAD * ((v0 + v1) / 2 - BLOCK_DROP) * (stop - start)
+    expected = 100 * (loaded + C_STORE / 2 * (v1 ** 2 - v0 ** 2)) / (VPEAK ** 2 / (2 * R_SOURCE) * (stop - start))
+    assert figures["pce_numpy_pct"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_post_burst_missing_raw(tmp_path, capsys):
+    folder = run_folder(tmp_path, data=block_waves())
+    (folder / "run.raw").unlink()
+    assert rectifier.main(["--post", "--bench", "burst", "--run-dir", str(folder)]) == 1
+    assert "run.raw is missing" in capsys.readouterr().err
+
+
+def test_post_burst_garbled_log(tmp_path, capsys):
+    folder = run_folder(tmp_path, data=block_waves(), measured="4.3e+01x")
+    assert rectifier.main(["--post", "--bench", "burst", "--run-dir", str(folder)]) == 1
+    assert "not a number" in capsys.readouterr().err

@@ -12,6 +12,9 @@ GATE_ON_V = 0.5            # a switch conducts while its gate is more than this 
 WHOLE_CYCLE_SLACK = 1e-6   # of a period, for window edges and whole-cycle checks
 MIN_GROUND_MV = 0.01       # the block's ground must move through the package, or no_auto_gnd is missing
 
+# LOAD of each bench: at the storage, past the package (ac), or on the block's own vout and gnd (burst)
+LOADS = {"ac": "storage", "burst": "block"}
+
 # BENCH VECTORS; currents are positive into the named pin
 VECTORS = {
     "rail_a": "v(ra)",
@@ -176,9 +179,17 @@ def rail_charges(waves, rail, gate, pin):
     return forward, reverse
 
 
-def figures(waves, period, start, cycles):
-    """Every figure of the ac bench over `cycles` whole periods from `start`."""
+def load_voltage(waves, bench):
+    if LOADS[bench] == "storage":
+        return waves["storage"]
+    return waves["vout"] - waves["ground"]
+
+
+def figures(waves, period, start, cycles, bench="ac"):
+    """Every figure of the ac or burst bench over `cycles` whole periods from `start`."""
     check_waves(waves)
+    if bench not in LOADS:
+        raise RectifierError(f"unknown bench {bench!r} (expected one of {', '.join(LOADS)})")
     start, stop = window(waves["time"], period, start, cycles)
     part = clip(waves, start, stop)
     time = part["time"]
@@ -190,7 +201,7 @@ def figures(waves, period, start, cycles):
         raise RectifierError(f"the rails deliver {supplied:.3g} J over the window, so there is no efficiency; "
                              f"either the block returns more than it takes or {VECTORS['pin_a']} and "
                              f"{VECTORS['pin_b']} have the wrong sense")
-    delivered = energy(time, part["storage"], part["load"]) + energy(time, part["storage"], part["store"])
+    delivered = energy(time, load_voltage(part, bench), part["load"]) + energy(time, part["storage"], part["store"])
     if delivered > supplied:
         raise RectifierError(f"the block delivers {delivered:.6g} J over the window against {supplied:.6g} J "
                              f"supplied (PCE {100 * delivered / supplied:.3f} %), which no rectifier can; "
@@ -228,8 +239,8 @@ def figures(waves, period, start, cycles):
     }
 
 
-def measure(path, period, start, cycles):
-    return figures(read_raw(path), period, start, cycles)
+def measure(path, period, start, cycles, bench="ac"):
+    return figures(read_raw(path), period, start, cycles, bench)
 
 
 # POST SCRIPT of a sign-off run
@@ -240,8 +251,8 @@ def whole(value, name, origin):
     return int(round(value))
 
 
-def post(run_dir):
-    """The numpy figures of one ac run, its window as the deck printed it in run.log."""
+def post(run_dir, bench="ac"):
+    """The numpy figures of one ac or burst run, its window as the deck printed it in run.log."""
     if not run_dir:
         raise RectifierError("no run folder: SIGNOFF_DIR is not set and --run-dir was not given")
     run_dir = Path(run_dir)
@@ -255,7 +266,7 @@ def post(run_dir):
 
     waves = read_raw(run_dir / "run.raw")
     start = settle * period
-    results = figures(waves, period, start, cycles)
+    results = figures(waves, period, start, cycles, bench)
     inside = (waves["time"] >= start) & (waves["time"] <= start + cycles * period)
     ground_mv = 1e3 * np.max(np.abs(waves["ground"][inside]))
     if ground_mv < MIN_GROUND_MV:
@@ -274,9 +285,11 @@ def post(run_dir):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m irilay.measure.rectifier",
-        description="Efficiency, reverse charge, Vout/Vpeak and drift of the rectifier's ac bench "
+        description="Efficiency, reverse charge, Vout/Vpeak and drift of the rectifier's ac or burst bench "
                     "from its raw file, over whole RF cycles.")
-    parser.add_argument("raw", nargs="?", help="ngspice raw file of the ac bench")
+    parser.add_argument("raw", nargs="?", help="ngspice raw file of the ac or burst bench")
+    parser.add_argument("--bench", choices=list(LOADS), default="ac",
+                        help="ac: load at the storage; burst: load on the block's own vout and gnd (default ac)")
     parser.add_argument("--period", type=float, help="RF period, s")
     parser.add_argument("--start", type=float, help="window start, s")
     length = parser.add_mutually_exclusive_group()
@@ -298,14 +311,14 @@ def main(argv=None):
 
     try:
         if args.post:
-            results = post(args.run_dir or os.environ.get("SIGNOFF_DIR"))
+            results = post(args.run_dir or os.environ.get("SIGNOFF_DIR"), args.bench)
         else:
             cycles = args.cycles
             if cycles is None:
                 if not (math.isfinite(args.period) and args.period > 0):
                     raise RectifierError(f"period {args.period!r} is not a positive time")
                 cycles = cycles_between(args.start, args.stop, args.period)
-            results = measure(args.raw, args.period, args.start, cycles)
+            results = measure(args.raw, args.period, args.start, cycles, args.bench)
     except RectifierError as error:
         print(f"rectifier: error: {error}", file=sys.stderr)
         return 1

@@ -53,9 +53,30 @@ The DC benches raise the source from 0 V rather than starting with the rails at 
 
 At DC all of the block's current enters at the high rail and leaves at the low rail, so the current at the high rail pin less the load counts every control branch, whether fed from the rail, from `vout` or from `vctl`. The `ac` bench also prints `control_ua`, which there is the `vctl` pin's current alone.
 
+## Burst bench
+
+`burst.sch` is the `ac` bench with its 1 mA load replaced by a digital load beside the block. A current source (`IL`, read through `VML`) sits across the block's own `vout` and `node_gnd` pins, inside the package, so its edges reach the block's supply through the on-chip decoupling alone and reach the storage through the package.
+
+| | `burst` |
+|---|---|
+| Source, storage, package, start | as `ac` |
+| Load | 2 mA for a one of PRBS5 (x^5 + x^3 + 1, from all ones), 100 ns bits (10 Mb/s), 1 ns edges from each bit boundary, 1.03 mA on average |
+| Length | 20 RF cycles to settle, 43 measured |
+| Maximum step | 100 ps |
+
+The pattern is 3.1 us long, which is 42.04 RF cycles, so the window takes the fewest whole cycles that hold it (43 cycles, 3.171 us). It holds one whole period of the pattern and 71 ns of the next. ngspice takes no repeat on a current source's PWL, so the load is written out bit by bit for the whole run (47 bits). `burst_load()` in `irilay/measure/rectifier_decks.py` writes the value that the schematic holds, and a unit test decodes the deck's PWL back into the pattern.
+
+| Figure | Made by | Meaning |
+|---|---|---|
+| `pce_pct` | `.meas` | load power at the block's pins (`vout` less `node_gnd`, times the load current) plus the storage's change of energy, over the mean input power |
+| `pce_numpy_pct`, `reverse_pct`, `vout_ratio`, `drift_pct` | post script | as for `ac`, with the load power taken at the block's pins |
+| `control_ua` | `.meas` | mean current into the `vctl` pin |
+
 ## Post script
 
 `python3 -m irilay.measure.rectifier --post` runs after each `ac` run. It reads the window from the deck's printed `rf_period_ns`, `settle_cycles` and `measured_cycles`, and `pce_pct`, in `$SIGNOFF_DIR/run.log`, and the waveforms from `$SIGNOFF_DIR/run.raw` (or `--run-dir DIR`). It prints `pce_numpy_pct`, `pce_difference_pct` (`pce_pct` less `pce_numpy_pct`), `vout_ratio`, `reverse_pct`, `drift_pct`, the charges per cycle, the powers, `vout_v`, `vpeak_v` and `ground_mv`.
+
+The `burst` bench runs it with `--bench burst`, which takes the load's power at the block's pins rather than at the storage.
 
 It exits with status 1 and a message on a missing run folder, a missing or garbled `run.log` or `run.raw`, a window figure that is missing, not finite or not a whole number of cycles, a window that leaves the data, a block ground that moves by less than 10 uV (the mark of a run without `no_auto_gnd`), and a window in which the block delivers more energy than the rails supplied, by either measure. A PCE above 100 % is a broken run, not a pass.
 
