@@ -93,9 +93,13 @@ every finding below, and no requirement was eased.
      - An on-chip MIM decoupling array of 20 to 50 pF on ``vout``, a separate
        ``vctl`` pin for the comparators behind a local RC filter, and load
        edges stated as 1 ns.
-     - The ``burst`` bench at all three corners, and the area row with the
-       decoupling included. Not built yet. Both come with the rectifier
-       benches and layout.
+     - The ``burst`` bench at all three corners reads 0 to 0.0002 % reverse
+       charge against 2 %, with sixteen 30 um MIM units (29.1 pF at tt) from
+       ``vout`` to ``gnd`` and a ``vctl`` filter of 3.0 kOhm and two 30 um
+       MIM units. With the rails at 0 V at tt, a 2 mA load edge rings
+       ``vout`` by 7.53 mV and the filtered ``vctl`` by 0.13 mV (*Rectifier*,
+       section "Load bursts"). The area row with the decoupling included is
+       not built yet and comes with the layout.
    * - 6
      - ``dis`` and ``rst_n`` cannot talk to a 0.9 V core.
      - medium

@@ -123,6 +123,51 @@ The bench reads 1.04 times the hand sum. Almost all of the difference is on `vou
 
 The unit currents came from one deck of single devices at tt, and the states from the operating point printed in the bench's run log (tt, `crail` 35 pF), on 2026-12-21 and 2026-12-22 at commit 682a273. The deck of single devices is not kept.
 
+## Load bursts
+
+A digital load beside the block draws its current from the block's own `vout` and `gnd`, inside the package. The on-chip decoupling carries each load edge at first, and the package's 1 nH on each of `vout` and `gnd` then rings against it. We keep sixteen MIM units of 30 um (29.1 pF at tt) from `vout` to `gnd`, inside the 20 to 50 pF that design review 5 asked for. The comparators, their bias and the ready detector run from `vcf`, which is `vctl` behind 3.0 kOhm (`res_xhigh_po_1p41`, 2 um long) and two more MIM units of 30 um (3.6 pF), about 11 ns. Both filter capacitors return to the block's `gnd`, the ground that the comparators switch against.
+
+The `burst` bench runs the `ac` conditions with the 1 mA load replaced by 2 mA for each one of a PRBS5 pattern at 10 Mb/s, with 1 ns edges, across the block's `vout` and `gnd` pins (see the rectifier benches' README). After 20 RF cycles it measures 43, which is 3.171 us and the fewest whole RF cycles that hold one 3.1 us period of the pattern. The window therefore holds the whole pattern and 71 ns of the next period. Reverse charge is counted as in the `ac` bench, over whole RF cycles.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| reverse charge (%), limit 2 | 0 | 0.0002 | 0 |
+| PCE by `.meas` (%) | 84.84 | 85.95 | 84.06 |
+| PCE from the raw file (%) | 84.91 | 86.03 | 84.13 |
+| Vout/Vpeak | 0.884 | 0.894 | 0.880 |
+| current into `vctl` (uA) | 23.4 | 22.0 | 25.9 |
+| run time on one core (s) | 136 | 139 | 139 |
+
+The figures are from `signoff sim signoff/rectifier.toml burst --corner CORNER --schematic --samples 0 -j 1`, run on 2026-12-22 at commit cf7b39b, two runs at a time. As in the `ac` bench, the storage is still rising from its start at 0.80 of the peak (4.6 to 4.9 % over the window). A copy of the deck with a 50 ps maximum step, run the same way at tt on 2026-12-22 from the tree that became cf7b39b, read 0 % reverse charge and 84.86 % PCE by both measures in 219 s, so the bench keeps 100 ps.
+
+### Ring around a load edge
+
+`python3 -m irilay.blocks.ring` runs the `burst` deck at tt with the source at 0 V, so that both switches stay off and only the load edges move the supply, at a 10 ps maximum step over the pattern's first four edges. Over 2 ns before to 20 ns after each edge it takes the ring of `vout` less `gnd` (the block's side of the package) and of `vcf` less `gnd` as their largest distance from their own mean over 5 ns, and their shift as their largest change against the storage.
+
+| Around a 2 mA load edge, tt | `vout` | `vcf` |
+|---|---|---|
+| ring (mV) | 7.53 | 0.13 |
+| shift against the storage (mV) | 8.16 | 1.72 |
+
+The `vout` ring is the package's 2 nH against the decoupling, near 0.7 GHz, and it has not died out 30 ns after the edge. The design review's 0.13 V was for about 0.5 pF on chip. On `vcf` the ring is 0.13 mV, under 2 % of that on `vout`. The 1.7 mV shift of `vcf` against the storage is no ring but the filter's lag, about 11 ns behind a storage that starts to fall at 0.2 mV/ns (2 mA into 10 nF). The same study at the bench's 100 ps step read 7.29 mV and 0.13 mV of ring, so gear's damping at that step takes about 3 % off it.
+
+In the `burst` bench itself, the ring of `vout` within 20 ns of a load edge reaches 76 mV and that of `vcf` 18 mV (`python3 -m irilay.blocks.ring --raw RUN.raw --start 1.4749e-6` on the tt run above). These rings come with each turn-on and turn-off of a switch, which starts and stops a rail current of up to 15 mA through the package (tt), and with the comparators' own current through the filter. They appear at the switch edges whether a load edge is near or not. From 3.845 to 3.945 us of the tt run, each of the three conductions rings `vout` by 66 to 67 mV from its 5 ns mean, and the 20 ns after the load's rise at 3.9 us by 13 mV. These figures and the 15 mA were read from the tt run's raw file with numpy and the module's `centred_mean`, not by a command of their own. The five load edges with no switch conducting in their span still read up to 26 mV on `vout`, from the tail of the last switch edge's ring. The reverse charge shows that neither the switch edges nor the load edges upset the comparators' turn-off.
+
+The study figures are from `python3 -m irilay.blocks.ring` (and `--step-ps 100`), run on 2026-12-22 at commit cf7b39b.
+
+### Bias-mirror fault
+
+The planted fault `bias_mirror_tenth` (`tests/faults/bias_mirror_tenth.patch`) sets `BIAS_UNIT_W_UM` to 0.42 um, a tenth, which narrows all eight bias units of each comparator, the timer's `XU31` to `XU33` among them. A patch that narrows only the input units would not be caught, because the loop makes up for them within about 20 cycles (`doc/comparator_adc.md`, Planted fault). Its `[[fault]]` entry fails the row `reverse_charge`.
+
+| `bias_mirror_tenth` | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| reverse charge (%), limit 2 | 40.6 | 43.7 | 47.5 |
+| PCE by `.meas` (%) | 6.56 | 6.20 | 12.96 |
+| Vout/Vpeak | 0.655 | 0.663 | 0.695 |
+| predicted by the sizing study: reverse charge, PCE (%) | 92.0, 3.9 | 92.2, 4.2 | 92.0, 3.5 |
+
+The faulted figures are from `signoff run signoff/rectifier.toml --only faults -j 2`, run on 2026-12-22 at commit cf7b39b, whose fault check passed for this entry. The row catches the fault at every corner by a factor of 20 or more. The simulated reverse charge is about half of the 92 % that the sizing study's model predicted (`doc/rectifier_sizing.md`, Planted faults, predicted), and the mean of `vout` falls to 2.49 to 2.64 V over the window.
+
 ## Return from the data phase
 
 After a data phase `vout` may sit at 3.0 V while the basestation drives the rails to 3.3 V and 0 V and `dis` falls. The storage then carries the 1 mA load alone, and falls by 0.1 V/us, until the switch on the 3.3 V rail conducts. The block adds four small circuits for this case.
