@@ -1,9 +1,9 @@
 # Rectifier benches
 
-The benches are the xschem schematics `ac.sch`, `dc.sch` and `dcstart.sch`, each drawn around the block's symbol `rectifier.sym` as `x1`. The decks that signoff runs (`ac.sp`, `dc.sp`, `dcstart.sp`) are their netlists, written by xschem through `deck(bench)` in `irilay/measure/rectifier_decks.py` and committed. A unit test holds each one equal to a fresh netlist.
+The benches are the xschem schematics `ac.sch`, `dc.sch`, `dcstart.sch`, `data.sch`, `burst.sch`, `resume.sch` and `start.sch`, each drawn around the block's symbol `rectifier.sym` as `x1`. The decks that signoff runs (`ac.sp` and the others) are their netlists, written by xschem through `deck(bench)` in `irilay/measure/rectifier_decks.py` and committed. A unit test holds each one equal to a fresh netlist.
 
 ```
-python3 -m irilay.measure.rectifier_decks           # every deck; or name some of ac, dc, dcstart
+python3 -m irilay.measure.rectifier_decks           # every deck; or name some of ac, dc, dcstart, data, burst, resume, start
 ```
 
 As for the primitive benches, the block's symbol goes in as a primitive, so a deck holds the instance line `x1 ra rb vout node_gnd vctl dis rectifier` and no copy of the block. Until the block's views are committed, the symbol is made from the ports alone (`ra rb vout gnd vctl dis`). Once `xschem/rectifier.sym` exists it is used, and the writer refuses it if its pins differ from those ports. A deck sets no corner or temperature, and the DC benches take their rail voltage from `{vdd}` and their sign from the parameter `polarity`.
