@@ -214,11 +214,12 @@ each.
        resistor into a diode with no zero-current state, and a keeper holds
        an undriven ``dis`` low. The circuit is described in the rectifier's
        design note.
-     - Study runs at the three corners in both polarities
-       (``python3 -m irilay.blocks.resume``): the storage falls by 5.3 to
-       6.2 mV against the 30 mV row. The ``resume`` bench and its row come
-       with the rectifier's remaining benches and stand in the pending list
-       until then.
+     - The ``resume`` bench at the three corners in both polarities, where
+       the storage falls by 5.4 to 6.2 mV against the 30 mV row. In study
+       copies the switch on the 0 V rail never conducts, even with the hold
+       on ``dis`` alone, because the comparator's ``sense`` node rises only
+       through a device whose source is that rail. Without the bias start the
+       storage falls by 24 to 40 mV, past the row at tt and ss_cold.
    * - 13
      - The control current missed branches fed from the inputs.
      - high
