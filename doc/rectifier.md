@@ -40,7 +40,7 @@ The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in 
 
 ## Results at schematic level
 
-`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the layout is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from the run at commit 682a273 on 2026-12-21, pinned to two cores with `taskset -c 0,1`:
+`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the layout is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from the run at commit 682a273 on 2026-12-21 for the first six rows, and at commit d87f811 on 2026-12-22 for the rest (the first six read the same there), each pinned to two cores with `taskset -c 0,1`:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -50,17 +50,22 @@ The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in 
 | `dc_efficiency`, polarity 1 / -1 | >= 93 % | 97.63 / 97.63 % | 97.99 / 97.99 % | 97.25 / 97.25 % |
 | `control_current`, polarity 1 / -1 | <= 40 uA | 11.58 / 11.58 uA | 9.77 / 9.77 uA | 14.02 / 14.02 uA |
 | `dc_start`, polarity 1 / -1 | <= 20 us | 1.518 / 1.518 us | 1.605 / 1.605 us | 1.466 / 1.467 us |
+| `data_leakage`, crail 30 / 35 / 40 pF | <= 1 uA | 0.14 nA at each | 0.004 nA at each | 8.1 nA at each |
+| `reverse_charge` (`burst`) | <= 2 % | 0 % | 0.0002 % | 0 % |
+| `resume`, polarity 1 / -1 | <= 30 mV | 5.90 / 5.90 mV | 6.25 / 6.25 mV | 5.38 / 5.38 mV |
+| `cold_start` (stretch, tt only) | <= 20 us | 2.34 us | | |
 
 `reverse_charge_mismatch` read 0 to 0.0040 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it (drift +3.5 % at tt), so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
 
 ### Planted faults
 
-The patch `tests/faults/high_side_quarter.patch` draws both high-side PMOS switches at a quarter of their width (70 um, 14 fingers of 5 um). In the same run:
+The patch `tests/faults/high_side_quarter.patch` draws both high-side PMOS switches at a quarter of their width (70 um, 14 fingers of 5 um), and `tests/faults/bias_mirror_tenth.patch` draws every bias unit of both comparators, the timer's three among them, at a tenth of its width. In the same runs (the bias fault at d87f811):
 
 | Fault | Row | tt | ss_cold | ff_hot | Caught |
 |---|---|---|---|---|---|
 | `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.815 | 0.823 | 0.812 | yes, at tt and ff_hot |
 | `high_side_quarter_pce` | `pce` >= 70 % | 80.3 % | 81.4 % | 79.5 % | no |
+| `bias_mirror_tenth` | `reverse_charge` <= 2 % | 40.6 % | 43.7 % | 47.5 % | yes, at every corner |
 
 The PCE fault is not caught, as the sizing predicted (79.1, 80.9 and 77.7 %): the gate charge that the narrow switch saves nearly pays for its added conduction loss. The switch is not widened to catch it, and the fault stays in `signoff/pending` with these figures.
 
@@ -77,6 +82,8 @@ Three study runs at tt on copies of the block's netlist, with the committed benc
 The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on two cores (6 min 44 s in the benches, 4 min 16 s in the two faults), with other simulations on the machine's other cores. One `ac` run takes about 75 s on one core; the run makes 20 bench runs (`ac` 8, `dc` 6, `dcstart` 6) and each fault 3 more `ac` runs.
 
 In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `make test` took 836 s, of which the rectifier's sign-off was about 630 s (`doc/ci_time.md`).
+
+With the `data`, `burst`, `resume` and `start` benches and the bias fault, the run at commit d87f811 took 24 min 56 s of wall time on two cores: 824 s in the benches (41 runs) and 671 s in the three faults. On one core a `burst` run takes about 137 s, a `data` run 22 s, a `resume` run 31 s and the `start` run 46 s, and a faulted `burst` run 123 to 252 s, because the starved comparator keeps switching. That is past the 20 minutes that the rectifier's schematic sign-off was to stay well under, so the extracted runs will need the benches shortened, with a recorded check against the present lengths.
 
 ## Data phase
 
@@ -138,7 +145,7 @@ The `burst` bench runs the `ac` conditions with the 1 mA load replaced by 2 mA f
 | current into `vctl` (uA) | 23.4 | 22.0 | 25.9 |
 | run time on one core (s) | 136 | 139 | 139 |
 
-The figures are from `signoff sim signoff/rectifier.toml burst --corner CORNER --schematic --samples 0 -j 1`, run on 2026-12-22 at commit cf7b39b, two runs at a time. As in the `ac` bench, the storage is still rising from its start at 0.80 of the peak (4.6 to 4.9 % over the window). A copy of the deck with a 50 ps maximum step, run the same way at tt on 2026-12-22 from the tree that became cf7b39b, read 0 % reverse charge and 84.86 % PCE by both measures in 219 s, so the bench keeps 100 ps.
+The figures are from `signoff sim signoff/rectifier.toml burst --corner CORNER --schematic --samples 0 -j 1`, run on 2026-12-22 at commit d87f811, two runs at a time. As in the `ac` bench, the storage is still rising from its start at 0.80 of the peak (4.6 to 4.9 % over the window). A copy of the deck with a 50 ps maximum step, run the same way at tt on 2026-12-22 from the tree that became d87f811, read 0 % reverse charge and 84.86 % PCE by both measures in 219 s, so the bench keeps 100 ps.
 
 ### Ring around a load edge
 
@@ -153,7 +160,7 @@ The `vout` ring is the package's 2 nH against the decoupling, near 0.7 GHz, and 
 
 In the `burst` bench itself, the ring of `vout` within 20 ns of a load edge reaches 76 mV and that of `vcf` 18 mV (`python3 -m irilay.blocks.ring --raw RUN.raw --start 1.4749e-6` on the tt run above). These rings come with each turn-on and turn-off of a switch, which starts and stops a rail current of up to 15 mA through the package (tt), and with the comparators' own current through the filter. They appear at the switch edges whether a load edge is near or not. From 3.845 to 3.945 us of the tt run, each of the three conductions rings `vout` by 66 to 67 mV from its 5 ns mean, and the 20 ns after the load's rise at 3.9 us by 13 mV. These figures and the 15 mA were read from the tt run's raw file with numpy and the module's `centred_mean`, not by a command of their own. The five load edges with no switch conducting in their span still read up to 26 mV on `vout`, from the tail of the last switch edge's ring. The reverse charge shows that neither the switch edges nor the load edges upset the comparators' turn-off.
 
-The study figures are from `python3 -m irilay.blocks.ring` (and `--step-ps 100`), run on 2026-12-22 at commit cf7b39b.
+The study figures are from `python3 -m irilay.blocks.ring` (and `--step-ps 100`), run on 2026-12-22 at commit d87f811.
 
 ### Bias-mirror fault
 
@@ -166,7 +173,7 @@ The planted fault `bias_mirror_tenth` (`tests/faults/bias_mirror_tenth.patch`) s
 | Vout/Vpeak | 0.655 | 0.663 | 0.695 |
 | predicted by the sizing study: reverse charge, PCE (%) | 92.0, 3.9 | 92.2, 4.2 | 92.0, 3.5 |
 
-The faulted figures are from `signoff run signoff/rectifier.toml --only faults -j 2`, run on 2026-12-22 at commit cf7b39b, whose fault check passed for this entry. The row catches the fault at every corner by a factor of 20 or more. The simulated reverse charge is about half of the 92 % that the sizing study's model predicted (`doc/rectifier_sizing.md`, Planted faults, predicted), and the mean of `vout` falls to 2.49 to 2.64 V over the window.
+The faulted figures are from `signoff run signoff/rectifier.toml --only faults -j 2`, run on 2026-12-22 at commit d87f811, whose fault check passed for this entry. The row catches the fault at every corner by a factor of 20 or more. The simulated reverse charge is about half of the 92 % that the sizing study's model predicted (`doc/rectifier_sizing.md`, Planted faults, predicted), and the mean of `vout` falls to 2.49 to 2.64 V over the window.
 
 ## Return from the data phase
 
@@ -185,7 +192,7 @@ Ready comes when the replicas carry more than the pull-up, which is 0.32 to 0.57
 | ss -40 C | 0.36 | 0.48 | 0.57 |
 | ff 85 C | 0.32 | 0.39 | 0.46 |
 
-The fractions are from `python3 -m irilay.blocks.resume --margin 2.5 3.0 3.5` (an operating point with `det` held at half `vctl` and `MQP`'s gate low), run on 2026-12-21 at commit ade947e. The keeper figure is from a DC sweep of `dis` from 0 to 3 V with `vout` and `vctl` at 3.0 V and the rails driven, at tt. The start current's peak and the current in `MQP` are from the tt resume run below with those device currents saved. Both decks are under `build/` and not kept (same date and commit).
+The fractions are from `python3 -m irilay.blocks.resume --margin 2.5 3.0 3.5` (an operating point with `det` held at half `vctl` and `MQP`'s gate low), run on 2026-12-21 at commit c16b1f6. The keeper figure is from a DC sweep of `dis` from 0 to 3 V with `vout` and `vctl` at 3.0 V and the rails driven, at tt. The start current's peak and the current in `MQP` are from the tt resume run below with those device currents saved. Both decks are under `build/` and not kept (same date and commit).
 
 ### Resume runs
 
@@ -214,9 +221,9 @@ The same runs with the hold on `dis` alone (variant `dis_hold`: `MHA`, `MHB` gat
 
 In the study's block `nbias` reaches 2 % of its final value after 350 to 370 ns, and the storage falls past the 30 mV limit at ss -40 C. The bias start is what brings the fall to about 6 mV. The hold itself changes nothing in these runs. The switch on the 0 V rail never conducts in any variant, its gate staying within 7 mV of `vout`, because the comparator's `sense` node can rise only through `M1`, whose source is the rail. The hold is there for a comparator whose state is not yet valid, as the architecture asks.
 
-The hold cannot overpower a comparator that drives its gate: the driver's last NMOS is 16 um wide against the hold's 2 um PMOS. It holds here because no comparator drives its gate before ready comes. In one trial with half the start current (`MSB` at L 4 um, the same command with `--variant ready --corner tt ss_cold --polarity 1`, on the working tree before ade947e), ready came at 86 ns at tt, and the comparator on the 3.3 V rail had already pulled its gate 3.0 V below `vout` while the hold was on (at ss -40 C it had not). The start current must therefore stay high enough that ready comes before the comparators act.
+The hold cannot overpower a comparator that drives its gate: the driver's last NMOS is 16 um wide against the hold's 2 um PMOS. It holds here because no comparator drives its gate before ready comes. In one trial with half the start current (`MSB` at L 4 um, the same command with `--variant ready --corner tt ss_cold --polarity 1`, on the working tree before c16b1f6), ready came at 86 ns at tt, and the comparator on the 3.3 V rail had already pulled its gate 3.0 V below `vout` while the hold was on (at ss -40 C it had not). The start current must therefore stay high enough that ready comes before the comparators act.
 
-The figures above are from `python3 -m irilay.blocks.resume`, run on 2026-12-21 at commit ade947e, which writes its run folders and `figures.json` under `build/blocks/resume/`.
+The figures above are from `python3 -m irilay.blocks.resume`, run on 2026-12-21 at commit c16b1f6, which writes its run folders and `figures.json` under `build/blocks/resume/`.
 
 ### Resume bench
 
