@@ -119,3 +119,11 @@ def load(name="sky130A", pdk_root=None):
     if not (root / "libs.tech").is_dir():
         raise KitError(f"kit {name} not found under {base}")
     return _sky130A(root)
+
+
+def spice_library(name="sky130A", pdk_root=None):
+    """The kit's combined model library, refused when the kit or the file is missing."""
+    library = load(name, pdk_root).spice_library
+    if not library.is_file():
+        raise KitError(f"kit model library {library} is missing")
+    return library

@@ -73,3 +73,15 @@ def test_model_parameter_reads_only_its_own_subckt():
         model_parameter(text, "other", "nrs")
     with pytest.raises(AssertionError, match="no .param"):
         model_parameter(text, "nokit_device", "nrd")
+
+
+def test_spice_library_is_the_kits_combined_file():
+    assert kit.spice_library().name == "sky130.lib.spice"
+
+
+def test_spice_library_refuses_a_kit_without_its_models(tmp_path):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
+    with pytest.raises(kit.KitError, match="is missing"):
+        kit.spice_library(pdk_root=str(tmp_path))
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.spice_library("nokit")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kit as kits
 from ..measure import MeasureError
 from ..measure.rectifier import read_raw
 from ..sizing import schematic
@@ -18,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "blocks" / "resume"
 NETLIST = ROOT / "build" / "netlist" / "rectifier.spice"
 BIAS_NETLIST = ROOT / "build" / "netlist" / "rectifier_bias.spice"
-KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}   # name: (kit section, temp C)
 POLARITIES = (1, -1)
@@ -200,13 +200,10 @@ def figures(waves, hold, polarity):
 # RUNS
 
 def kit_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ResumeError("PDK_ROOT is not set")
-    library = Path(pdk_root) / KIT_LIB
-    if not library.is_file():
-        raise ResumeError(f"kit library {library} is missing")
-    return library
+    try:
+        return kits.spice_library()
+    except kits.KitError as error:
+        raise ResumeError(str(error)) from None
 
 
 def run_name(corner, polarity, variant):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kit as kits
 from ..measure import MeasureError
 from ..measure.rectifier import GATE_ON_V, read_raw
 
@@ -14,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "blocks" / "ring"
 DECK = ROOT / "benches" / "rectifier" / "burst.sp"
 NETLIST = ROOT / "build" / "netlist" / "rectifier.spice"
-KIT_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}   # name: (kit section, temp C)
 
 # STUDY RUN: the burst bench with the source at zero, so that only the load edges move the supply
@@ -135,13 +135,10 @@ def deck_text(peak=0.0, step=STEP, stop=STOP, deck=DECK):
 
 
 def kit_library():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RingError("PDK_ROOT is not set")
-    library = Path(pdk_root) / KIT_LIB
-    if not library.is_file():
-        raise RingError(f"kit library {library} is missing")
-    return library
+    try:
+        return kits.spice_library()
+    except kits.KitError as error:
+        raise RingError(str(error)) from None
 
 
 def run(corner="tt", peak=0.0, step=STEP, runs=RUNS, netlist=NETLIST):
