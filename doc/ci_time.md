@@ -11,6 +11,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | 49e3d48: the same with the final adaptive comparator | 2 | 278 s | 251 s |
 | 7daf095: the same, with the ring check's new tests and `make test` making its own Python environment | 2 | about 210 s | 207 s, the installation included |
 | b70815e: the same, with the rectifier at schematic level (`ac`, `dc`, `dcstart` at three corners, five mismatch samples, two planted faults) | 2 | about 840 s | 836 s |
+| 1ae2ca1: the same, with the rectifier's `data`, `burst`, `resume` and `start` benches and the bias-mirror fault | 2 | about 1755 s | 1750 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
@@ -21,3 +22,5 @@ Both runs of aad6267 were made on 2026-12-21 on an 8-core machine, the first pin
 The run of 7daf095 was made on 2026-12-21 in the same way, with `make test` now installing the Python environment itself, so its time holds the installation. Other simulations were running on the machine's other cores at the same time, and the unit tests took 48 s.
 
 The run of b70815e was made on 2026-12-22 in the same way, with other simulations on the machine's other cores. The rectifier's sign-off took about 630 s of it: 384 s in the benches (20 runs, of which the eight `ac` runs take about 75 s each on one core) and 244 s in its two faults (three `ac` runs each). The primitives' part took about 130 s and the unit tests 51 s.
+
+The run of 1ae2ca1 was made on 2026-12-22 in the same way, with no other simulation on the machine. The rectifier's sign-off took about 1505 s of it: 866 s in the benches (41 runs) and 637 s in its three faults. That is past the 20 minutes that the rectifier's schematic sign-off was meant to stay well under, and it leaves about 30 minutes of the 60 for the extracted runs to come, so the benches will need shortening with a recorded accuracy check before the layout's runs are added.
