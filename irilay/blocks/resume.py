@@ -1,26 +1,22 @@
 import argparse
 import json
-import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit as kits
 from ..measure import MeasureError
 from ..measure.rectifier import read_raw
 from ..sizing import schematic
 from . import rectifier as block
+from .study import CORNERS, SPICEINIT, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "blocks" / "resume"
 NETLIST = ROOT / "build" / "netlist" / "rectifier.spice"
 BIAS_NETLIST = ROOT / "build" / "netlist" / "rectifier_bias.spice"
 
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}   # name: (kit section, temp C)
 POLARITIES = (1, -1)
 MAX_PARALLEL = 2
 # ready: the block as built; dis_hold: the same with the gate hold on dis alone; study: the sizing
@@ -45,7 +41,6 @@ REACH_FRACTION = 0.02      # nbias first within this of its value at the end
 SETTLE_FRACTION = 0.05     # and within this for good, since each switching edge moves it by about 3 %
 RELEASE_FRACTION = 0.5     # the hold is released once its gate node passes this fraction of vout
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset no_auto_gnd\n"
 VECTORS = {"storage": "v(cs)", "vout": "v(vout)", "dis": "v(dis)", "nbias": "v(x1.nbias)",
            "gate_a": "v(x1.gpa)", "gate_b": "v(x1.gpb)"}
 HOLD_NODE = {"ready": "v(x1.run)", "dis_hold": "v(x1.disb)", "study": "v(x1.disb)"}
@@ -199,45 +194,16 @@ def figures(waves, hold, polarity):
 
 # RUNS
 
-def kit_library():
-    try:
-        return kits.spice_library()
-    except kits.KitError as error:
-        raise ResumeError(str(error)) from None
-
-
 def run_name(corner, polarity, variant):
     return f"{variant}_{corner}_{'pos' if polarity > 0 else 'neg'}"
 
 
 def run(corner, polarity, variant, runs=RUNS, netlist=NETLIST):
-    if corner not in CORNERS:
-        raise ResumeError(f"unknown corner {corner!r}")
     if variant not in VARIANTS:
         raise ResumeError(f"unknown variant {variant!r}")
-    section, temp = CORNERS[corner]
-    block = block_text(variant, netlist)
-    library = kit_library()
-    if shutil.which("ngspice") is None:
-        raise ResumeError("ngspice is not on PATH")
-
+    files = {"rectifier.spice": block_text(variant, netlist), "resume.sp": deck_text(corner, polarity, variant)}
     folder = Path(runs) / run_name(corner, polarity, variant)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(f'.lib "{library}" {section}\n.temp {temp}\n')
-    (folder / "rectifier.spice").write_text(block)
-    (folder / "resume.sp").write_text(deck_text(corner, polarity, variant))
-
-    # HOME points at the run folder so that no user .spiceinit is read
-    result = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = [marker for marker in ("Timestep too small", "simulation(s) aborted", "Error:") if marker in log]
-    if result.returncode or failed:
-        raise ResumeError(f"ngspice failed ({', '.join(failed) or f'exit {result.returncode}'}), see {folder}/run.log")
+    run_deck(folder, corner, files, "resume.sp", ResumeError)
 
     hold = HOLD_NODE[variant]
     waves = read_raw(folder / "run.raw", dict(VECTORS, hold=hold))
@@ -276,21 +242,12 @@ def margin(corner, vctl, runs=RUNS, netlist=BIAS_NETLIST):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ResumeError(f"{netlist} is missing; run python3 -m irilay.build first")
-    section, temp = CORNERS[corner]
     folder = Path(runs) / f"margin_{corner}_{vctl:g}".replace(".", "p")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(f'.lib "{kit_library()}" {section}\n.temp {temp}\n')
-    shutil.copy(netlist, folder / "rectifier_bias.spice")
-    (folder / "margin.sp").write_text(margin_deck(vctl))
-    result = subprocess.run(["ngspice", "-b", "margin.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
-                            capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    files = {"rectifier_bias.spice": netlist.read_text(), "margin.sp": margin_deck(vctl)}
+    stdout = run_deck(folder, corner, files, "margin.sp", ResumeError)
     wanted = ("v(nbias)", "vdet#branch", "vup#branch")
     printed = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         name, _, value = line.partition(" = ")
         if name.strip() in wanted:
             try:
@@ -298,8 +255,8 @@ def margin(corner, vctl, runs=RUNS, netlist=BIAS_NETLIST):
             except ValueError:
                 raise ResumeError(f"{folder}/run.log: {name.strip()} reads {value!r}") from None
     missing = [name for name in wanted if name not in printed]
-    if result.returncode or missing:
-        raise ResumeError(f"the margin run printed no {', '.join(missing) or 'figures'}, see {folder}/run.log")
+    if missing:
+        raise ResumeError(f"the margin run printed no {', '.join(missing)}, see {folder}/run.log")
     replicas, pull_up = -printed["vdet#branch"], printed["vup#branch"]
     if not replicas > 0:
         raise ResumeError(f"the replicas carry {replicas:.3g} A at the settled bias, see {folder}/run.log")

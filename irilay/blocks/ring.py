@@ -1,21 +1,17 @@
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit as kits
 from ..measure import MeasureError
 from ..measure.rectifier import GATE_ON_V, read_raw
+from .study import CORNERS, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "blocks" / "ring"
 DECK = ROOT / "benches" / "rectifier" / "burst.sp"
 NETLIST = ROOT / "build" / "netlist" / "rectifier.spice"
-CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}   # name: (kit section, temp C)
 
 # STUDY RUN: the burst bench with the source at zero, so that only the load edges move the supply
 SOURCE = "SIN(0 3.8 13.56e6)"
@@ -29,7 +25,6 @@ SPAN = 20e-9               # the ring is followed this long after it
 # 0.7 GHz, and short against the filter's 11 ns, so the filtered vctl's slow lag stays out of it.
 SMOOTH = 5e-9
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset no_auto_gnd\n"
 VECTORS = {"vout": "v(vout)", "ground": "v(node_gnd)", "storage": "v(sp)", "vcf": "v(x1.vcf)",
            "gate_a": "v(x1.gpa)", "gate_b": "v(x1.gpb)", "load": "i(vml)"}
 
@@ -134,41 +129,15 @@ def deck_text(peak=0.0, step=STEP, stop=STOP, deck=DECK):
     return "\n".join(title + header + lines[1:first] + control + lines[last + 1:]) + "\n"
 
 
-def kit_library():
-    try:
-        return kits.spice_library()
-    except kits.KitError as error:
-        raise RingError(str(error)) from None
-
-
 def run(corner="tt", peak=0.0, step=STEP, runs=RUNS, netlist=NETLIST):
     if corner not in CORNERS:
         raise RingError(f"unknown corner {corner!r}")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise RingError(f"{netlist} is missing; run python3 -m irilay.build first")
-    if shutil.which("ngspice") is None:
-        raise RingError("ngspice is not on PATH")
-    section, temp = CORNERS[corner]
     text = deck_text(peak, step)
-
     folder = Path(runs) / f"{corner}_peak{peak:g}_step{1e12 * step:g}ps".replace(".", "p")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "corner.spice").write_text(f'.lib "{kit_library()}" {section}\n.temp {temp}\n')
-    shutil.copy(netlist, folder / "rectifier.spice")
-    (folder / "ring.sp").write_text(text)
-
-    # HOME points at the run folder so that no user .spiceinit is read
-    result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failed = [marker for marker in ("Timestep too small", "simulation(s) aborted", "Error:") if marker in log]
-    if result.returncode or failed:
-        raise RingError(f"ngspice failed ({', '.join(failed) or f'exit {result.returncode}'}), see {folder}/run.log")
+    run_deck(folder, corner, {"rectifier.spice": netlist.read_text(), "ring.sp": text}, "ring.sp", RingError)
     return read_raw(folder / "run.raw", VECTORS)
 
 
