@@ -183,6 +183,10 @@ def test_netlist_holds_every_subcell(views):
 
 # AGAINST THE STUDY'S RECORD
 
+# PMOS whose body the study put on vout or on the rail; the layout holds every PMOS in one n-well on vctl
+BODY_ON_VCTL = {"XM1", "XM2", "XRC", "XD1P", "XD2P", "XD3P"}
+
+
 def test_comparator_is_the_study_device_for_device(views):
     study = study_lines((STUDY / "cmp_adc.spice").read_text())
     elements = netlist_elements(views, "cmp_adc")
@@ -191,6 +195,9 @@ def test_comparator_is_the_study_device_for_device(views):
         if name == "XCC":
             continue
         found_nets, found_model, found = elements[name]
+        if name in BODY_ON_VCTL:
+            assert found_nets[3] == "vctl", name
+            found_nets = found_nets[:3] + [nets[3]]
         assert (found_nets, found_model) == (nets, model), name
         for key in ("W", "L"):
             assert float(found[key]) == float(params[key]), f"{name} {key}"

@@ -11,18 +11,19 @@ CHARGE_UNIT_UM = 22.6
 
 # The comparator as the sizing study chose it, device for device: ("p" or "n", name, drain, gate,
 # source, body, W, L[, fingers]), ("u", name, drain) for a bias unit on nbias, ("c", name, top, W, L)
-# for a MIM capacitor to gnd.
+# for a MIM capacitor to gnd. Every PMOS body is vctl, since the layout holds them all in one n-well inside
+# one guard ring; the input pair sees the same body bias where the rail crosses vout, where it decides.
 DEVICES = [
     # INPUT STAGE
-    ("p", "M2", "ref", "ref", "vout", "vout", 2, 1),
+    ("p", "M2", "ref", "ref", "vout", "vctl", 2, 1),
     ("n", "MC2", "ref", "vctl", "sink2", "gnd", 0.42, 0.5),
     ("u", "U21", "sink2"),
     ("u", "U22", "sink2"),
-    ("p", "M1", "sense", "ref", "rail", "rail", 2, 1),
+    ("p", "M1", "sense", "ref", "rail", "vctl", 2, 1),
     ("n", "MC1", "sense", "vctl", "sink1", "gnd", 0.42, 0.5),
     ("u", "U11", "sink1"),
     ("u", "U12", "sink1"),
-    ("p", "RC", "vout", "ref", "vout", "vout", 4, 4),
+    ("p", "RC", "vout", "ref", "vout", "vctl", 4, 4),
     ("p", "IBp", "below", "sense", "vctl", "vctl", 0.42, 0.5),
     ("n", "IBn", "below", "sense", "gnd", "gnd", 1, 0.5),
     # BIAS LOSS
@@ -40,11 +41,11 @@ DEVICES = [
     ("n", "ONn1", "on", "below", "gnd", "gnd", 0.42, 0.5),
     ("n", "ONn2", "on", "blank", "gnd", "gnd", 0.42, 0.5),
     # DRIVER
-    ("p", "D1p", "drive1", "on", "vout", "vout", 2, 0.5),
+    ("p", "D1p", "drive1", "on", "vout", "vctl", 2, 0.5),
     ("n", "D1n", "drive1", "on", "gnd", "gnd", 1, 0.5),
-    ("p", "D2p", "drive2", "drive1", "vout", "vout", 8, 0.5),
+    ("p", "D2p", "drive2", "drive1", "vout", "vctl", 8, 0.5),
     ("n", "D2n", "drive2", "drive1", "gnd", "gnd", 3, 0.5),
-    ("p", "D3p", "gp", "drive2", "vout", "vout", 48, 0.5, 4),
+    ("p", "D3p", "gp", "drive2", "vout", "vctl", 48, 0.5, 4),
     ("n", "D3n", "gp", "drive2", "gnd", "gnd", 16, 0.5, 2),
     # TURN-OFF TIMER
     # The ramp runs from turn-on and fires the blanking latch; its current is set by vc and capped by
