@@ -36,7 +36,7 @@ views: env
 
 # GUARD RINGS of every power switch and comparator
 rings: env
-	@set -e; for gds in $(BUILD)/gds/sw_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
+	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
 # RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs
 sizing: env

@@ -92,6 +92,9 @@ def build(cells, out, jobs=1, top_blocks=()):
             for name in pool.map(build_one, cells, [out] * len(cells)):
                 print(f"built {name}")
     for block in ordered(top_blocks):
+        drawn = block.layout()
+        if drawn is not None:
+            magic.run(drawn, out / "gds", out / "runs")
         block_views(block, out)
         print(f"built {block.name}")
 

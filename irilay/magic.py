@@ -20,10 +20,12 @@ def _box(rect):
 class Layout:
     """Magic Tcl for one top cell: generator devices, paint and port labels."""
 
-    def __init__(self, cell, kit):
+    def __init__(self, cell, kit, flat=False):
         self.cell = cell
         self.kit = kit
+        self.flat = flat
         self.lines = []
+        self.port_lines = []
         self.instances = []
         self.ports = []
 
@@ -50,18 +52,26 @@ class Layout:
             raise ValueError(f"port {name} labelled twice in {self.cell}")
         self.ports.append(name)
         index = len(self.ports)
-        self.lines += [
+        self.port_lines += [
             _box(rect),
             f"label {name} FreeSans 0.1um 0 0 0 c {layer}",
             f"port make {index}",
         ]
 
     def script(self):
+        """Draw, then label the ports; a flat cell is drawn under another name and flattened into its own first,
+        so that Magic writes its thick-oxide layer over the whole cell rather than device by device."""
         body = "\n".join("    " + line for line in self.lines)
+        ports = "\n".join("    " + line for line in self.port_lines)
+        if self.flat:
+            body = f"    load {self.cell}_drawn -silent\n{body}\n    select clear\n    flatten {self.cell}\n" \
+                   f"    load {self.cell} -silent"
+        else:
+            body = f"    load {self.cell} -silent\n{body}"
         return f"""drc off
 if {{[catch {{
-    load {self.cell} -silent
 {body}
+{ports}
     select clear
     writeall force
     gds write {self.cell}.gds

@@ -39,6 +39,10 @@ class Block:
     def devices(self):
         return list(self._devices)
 
+    def layout(self):
+        """Magic Tcl of the block, or None while it has no layout."""
+        return None
+
     def __repr__(self):
         return f"<{type(self).__name__} {self.name}>"
 

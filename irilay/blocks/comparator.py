@@ -1,3 +1,5 @@
+from ..geometry import to_nm
+from . import rows
 from .cell import Block, mim, mos
 
 # BIAS UNITS: copies of the bias cell's reference device, each a separate instance so that their count
@@ -173,6 +175,11 @@ DEVICES = [
 ]
 
 
+# MATCHED PAIRS, each drawn as units of half width in the order A B B A between two dummies: the input
+# pair, and the late detector's input pair and its cross-coupled NMOS and PMOS.
+MATCHED = {"M1": "M2", "LIa": "LIb", "LNa": "LNb", "LPa": "LPb"}
+
+
 class CmpAdc(Block):
     """The adaptive comparator and gate driver of one high-side PMOS switch."""
 
@@ -196,3 +203,26 @@ class CmpAdc(Block):
         drain, gate, source, body, w, l = entry[2:8]
         fingers = entry[8] if len(entry) > 8 else 1
         return mos(ref, kind, drain, gate, source, body, w, l, fingers, kit=self.kit_name)
+
+    def unit(self, entry):
+        kind, ref = entry[:2]
+        if kind == "u":
+            return rows.unit(ref, "n", entry[2], "nbias", "gnd", "gnd", self.bias_unit_w, BIAS_UNIT_L_UM)
+        return rows.unit(ref, *entry[:1], *entry[2:])
+
+    def layout(self):
+        table = {entry[1]: entry for entry in DEVICES}
+        partners = set(MATCHED.values())
+        p_units, n_units, capacitors = [], [], []
+        for entry in DEVICES:
+            kind, ref = entry[:2]
+            if ref in partners:
+                continue
+            if kind == "c":
+                _, _, top, w, l = entry
+                capacitors.append(rows.Capacitor(ref, top, to_nm(w), to_nm(l)))
+                continue
+            drawn = self.unit(entry)
+            units = rows.matched(drawn, self.unit(table[MATCHED[ref]])) if ref in MATCHED else [drawn]
+            (p_units if drawn.kind == "p" else n_units).extend(units)
+        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, capacitors)

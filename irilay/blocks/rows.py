@@ -1,0 +1,514 @@
+from dataclasses import dataclass, field
+
+from .. import kit as kits
+from ..geometry import Rect, to_nm
+from ..magic import Layout
+from ..primitives.mim import (CAP_SHIFT, GENERATOR as MIM_GENERATOR, METAL3_END, METAL3_SIDE, STRIP_END, STRIP_LEFT,
+                              STRIP_RIGHT, TOP_INSET)
+from ..primitives.resistor import (BODY_TRIM, PAD_END, PAD_INSET, PAD_START, SEGMENT_GAP, generator as
+                                   resistor_generator)
+from ..primitives.ring import draw_ring
+from ..primitives.transistor import RING, RING_GAP
+
+# A block drawn as one row of PMOS in an n-well ring inside a substrate ring, one row of NMOS in a
+# substrate ring, and a routing channel between the two. Every source, drain and gate drops on a metal2
+# column of its own into the channel, where each net runs on a metal3 track: PMOS columns end on the
+# upper tracks and NMOS columns on the lower ones, so no two columns cross. A net on both sides is
+# joined across the channel by a metal4 connector. Capacitors and resistors sit below the NMOS ring and
+# reach their lower tracks on metal4 risers over the NMOS row.
+
+# DEVICES (nm)
+DEVICE_GAP = 600            # diffusion to diffusion along a row
+STRIPE_HALF = 250           # metal1, via1 and metal2 over each source and drain
+COLUMN_HALF = 70            # metal2 column
+GATE_VIA_HALF = 130         # via1 on the gate pad, a minimum tile
+GATE_VIA_SHIFT = 50         # from the pad's inner edge, so the via clears the drain and source metal2
+GATE_VIA_HEIGHT = 260
+PAD_GROWTH = 30             # metal2 and metal1 beyond a via1 tile, the rule's one-direction overlap
+RING_VIA_INSET = 400        # a ring's via from its inner corner, clear of the side and of the first device
+
+# CHANNEL (nm)
+TRACK_HALF = 200            # metal3 track
+TRACK_PITCH = 700
+TRACK_END = 250             # beyond the last via on a track
+TRACK_SPACE = 300
+TRACK_MIN = 800             # so a track meets metal3's minimum area
+VIA2_HALF = 140
+VIA2_PAD = 185              # metal2 pad around a via2, half height
+VIA2_PITCH = 700            # closer columns of one net on one track share a via
+VIA3_HALF = 160
+METAL4_HALF = 200
+METAL4_END = 260            # metal4 beyond a via3's centre, for the cut's enclosure
+METAL4_SLOT = 1000          # connector and riser pitch
+CHANNEL_MARGIN = 500        # ring to the nearest track
+OUTER_RING_GAP = 800        # n-well ring to the substrate ring around it
+
+# BELOW THE NMOS RING (nm)
+PART_GAP = 1500             # ring to capacitors, capacitor to capacitor
+STACK_HALF = 250            # via1, via2 and via3 stacked on a resistor end or a ring
+RESISTOR_RING_GAP = 1000
+RESISTOR_TAIL = 700         # metal1 beyond a resistor end for its via stack
+
+
+@dataclass
+class Unit:
+    """One drawn device: its nets by terminal, its finger width, length and finger count."""
+
+    ref: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    finger_w: int
+    l: int
+    fingers: int = 1
+
+
+@dataclass
+class Capacitor:
+    ref: str
+    top: str
+    w: int
+    l: int
+
+
+@dataclass
+class SeriesResistor:
+    """res_xhigh_po segments in series from `p` to `n`, each on its own generator instance."""
+
+    ref: str
+    p: str
+    n: str
+    width: int
+    length: int
+    segments: int
+
+
+@dataclass
+class Column:
+    net: str
+    x: int
+    y: int           # where the column leaves its device or ring
+    side: str        # "upper" (PMOS) or "lower" (NMOS)
+
+
+@dataclass
+class Riser:
+    net: str
+    x: int
+    y: int           # bottom of the metal4
+
+
+@dataclass
+class Sketch:
+    """Generator instances and paint, recorded so that a whole part can be moved before it is written."""
+
+    devices: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+
+    def device(self, name, generator, x, y, **parameters):
+        self.devices.append((name, generator, x, y, parameters))
+
+    def rect(self, layer, rect):
+        self.shapes.append((layer, rect))
+
+    paint = rect
+
+    def paint_all(self, layer, rects):
+        for rect in rects:
+            self.rect(layer, rect)
+
+    def write(self, layout, dy):
+        for name, generator, x, y, parameters in self.devices:
+            layout.device(name, generator, x, y + dy, **parameters)
+        for layer, rect in self.shapes:
+            layout.paint(layer, rect.shift(0, dy))
+
+
+class RowError(ValueError):
+    pass
+
+
+def pitch(l):
+    return l + kits.FINGER_EXTRA
+
+
+def half_length(unit):
+    return unit.fingers * pitch(unit.l) // 2 + 145
+
+
+def draw_unit(sketch, mos, unit, x, facing):
+    """One device with its diffusion edge on y = 0, the channel on the side `facing` (-1 below, +1 above).
+
+    Returns its columns as (net, x, y) and its extent, both before any shift of the row.
+    """
+    hw = unit.finger_w // 2
+    yc = -facing * hw
+
+    def band(near, far):
+        """Rectangle rows between distances `near` and `far` out of the diffusion on the channel side."""
+        a, b = yc + facing * (hw + near), yc + facing * (hw + far)
+        return min(a, b), max(a, b)
+
+    sketch.device(unit.ref, mos.generator, x, yc, w=f"{unit.finger_w / 1000:g}", l=f"{unit.l / 1000:g}",
+                  nf=unit.fingers, guard=0, full_metal=1, topc=1, botc=1)
+    p = pitch(unit.l)
+    stripes = [x + (2 * i - unit.fingers) * p // 2 for i in range(unit.fingers + 1)]
+    gates = [x + (2 * j - unit.fingers + 1) * p // 2 for j in range(unit.fingers)]
+    columns = []
+
+    # SOURCES AND DRAINS
+    for i, sx in enumerate(stripes):
+        sketch.rect("metal1", Rect(sx - STRIPE_HALF, yc - hw, sx + STRIPE_HALF, yc + hw))
+        sketch.rect("via1", Rect(sx - STRIPE_HALF, yc - hw + 80, sx + STRIPE_HALF, yc + hw - 80))
+        sketch.rect("metal2", Rect(sx - STRIPE_HALF, yc - hw, sx + STRIPE_HALF, yc + hw))
+        columns.append((unit.drain if i % 2 else unit.source, sx, yc + facing * hw))
+
+    # GATE: pads barred on the channel side, one via down to its column
+    offset = mos.gate_pad_offset
+    pad_half = unit.l // 2 - kits.GATE_PAD_INSET
+    y1, y2 = band(offset, offset + kits.GATE_PAD_HEIGHT)
+    sketch.rect("metal1", Rect(gates[0] - pad_half, y1, gates[-1] + pad_half, y2))
+    gate_x = gates[len(gates) // 2]
+    via_near, via_far = offset + GATE_VIA_SHIFT, offset + GATE_VIA_SHIFT + GATE_VIA_HEIGHT
+    y1, y2 = band(via_near - PAD_GROWTH, via_far + PAD_GROWTH)
+    sketch.rect("metal1", Rect(gate_x - pad_half, y1, gate_x + pad_half, y2))
+    sketch.rect("metal2", Rect(gate_x - GATE_VIA_HALF, y1, gate_x + GATE_VIA_HALF, y2))
+    y1, y2 = band(via_near, via_far)
+    sketch.rect("via1", Rect(gate_x - GATE_VIA_HALF, y1, gate_x + GATE_VIA_HALF, y2))
+    columns.append((unit.gate, gate_x, yc + facing * (hw + via_far)))
+
+    # EXTENT: diffusion, both gate pads and the via
+    far_pad = hw + offset + kits.GATE_PAD_HEIGHT
+    reach = max(far_pad, hw + via_far + PAD_GROWTH)
+    diffusion = Rect(x - half_length(unit), yc - hw, x + half_length(unit), yc + hw)
+    extent = Rect(min(diffusion.x1, stripes[0] - STRIPE_HALF), yc - reach,
+                  max(diffusion.x2, stripes[-1] + STRIPE_HALF), yc + reach)
+    return columns, diffusion, extent
+
+
+@dataclass
+class DrawnRow:
+    sketch: Sketch
+    columns: list
+    diffusion: Rect
+    extent: Rect
+    rings: list            # outermost last
+    ring_columns: list
+
+
+def draw_row(kit, kind, units, body, facing, x0=0):
+    """A row of devices in its rings, the diffusion's channel edge on y = 0."""
+    mos = kit.mos(kind)
+    sketch = Sketch()
+    columns = []
+    diffusion = extent = None
+    x = x0
+    for unit in units:
+        if unit.kind != kind:
+            raise RowError(f"{unit.ref} is not a {kind}-type device, so it has no place in this row")
+        half = half_length(unit)
+        found, drawn, reach = draw_unit(sketch, mos, unit, x + half, facing)
+        columns += found
+        diffusion = drawn if diffusion is None else diffusion.union(drawn)
+        extent = reach if extent is None else extent.union(reach)
+        x += 2 * half + DEVICE_GAP
+    if diffusion is None:
+        raise RowError(f"no {kind}-type device to draw")
+
+    # RINGS, each joined to its net by a column from its channel-side edge
+    inner = extent.union(diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
+    rings = []
+    ring_columns = []
+    if kind == "p":
+        well_ring = draw_ring(sketch, kit.taps["nwell"], inner, RING)
+        space = max(kits.NTAP_PTAP_SPACE, kits.NWELL_TAP_ENCLOSURE + kits.NWELL_PTAP_SPACE)
+        outer = draw_ring(sketch, kit.taps["substrate"], well_ring.outer.grow(space + 40), RING)
+        rings = [(well_ring, body), (outer, "gnd")]
+    else:
+        rings = [(draw_ring(sketch, kit.taps["substrate"], inner, RING), body)]
+    for index, (ring, net) in enumerate(rings):
+        x = ring.inner.x1 + RING_VIA_INSET
+        edge = ring.inner.y1 - RING // 2 if facing < 0 else ring.inner.y2 + RING // 2
+        tile = Rect(x - GATE_VIA_HALF, edge - GATE_VIA_HALF, x + GATE_VIA_HALF, edge + GATE_VIA_HALF)
+        sketch.rect("metal1", tile.grow(PAD_GROWTH))
+        sketch.rect("metal2", tile.grow(PAD_GROWTH))
+        sketch.rect("via1", tile)
+        ring_columns.append((net, x, edge))
+    return DrawnRow(sketch, columns, diffusion, extent, rings, ring_columns)
+
+
+def left_edge(spans):
+    """Tracks for (net, x1, x2) spans, sharing a track where spans lie apart: {net: track index}."""
+    ends = []
+    found = {}
+    for net, x1, x2 in sorted(spans, key=lambda span: (span[1], span[0])):
+        for index, end in enumerate(ends):
+            if x1 - TRACK_END >= end + TRACK_END + TRACK_SPACE:
+                ends[index] = x2
+                found[net] = index
+                break
+        else:
+            found[net] = len(ends)
+            ends.append(x2)
+    return found, len(ends)
+
+
+def free_slot(centre, taken, low, high):
+    """The metal4 slot nearest `centre` at least one slot from every taken one, inside [low, high]."""
+    for step in range(0, (high - low) // 100 + 2):
+        for x in (centre - 100 * step, centre + 100 * step):
+            if low <= x <= high and all(abs(x - other) >= METAL4_SLOT for other in taken):
+                return x
+    raise RowError("no free metal4 slot in the channel")
+
+
+def draw_capacitor(sketch, part, x, top_y):
+    """A cap_mim_m3_1 whose metal3 top edge is at top_y; returns its metal3, top-plate riser x and plate top."""
+    half_l = part.l // 2 + METAL3_END
+    y = top_y - half_l
+    sketch.device(part.ref, MIM_GENERATOR, x, y, w=f"{part.w / 1000:g}", l=f"{part.l / 1000:g}", nx=1, ny=1,
+                  dummy=0, square=0, bconnect=0, tconnect=0)
+    metal3 = Rect(x - part.w // 2 - METAL3_SIDE, y - half_l, x + part.w // 2 + METAL3_SIDE, y + half_l)
+    plate_top = y + part.l // 2 - TOP_INSET
+    return metal3, x - CAP_SHIFT, plate_top
+
+
+def stack(sketch, centre, lowest="metal1"):
+    """Vias from `lowest` up to metal4 on one square, with a pad on every metal between."""
+    x, y = centre
+    square = Rect(x - STACK_HALF, y - STACK_HALF, x + STACK_HALF, y + STACK_HALF)
+    layers = ["metal1", "metal2", "metal3", "metal4"]
+    vias = {"metal1": "via1", "metal2": "via2", "metal3": "via3"}
+    start = layers.index(lowest)
+    for layer in layers[start:]:
+        sketch.rect(layer, square)
+    for layer in layers[start:3]:
+        tile = VIA3_HALF if layer == "metal3" else (VIA2_HALF if layer == "metal2" else GATE_VIA_HALF)
+        sketch.rect(vias[layer], Rect(x - tile, y - tile, x + tile, y + tile))
+    return square
+
+
+def draw_resistor(sketch, kit, part, x0, top_y):
+    """Segments left to right below y = top_y in a substrate ring; returns the ring and the two ends' stacks."""
+    pitch_x = part.width + SEGMENT_GAP
+    body = (part.length - BODY_TRIM) // 2
+    half_pad = part.width // 2 - PAD_INSET
+    contact_end = body + 2160
+    tail = contact_end + RESISTOR_TAIL
+    ring_inner_top = top_y
+    y = ring_inner_top - RESISTOR_RING_GAP - contact_end - RESISTOR_TAIL - STACK_HALF
+    for index in range(part.segments):
+        sketch.device(f"{part.ref}_{index + 1}", resistor_generator(part.width), x0 + index * pitch_x, y,
+                      w=f"{part.width / 1000:.3f}", l=f"{part.length / 1000:g}", m=1, nx=1, guard=0)
+
+    def pad(index, end):
+        x = x0 + index * pitch_x
+        if end:
+            return Rect(x - half_pad, y + body + PAD_START, x + half_pad, y + body + PAD_END)
+        return Rect(x - half_pad, y - body - PAD_END, x + half_pad, y - body - PAD_START)
+
+    # SERIES: tops of 0-1, 2-3, ... bottoms of 1-2, 3-4, ...
+    for index in range(part.segments - 1):
+        end = 1 if index % 2 == 0 else 0
+        sketch.rect("metal1", pad(index, end).union(pad(index + 1, end)))
+
+    # ENDS: the first segment's bottom and the last one's free end, each with a tail and a via stack
+    ends = []
+    for index, end in ((0, 0), (part.segments - 1, 1 if (part.segments - 1) % 2 == 0 else 0)):
+        x = x0 + index * pitch_x
+        near = pad(index, end)
+        sketch.rect("metal1", near)
+        if end:
+            centre = (x, y + tail + STACK_HALF - RESISTOR_TAIL // 2)
+            tail_rect = Rect(x - STACK_HALF, near.y2, x + STACK_HALF, centre[1] + STACK_HALF)
+        else:
+            centre = (x, y - tail - STACK_HALF + RESISTOR_TAIL // 2)
+            tail_rect = Rect(x - STACK_HALF, centre[1] - STACK_HALF, x + STACK_HALF, near.y1)
+        sketch.rect("metal1", tail_rect)
+        ends.append(stack(sketch, centre))
+    extent = Rect(x0 - part.width // 2, y - tail - 2 * STACK_HALF,
+                  x0 + (part.segments - 1) * pitch_x + part.width // 2, y + tail + 2 * STACK_HALF)
+    return extent, ends
+
+
+def draw_block(name, kit, ports, p_units, n_units, capacitors=(), resistors=(), p_body="vctl"):
+    """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks."""
+    layout = Layout(name, kit, flat=True)
+    top = draw_row(kit, "p", p_units, p_body, facing=-1)
+    bottom = draw_row(kit, "n", n_units, "gnd", facing=+1)
+
+    # COLUMNS by side
+    columns = [Column(net, x, y, "upper") for net, x, y in top.columns + top.ring_columns]
+    lower = [Column(net, x, y, "lower") for net, x, y in bottom.columns + bottom.ring_columns]
+
+    # CHANNEL: upper tracks from its top, lower tracks from its bottom; the NMOS row is placed once both are known
+    channel_top = top.rings[-1][0].outer.y1 - CHANNEL_MARGIN
+    low = min(top.rings[-1][0].outer.x1, bottom.rings[-1][0].outer.x1)
+    high = max(top.rings[-1][0].outer.x2, bottom.rings[-1][0].outer.x2)
+
+    # PARTS BELOW, placed left to right in a local frame whose y = 0 is the NMOS ring's outer bottom
+    below = Sketch()
+    risers = []
+    x = low
+    for part in capacitors:
+        half_w = part.w // 2 + METAL3_SIDE
+        centre = x + half_w + CAP_SHIFT
+        metal3, riser_x, plate_top = draw_capacitor(below, part, centre, -PART_GAP)
+        risers.append(Riser(part.top, riser_x, plate_top - 300))
+        strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
+        risers.append(Riser("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
+        x = metal3.x2 + PART_GAP
+    resistor_rings = []
+    for part in resistors:
+        extent, ends = draw_resistor(below, kit, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
+                                     -PART_GAP - RING)
+        for net, square in zip((part.p, part.n), ends):
+            risers.append(Riser(net, square.centre[0], square.y1))
+        resistor_rings.append(extent)
+        x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
+    if x > high:
+        high = x
+
+    # RESISTOR RINGS, tied to gnd through a stack on their top side
+    for extent in resistor_rings:
+        ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
+        square = stack(below, (ring.inner.centre[0] // 5 * 5, ring.inner.y2 + RING // 2))
+        risers.append(Riser("gnd", square.centre[0], square.y1))
+
+    # TRACKS: spans by side, with a connector slot for every net on both sides
+    nets_upper = {column.net for column in columns}
+    nets_lower = {column.net for column in lower} | {riser.net for riser in risers}
+    taken = [riser.x for riser in risers]
+    connectors = {}
+    for net in sorted(nets_upper & nets_lower):
+        xs = [c.x for c in columns + lower if c.net == net] + [r.x for r in risers if r.net == net]
+        connectors[net] = free_slot((min(xs) + max(xs)) // 2 // 5 * 5, taken, low, high)
+        taken.append(connectors[net])
+
+    def spans(side_columns, extra):
+        found = {}
+        for column in side_columns:
+            found.setdefault(column.net, []).append(column.x)
+        for net, x in extra:
+            found.setdefault(net, []).append(x)
+        result = []
+        for net, xs in found.items():
+            x1, x2 = min(xs), max(xs)
+            if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
+                x2 = x1 + TRACK_MIN - 2 * TRACK_END
+            result.append((net, x1, x2))
+        return result
+
+    upper_spans = spans(columns, [(net, x) for net, x in connectors.items() if net in nets_upper])
+    lower_spans = spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
+    upper_track, upper_count = left_edge(upper_spans)
+    lower_track, lower_count = left_edge(lower_spans)
+
+    def upper_y(net):
+        return channel_top - TRACK_PITCH // 2 - upper_track[net] * TRACK_PITCH
+
+    channel_bottom = channel_top - (upper_count + lower_count) * TRACK_PITCH
+
+    def lower_y(net):
+        return channel_bottom + TRACK_PITCH // 2 + lower_track[net] * TRACK_PITCH
+
+    # NMOS ROW below the channel
+    dy = channel_bottom - CHANNEL_MARGIN - bottom.rings[-1][0].outer.y2
+    top.sketch.write(layout, 0)
+    bottom.sketch.write(layout, dy)
+    below_dy = dy + bottom.rings[-1][0].outer.y1 + RING
+    below.write(layout, below_dy)
+    for column in lower:
+        column.y += dy
+    for riser in risers:
+        riser.y += below_dy
+
+    # COLUMNS down to their track
+    landings = {}
+    for column in columns + lower:
+        track = upper_y(column.net) if column.side == "upper" else lower_y(column.net)
+        layout.paint("metal2", Rect(column.x - COLUMN_HALF, min(column.y, track),
+                                    column.x + COLUMN_HALF, max(column.y, track)))
+        landings.setdefault((column.side, column.net, track), []).append(column.x)
+
+    # VIA2 where a column meets its track; columns closer than a via pitch share one pad and one via
+    for (_, _, track), xs in landings.items():
+        xs = sorted(set(xs))
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < VIA2_PITCH:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
+            x = group[0]
+            layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
+
+    # TRACKS
+    labelled = {}
+    for side, side_spans, where in (("upper", upper_spans, upper_y), ("lower", lower_spans, lower_y)):
+        for net, x1, x2 in side_spans:
+            y = where(net)
+            rect = Rect(x1 - TRACK_END, y - TRACK_HALF, x2 + TRACK_END, y + TRACK_HALF)
+            layout.paint("metal3", rect)
+            labelled.setdefault(net, rect)
+
+    # CONNECTORS AND RISERS on metal4, with a via3 on each track they join
+    def via3(x, y):
+        layout.paint("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
+
+    for net, x in connectors.items():
+        y_low = lower_y(net)
+        y_high = upper_y(net) if net in nets_upper else y_low
+        layout.paint("metal4", Rect(x - METAL4_HALF, y_low - METAL4_END, x + METAL4_HALF, y_high + METAL4_END))
+        via3(x, y_low)
+        if net in nets_upper:
+            via3(x, y_high)
+    for riser in risers:
+        y = lower_y(riser.net)
+        layout.paint("metal4", Rect(riser.x - METAL4_HALF, riser.y, riser.x + METAL4_HALF, y + METAL4_END))
+        via3(riser.x, y)
+
+    # PORTS on their tracks
+    for port in ports:
+        if port not in labelled:
+            raise RowError(f"port {port} of {name} joins no device")
+        layout.port(port, "metal3", labelled[port])
+    return layout
+
+
+# UNITS from a block's device table
+
+BODY = {"p": "vctl", "n": "gnd"}
+
+
+def unit(ref, kind, drain, gate, source, body, w_um, l_um, fingers=1):
+    """A drawn device from one table row, refused where its body is not the net its row's ring carries."""
+    if body != BODY[kind]:
+        raise RowError(f"{ref}: body {body} is not {BODY[kind]}, the net of the {kind}-type ring")
+    w = to_nm(w_um)
+    if w % fingers:
+        raise RowError(f"{ref}: W = {w_um} um does not split into {fingers} equal fingers")
+    return Unit(ref, kind, drain, gate, source, w // fingers, to_nm(l_um), fingers)
+
+
+def matched(first, second):
+    """Two single-finger devices of equal size as units of half their width, A B B A between two dummies."""
+    if (first.kind, first.finger_w, first.l, first.fingers) != (second.kind, second.finger_w, second.l, second.fingers):
+        raise RowError(f"{first.ref} and {second.ref} differ in type or size, so they cannot be matched")
+    if first.fingers != 1:
+        raise RowError(f"{first.ref} has {first.fingers} fingers; a matched pair is drawn from single-finger devices")
+    half = first.finger_w // 2
+    if half < kits.MIN_W or half % 10:
+        raise RowError(f"{first.ref}: half of W = {first.finger_w / 1000:g} um is no drawable unit")
+    body = BODY[first.kind]
+
+    def part(device, suffix):
+        return Unit(f"{device.ref}_{suffix}", device.kind, device.drain, device.gate, device.source, half, device.l)
+
+    def dummy(suffix):
+        return Unit(f"{first.ref}{second.ref}_{suffix}", first.kind, body, body, body, half, first.l)
+
+    return [dummy("dl"), part(first, "1"), part(second, "1"), part(second, "2"), part(first, "2"), dummy("dr")]
