@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from .. import kit as kits
 from ..geometry import Rect, to_nm
 from ..magic import Layout
+from ..primitives.base import count, dimension
 from ..primitives.mim import (CAP_SHIFT, GENERATOR as MIM_GENERATOR, METAL3_END, METAL3_SIDE, STRIP_END, STRIP_LEFT,
                               STRIP_RIGHT, TOP_INSET)
 from ..primitives.resistor import (BODY_TRIM, PAD_END, PAD_INSET, PAD_START, SEGMENT_GAP, generator as
@@ -488,10 +489,16 @@ def unit(ref, kind, drain, gate, source, body, w_um, l_um, fingers=1):
     """A drawn device from one table row, refused where its body is not the net its row's ring carries."""
     if body != BODY[kind]:
         raise RowError(f"{ref}: body {body} is not {BODY[kind]}, the net of the {kind}-type ring")
-    w = to_nm(w_um)
-    if w % fingers:
-        raise RowError(f"{ref}: W = {w_um} um does not split into {fingers} equal fingers")
-    return Unit(ref, kind, drain, gate, source, w // fingers, to_nm(l_um), fingers)
+    try:
+        fingers = count(f"{ref} fingers", fingers)
+        w = dimension(f"{ref} W", w_um, kits.MIN_W)
+        l = dimension(f"{ref} L", l_um, kits.MIN_L)
+        if w % fingers:
+            raise ValueError(f"{ref}: W = {w_um} um does not split into {fingers} equal fingers")
+        dimension(f"{ref} finger width", w / fingers / 1000, kits.MIN_W)
+    except ValueError as error:
+        raise RowError(str(error)) from None
+    return Unit(ref, kind, drain, gate, source, w // fingers, l, fingers)
 
 
 def matched(first, second):
@@ -501,7 +508,7 @@ def matched(first, second):
     if first.fingers != 1:
         raise RowError(f"{first.ref} has {first.fingers} fingers; a matched pair is drawn from single-finger devices")
     half = first.finger_w // 2
-    if half < kits.MIN_W or half % 10:
+    if first.finger_w % 2 or half < kits.MIN_W or half % kits.DRAW_STEP:
         raise RowError(f"{first.ref}: half of W = {first.finger_w / 1000:g} um is no drawable unit")
     body = BODY[first.kind]
 
