@@ -35,9 +35,9 @@ class RectifierBias(Block):
         ]
 
     def layout(self):
-        p_units = [rows.unit("MS", "p", "top", "dis", "vctl", "vctl", 1, 0.5)]
-        n_units = [rows.unit("MD", "n", "nbias", "nbias", "gnd", "gnd", REFERENCE_W_UM, REFERENCE_L_UM),
-                   rows.unit("MO", "n", "nbias", "dis", "gnd", "gnd", 0.42, 0.5)]
+        p_units = [[rows.unit("MS", "p", "top", "dis", "vctl", "vctl", 1, 0.5)]]
+        n_units = [[rows.unit("MD", "n", "nbias", "nbias", "gnd", "gnd", REFERENCE_W_UM, REFERENCE_L_UM)],
+                   [rows.unit("MO", "n", "nbias", "dis", "gnd", "gnd", 0.42, 0.5)]]
         resistor = rows.SeriesResistor("R1", "top", "nbias", to_nm(RESISTOR_WIDTH_UM), to_nm(RESISTOR_SEGMENT_UM),
                                        RESISTOR_SEGMENTS)
         return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, resistors=[resistor])

@@ -180,6 +180,17 @@ DEVICES = [
 MATCHED = {"M1": "M2", "LIa": "LIb", "LNa": "LNb", "LPa": "LPb"}
 
 
+# NET WEIGHTS for the placement: the input stage's high-impedance nodes and its bias first, then the
+# delay path to the gate and the timer's small capacitor nodes, whose wiring adds straight to their load.
+# The input stage's nodes also run with an empty track either side, because coupling from the switching
+# nets beside them delays the turn-on by nanoseconds.
+NET_WEIGHTS = {"sense": 40, "ref": 20, "sink1": 20, "sink2": 20, "nbias": 10, "hyst": 10, "nobias": 10,
+               "ramp": 20, "below": 10, "on": 10, "trip": 10, "step": 8, "step_up": 8, "boost": 8, "drive1": 5,
+               "drive2": 5, "gp": 3, "clk": 4, "blank": 4, "blank_n": 4, "idle": 4, "early_n": 4, "late_n": 4,
+               "leg_rail": 4, "leg_vout": 4, "vc": 2}
+ISOLATED = ("sense", "ref", "sink1", "sink2", "nbias", "hyst", "nobias", "ramp")
+
+
 class CmpAdc(Block):
     """The adaptive comparator and gate driver of one high-side PMOS switch."""
 
@@ -223,6 +234,7 @@ class CmpAdc(Block):
                 capacitors.append(rows.Capacitor(ref, top, to_nm(w), to_nm(l)))
                 continue
             drawn = self.unit(entry)
-            units = rows.matched(drawn, self.unit(table[MATCHED[ref]])) if ref in MATCHED else [drawn]
-            (p_units if drawn.kind == "p" else n_units).extend(units)
-        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, capacitors)
+            group = rows.matched(drawn, self.unit(table[MATCHED[ref]])) if ref in MATCHED else [drawn]
+            (p_units if drawn.kind == "p" else n_units).append(group)
+        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, capacitors,
+                               weights=NET_WEIGHTS, isolated=ISOLATED)

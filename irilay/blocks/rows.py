@@ -4,6 +4,7 @@ from .. import kit as kits
 from ..geometry import Rect, to_nm
 from ..magic import Layout
 from ..primitives.base import count, dimension
+from . import placement
 from ..primitives.mim import (CAP_SHIFT, GENERATOR as MIM_GENERATOR, METAL3_END, METAL3_SIDE, STRIP_END, STRIP_LEFT,
                               STRIP_RIGHT, TOP_INSET)
 from ..primitives.resistor import (BODY_TRIM, PAD_END, PAD_INSET, PAD_START, SEGMENT_GAP, generator as
@@ -239,20 +240,32 @@ def draw_row(kit, kind, units, body, facing, x0=0):
     return DrawnRow(sketch, columns, diffusion, extent, rings, ring_columns)
 
 
-def left_edge(spans):
-    """Tracks for (net, x1, x2) spans, sharing a track where spans lie apart: {net: track index}."""
-    ends = []
+def left_edge(spans, isolated=()):
+    """Tracks for (net, x1, x2) spans, sharing a track where spans lie apart: {net: track index}, track count.
+
+    A net in `isolated` has no other net on the tracks either side of it along its span, so that its
+    coupling is to the tracks two pitches away.
+    """
+    tracks = []
     found = {}
+
+    def clear(track, x1, x2, only=None):
+        return all(x1 - TRACK_END >= b + TRACK_END + TRACK_SPACE or a - TRACK_END >= x2 + TRACK_END + TRACK_SPACE
+                   for a, b, net in track if only is None or net in only)
+
     for net, x1, x2 in sorted(spans, key=lambda span: (span[1], span[0])):
-        for index, end in enumerate(ends):
-            if x1 - TRACK_END >= end + TRACK_END + TRACK_SPACE:
-                ends[index] = x2
-                found[net] = index
+        index = 0
+        while True:
+            while len(tracks) < index + 2:
+                tracks.append([])
+            neighbours = [tracks[i] for i in (index - 1, index + 1) if i >= 0]
+            if (clear(tracks[index], x1, x2)
+                    and all(clear(track, x1, x2, None if net in isolated else isolated) for track in neighbours)):
                 break
-        else:
-            found[net] = len(ends)
-            ends.append(x2)
-    return found, len(ends)
+            index += 1
+        tracks[index].append((x1, x2, net))
+        found[net] = index
+    return found, max(found.values()) + 1 if found else 0
 
 
 def free_slot(centre, taken, low, high):
@@ -333,11 +346,53 @@ def draw_resistor(sketch, kit, part, x0, top_y):
     return extent, ends
 
 
-def draw_block(name, kit, ports, p_units, n_units, capacitors=(), resistors=(), p_body="vctl"):
-    """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks."""
+def group_width(group):
+    return sum(2 * half_length(unit) for unit in group) + DEVICE_GAP * (len(group) - 1)
+
+
+def group_terminals(group):
+    """(net, x from the group's left edge) of every source, gate and drain, each at its device's centre."""
+    found = []
+    x = 0
+    for unit in group:
+        centre = x + half_length(unit)
+        found += [(unit.drain, centre), (unit.gate, centre), (unit.source, centre)]
+        x += 2 * half_length(unit) + DEVICE_GAP
+    return found
+
+
+def capacitor_width(part):
+    return part.w + 2 * METAL3_SIDE
+
+
+def place(p_groups, n_groups, capacitors, weights=None):
+    """The groups of both rows and the capacitors below, ordered so that their nets run short."""
+    rows = [([group_width(group) for group in p_groups], DEVICE_GAP, [group_terminals(group) for group in p_groups]),
+            ([group_width(group) for group in n_groups], DEVICE_GAP, [group_terminals(group) for group in n_groups])]
+    if capacitors:
+        rows.append(([capacitor_width(part) for part in capacitors], PART_GAP,
+                     [[(part.top, capacitor_width(part) // 2)] for part in capacitors]))
+    orders = placement.arrange(rows, supplies=("gnd", "vctl"), weights=weights)
+    p_order, n_order = orders[0], orders[1]
+    c_order = orders[2] if capacitors else []
+    return ([p_groups[index] for index in p_order], [n_groups[index] for index in n_order],
+            [capacitors[index] for index in c_order])
+
+
+def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=()):
+    """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks.
+
+    Each group of units is drawn side by side in its row; the groups and capacitors are placed in the
+    order that keeps the nets short, the nets of `weights` shorter still; the nets of `isolated` run with an
+    empty track either side.
+    """
     layout = Layout(name, kit, flat=True)
-    top = draw_row(kit, "p", p_units, p_body, facing=-1)
-    bottom = draw_row(kit, "n", n_units, "gnd", facing=+1)
+    isolated = frozenset(isolated)
+    p_groups, n_groups, capacitors = place(list(p_groups), list(n_groups), list(capacitors), weights)
+    p_units = [unit for group in p_groups for unit in group]
+    n_units = [unit for group in n_groups for unit in group]
+    top = draw_row(kit, "p", p_units, BODY["p"], facing=-1)
+    bottom = draw_row(kit, "n", n_units, BODY["n"], facing=+1)
 
     # COLUMNS by side
     columns = [Column(net, x, y, "upper") for net, x, y in top.columns + top.ring_columns]
@@ -403,8 +458,8 @@ def draw_block(name, kit, ports, p_units, n_units, capacitors=(), resistors=(), 
 
     upper_spans = spans(columns, [(net, x) for net, x in connectors.items() if net in nets_upper])
     lower_spans = spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
-    upper_track, upper_count = left_edge(upper_spans)
-    lower_track, lower_count = left_edge(lower_spans)
+    upper_track, upper_count = left_edge(upper_spans, isolated)
+    lower_track, lower_count = left_edge(lower_spans, isolated)
 
     def upper_y(net):
         return channel_top - TRACK_PITCH // 2 - upper_track[net] * TRACK_PITCH
