@@ -82,12 +82,20 @@ def test_missing_edge_just_before_the_last_cycles_reads():
     assert figures["t_off_ns"] == pytest.approx(-0.4625, abs=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="settle_cycle is at most the first cycle of the tail by its own rule, so "
-                                       "ac_figures' check that the turn-off settled before the last 20 cycles "
-                                       "never fires and a turn-off drifting through the whole run reads as settled")
 def test_unsettled_turn_off_fails():
     drifting = [-1.0 + 0.02 * k for k in range(AC_CYCLES)]
-    with pytest.raises(ComparatorError, match="not settled"):
+    with pytest.raises(ComparatorError, match="still drifts"):
+        comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
+
+
+@pytest.mark.parametrize("step, fails", [(0.009, False), (0.011, True), (-0.011, True)])
+def test_drift_limit_either_side(step, fails):
+    """A drift of 10 steps between the tail's halves: 0.09 ns passes, 0.11 ns fails, in either sense."""
+    drifting = [-0.5 + step * k for k in range(AC_CYCLES)]
+    if fails:
+        with pytest.raises(ComparatorError, match="still drifts"):
+            comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
+    else:
         comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
 
 
@@ -220,7 +228,7 @@ def test_reference_without_a_figure_fails(tmp_path):
         comparator.load_reference("tt", "dc", reference_file(tmp_path, data))
 
 
-@pytest.mark.parametrize("value", [math.nan, math.inf, "fast"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, "fast", True])
 def test_reference_figure_must_be_a_finite_number(tmp_path, value):
     data = good_reference()
     data["corners"]["tt"]["ac"]["t_off_ns"] = value
