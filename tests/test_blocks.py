@@ -150,7 +150,8 @@ def test_widths_are_the_sizing_record(views):
 
 def test_bias_units_are_instances_of_one_constant(views, monkeypatch):
     units = [device for device in CmpAdc().devices() if device.ref.startswith("U")]
-    assert sorted(device.ref for device in units) == ["U11", "U12", "U21", "U22", "U31", "U32", "U33", "U41"]
+    assert sorted(device.ref for device in units) == ["U11", "U12", "U13", "U14", "U21", "U22", "U23", "U24", "U31",
+                                                      "U32", "U33", "U34", "U35", "U36", "U41"]
     for device in units:
         assert device.params["W"] == f"{comparator_module.BIAS_UNIT_W_UM:g}"
         assert device.params["L"] == f"{comparator_module.BIAS_UNIT_L_UM:g}"
@@ -183,14 +184,22 @@ def test_netlist_holds_every_subcell(views):
 
 # AGAINST THE STUDY'S RECORD
 
+# CHANGES FOR THE DRAWN CELL
 # PMOS whose body the study put on vout or on the rail; the layout holds every PMOS in one n-well on vctl
 BODY_ON_VCTL = {"XM1", "XM2", "XRC", "XD1P", "XD2P", "XD3P"}
+# sizes changed once the extracted cell turned on late and its timer ran out of range
+RESIZED = {"XM1": {"W": 4}, "XM2": {"W": 4}, "XIBP": {"W": 0.84}, "XIBN": {"W": 2}, "XONP1": {"W": 1.68},
+           "XONP2": {"W": 1.68}, "XONN1": {"W": 0.84}, "XONN2": {"W": 0.84}, "XD1P": {"W": 4}, "XD1N": {"W": 2},
+           "XT3": {"W": 0.84, "L": 2}}
+ADDED_UNITS = {"XU13", "XU14", "XU23", "XU24", "XU34", "XU35", "XU36"}
 
 
-def test_comparator_is_the_study_device_for_device(views):
+def test_comparator_is_the_study_with_the_listed_changes(views):
     study = study_lines((STUDY / "cmp_adc.spice").read_text())
     elements = netlist_elements(views, "cmp_adc")
-    assert set(study) - {"XCC"} == set(elements) - {"XCC1", "XCC2"}
+    assert set(study) - {"XCC"} == set(elements) - {"XCC1", "XCC2"} - ADDED_UNITS
+    for name in ADDED_UNITS:
+        assert elements[name][1:] == elements["XU11"][1:], name
     for name, (nets, model, params) in study.items():
         if name == "XCC":
             continue
@@ -200,7 +209,8 @@ def test_comparator_is_the_study_device_for_device(views):
             found_nets = found_nets[:3] + [nets[3]]
         assert (found_nets, found_model) == (nets, model), name
         for key in ("W", "L"):
-            assert float(found[key]) == float(params[key]), f"{name} {key}"
+            wanted = RESIZED.get(name, {}).get(key, float(params[key]))
+            assert float(found[key]) == wanted, f"{name} {key}"
         assert int(found["nf"] if model != MIM else 1) == int(params.get("nf", 1)), name
 
     # the split charge-sharing capacitor keeps its value within 0.5 %

@@ -6,7 +6,8 @@ import pytest
 
 from irilay.measure import comparator
 from irilay.measure.comparator import ComparatorError
-from irilay.sizing.adc_study import AC_CYCLES, DC_TIMES, FREQUENCY, PERIOD, TABLE, V_PEAK
+from irilay.measure.comparator import AC_CYCLES
+from irilay.sizing.adc_study import DC_TIMES, FREQUENCY, PERIOD, TABLE, V_PEAK
 
 VDD = 3.3
 LEVEL = 2.3

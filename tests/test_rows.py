@@ -149,9 +149,9 @@ def kit():
 
 
 def tiny(kit, ports=("out", "gnd"), p=True, n=True):
-    p_units = [rows.unit("MP", "p", "out", "in", "vctl", "vctl", 1, 0.5)] if p else []
-    n_units = [rows.unit("MN", "n", "out", "in", "gnd", "gnd", 1, 0.5)] if n else []
-    return rows.draw_block("tiny", kit, ports, p_units, n_units)
+    p_groups = [[rows.unit("MP", "p", "out", "in", "vctl", "vctl", 1, 0.5)]] if p else []
+    n_groups = [[rows.unit("MN", "n", "out", "in", "gnd", "gnd", 1, 0.5)]] if n else []
+    return rows.draw_block("tiny", kit, ports, p_groups, n_groups)
 
 
 def test_tiny_block_labels_its_ports_on_metal3(kit):
@@ -174,7 +174,7 @@ def test_row_without_a_device_is_refused(kit, row, kind):
 def test_device_in_the_wrong_row_is_refused(kit):
     stray = rows.unit("MN", "n", "out", "in", "gnd", "gnd", 1, 0.5)
     with pytest.raises(RowError, match="MN is not a p-type device"):
-        rows.draw_block("tiny", kit, ("out",), [stray], [stray])
+        rows.draw_block("tiny", kit, ("out",), [[stray]], [[stray]])
 
 
 # FLAT LAYOUT SCRIPT
@@ -305,3 +305,27 @@ def test_comparator_without_a_ring_fails(comparator, capsys, name):
     assert rings.main([str(gds)]) == 1
     out = capsys.readouterr().out
     assert out.startswith("FAIL cmp_adc:") and message in out
+
+
+# ISOLATED TRACKS
+
+def test_isolated_net_has_empty_tracks_either_side():
+    spans = [("a", 0, 10000), ("quiet", 0, 10000), ("b", 0, 10000)]
+    found, count = rows.left_edge(spans, isolated={"quiet"})
+    assert found == {"a": 0, "b": 1, "quiet": 3} and count == 4
+    assert not {found["quiet"] - 1, found["quiet"] + 1} & {found["a"], found["b"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_net_beside_an_isolated_one_only_where_their_spans_lie_apart(order):
+    gap = 2 * rows.TRACK_END + rows.TRACK_SPACE
+    spans = [("quiet", 0, 10000), ("near", 5000, 20000), ("far", 10000 + gap, 20000)][::order]
+    found, _ = rows.left_edge(spans, isolated={"quiet"})
+    assert found["quiet"] == 0
+    assert abs(found["near"] - found["quiet"]) >= 2
+    assert found["far"] == 0
+
+
+def test_isolation_costs_nothing_without_isolated_nets():
+    spans = [("a", 0, 10000), ("b", 0, 10000)]
+    assert rows.left_edge(spans) == rows.left_edge(spans, isolated={"absent"}) == ({"a": 0, "b": 1}, 2)

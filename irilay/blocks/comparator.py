@@ -17,17 +17,21 @@ CHARGE_UNIT_UM = 22.6
 # one guard ring; the input pair sees the same body bias where the rail crosses vout, where it decides.
 DEVICES = [
     # INPUT STAGE
-    ("p", "M2", "ref", "ref", "vout", "vctl", 2, 1),
+    ("p", "M2", "ref", "ref", "vout", "vctl", 4, 1),
     ("n", "MC2", "ref", "vctl", "sink2", "gnd", 0.42, 0.5),
     ("u", "U21", "sink2"),
     ("u", "U22", "sink2"),
-    ("p", "M1", "sense", "ref", "rail", "vctl", 2, 1),
+    ("u", "U23", "sink2"),
+    ("u", "U24", "sink2"),
+    ("p", "M1", "sense", "ref", "rail", "vctl", 4, 1),
     ("n", "MC1", "sense", "vctl", "sink1", "gnd", 0.42, 0.5),
     ("u", "U11", "sink1"),
     ("u", "U12", "sink1"),
+    ("u", "U13", "sink1"),
+    ("u", "U14", "sink1"),
     ("p", "RC", "vout", "ref", "vout", "vctl", 4, 4),
-    ("p", "IBp", "below", "sense", "vctl", "vctl", 0.42, 0.5),
-    ("n", "IBn", "below", "sense", "gnd", "gnd", 1, 0.5),
+    ("p", "IBp", "below", "sense", "vctl", "vctl", 0.84, 0.5),
+    ("n", "IBn", "below", "sense", "gnd", "gnd", 2, 0.5),
     # BIAS LOSS
     # With nbias off nothing else defines sense, so this holds it low and the switch off.
     ("p", "NB1", "nobias", "ref", "vctl", "vctl", 0.42, 8),
@@ -38,13 +42,13 @@ DEVICES = [
     ("p", "H1", "hyst", "ref", "vctl", "vctl", 0.42, 4),
     ("n", "H2", "hyst", "on", "sense", "gnd", 0.42, 0.5),
     # GATE LOGIC
-    ("p", "ONp1", "nor0", "below", "vctl", "vctl", 0.84, 0.5),
-    ("p", "ONp2", "on", "blank", "nor0", "vctl", 0.84, 0.5),
-    ("n", "ONn1", "on", "below", "gnd", "gnd", 0.42, 0.5),
-    ("n", "ONn2", "on", "blank", "gnd", "gnd", 0.42, 0.5),
+    ("p", "ONp1", "nor0", "below", "vctl", "vctl", 1.68, 0.5),
+    ("p", "ONp2", "on", "blank", "nor0", "vctl", 1.68, 0.5),
+    ("n", "ONn1", "on", "below", "gnd", "gnd", 0.84, 0.5),
+    ("n", "ONn2", "on", "blank", "gnd", "gnd", 0.84, 0.5),
     # DRIVER
-    ("p", "D1p", "drive1", "on", "vout", "vctl", 2, 0.5),
-    ("n", "D1n", "drive1", "on", "gnd", "gnd", 1, 0.5),
+    ("p", "D1p", "drive1", "on", "vout", "vctl", 4, 0.5),
+    ("n", "D1n", "drive1", "on", "gnd", "gnd", 2, 0.5),
     ("p", "D2p", "drive2", "drive1", "vout", "vctl", 8, 0.5),
     ("n", "D2n", "drive2", "drive1", "gnd", "gnd", 3, 0.5),
     ("p", "D3p", "gp", "drive2", "vout", "vctl", 48, 0.5, 4),
@@ -53,11 +57,14 @@ DEVICES = [
     # The ramp runs from turn-on and fires the blanking latch; its current is set by vc and capped by
     # three bias units, so the loop cannot hide a starved bias.
     ("p", "T1", "ramp", "on", "vctl", "vctl", 0.84, 0.5),
-    ("n", "T3", "ramp", "vc", "ramp1", "gnd", 0.42, 4),
+    ("n", "T3", "ramp", "vc", "ramp1", "gnd", 0.84, 2),
     ("n", "T2", "ramp1", "on", "ramp2", "gnd", 0.42, 0.5),
     ("u", "U31", "ramp2"),
     ("u", "U32", "ramp2"),
     ("u", "U33", "ramp2"),
+    ("u", "U34", "ramp2"),
+    ("u", "U35", "ramp2"),
+    ("u", "U36", "ramp2"),
     ("p", "T4", "ramp", "ref", "vctl", "vctl", 0.42, 4),
     ("p", "T5p", "trip", "ramp", "vctl", "vctl", 0.42, 0.5),
     ("n", "T5n", "trip", "ramp", "gnd", "gnd", 0.42, 0.5),

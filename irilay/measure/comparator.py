@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..sizing.adc_study import (AC_CYCLES, DC_TIMES, FREQUENCY, PERIOD, STEP_PS, SWITCH_L, TABLE as STUDY_TABLE,
+from ..sizing.adc_study import (DC_TIMES, FREQUENCY, PERIOD, STEP_PS, SWITCH_L, TABLE as STUDY_TABLE,
                                 TAIL_CYCLES, V_PEAK, StudyError, edge_delays, settle_cycle, threshold_mv,
                                 window_mean)
 
@@ -20,7 +20,9 @@ CONFIG = "signoff/rectifier.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "python3 -m irilay.measure.comparator"
 
-# BENCH, as the sizing study's comparator bench
+# BENCH, as the sizing study's comparator bench, run longer: from vc at 0 V the drawn cell's timer
+# takes about 40 cycles to reach its settled turn-off
+AC_CYCLES = 100
 BIAS_UA = 2.0
 SWITCH_W = 300
 SWITCH_FINGERS = 12
