@@ -150,8 +150,8 @@ def test_widths_are_the_sizing_record(views):
 
 def test_bias_units_are_instances_of_one_constant(views, monkeypatch):
     units = [device for device in CmpAdc().devices() if device.ref.startswith("U")]
-    assert sorted(device.ref for device in units) == ["U11", "U12", "U13", "U14", "U21", "U22", "U23", "U24", "U31",
-                                                      "U32", "U33", "U34", "U35", "U36", "U41"]
+    assert sorted(device.ref for device in units) == ["U11", "U12", "U21", "U22", "U31", "U32", "U33", "U34", "U35",
+                                                      "U36", "U41"]
     for device in units:
         assert device.params["W"] == f"{comparator_module.BIAS_UNIT_W_UM:g}"
         assert device.params["L"] == f"{comparator_module.BIAS_UNIT_L_UM:g}"
@@ -187,11 +187,12 @@ def test_netlist_holds_every_subcell(views):
 # CHANGES FOR THE DRAWN CELL
 # PMOS whose body the study put on vout or on the rail; the layout holds every PMOS in one n-well on vctl
 BODY_ON_VCTL = {"XM1", "XM2", "XRC", "XD1P", "XD2P", "XD3P"}
-# sizes changed once the extracted cell turned on late and its timer ran out of range
+# sizes changed once the drawn cell turned on late and its timer ran out of range: the input pair at twice
+# its width on the same bias, a stronger gate path, and more timer current
 RESIZED = {"XM1": {"W": 4}, "XM2": {"W": 4}, "XIBP": {"W": 0.84}, "XIBN": {"W": 2}, "XONP1": {"W": 1.68},
            "XONP2": {"W": 1.68}, "XONN1": {"W": 0.84}, "XONN2": {"W": 0.84}, "XD1P": {"W": 4}, "XD1N": {"W": 2},
            "XT3": {"W": 0.84, "L": 2}}
-ADDED_UNITS = {"XU13", "XU14", "XU23", "XU24", "XU34", "XU35", "XU36"}
+ADDED_UNITS = {"XU34", "XU35", "XU36"}
 
 
 def test_comparator_is_the_study_with_the_listed_changes(views):
@@ -325,3 +326,21 @@ def test_two_blocks_under_one_name_are_refused():
 
     with pytest.raises(ValueError, match="rectifier_bias"):
         build.ordered([RectifierBias(), Other()])
+
+
+def test_bias_units_narrow_in_the_layout_too(monkeypatch):
+    def unit_widths():
+        lines = CmpAdc().layout().script().splitlines()
+        widths = {}
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) == 2 and words[0] == "identify" and words[1].startswith("U"):
+                made = next(text for text in reversed(lines[:index]) if "gencell_makecell" in text).split()
+                widths[words[1]] = made[made.index("w") + 1]
+        return widths
+
+    drawn = unit_widths()
+    assert sorted(drawn) == sorted(device.ref for device in CmpAdc().devices() if device.ref.startswith("U"))
+    assert set(drawn.values()) == {f"{comparator_module.BIAS_UNIT_W_UM:g}"}
+    monkeypatch.setattr(comparator_module, "BIAS_UNIT_W_UM", 0.42)
+    assert set(unit_widths().values()) == {"0.42"}

@@ -225,9 +225,12 @@ def reference_run(corner, bench):
     command = ["signoff", "sim", CONFIG, f"cmp_{bench}", "--corner", corner, "--schematic"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, IRILAY_SCHEMATIC_REFERENCE="1"))
-    if result.returncode != 0:
-        raise ComparatorError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return parse_figures(result.stdout, bench, corner)
+    # signoff sim exits non-zero here because the rows of the shifts find no figure; the plain figures
+    # must still be on its line, or the run failed.
+    try:
+        return parse_figures(result.stdout, bench, corner)
+    except ComparatorError as error:
+        raise ComparatorError(f"{' '.join(command)}: {error}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}") from None
 
 
 def write_reference(path=REFERENCE):

@@ -4,7 +4,7 @@ Extraction gives only R and C, so nothing in the sign-off sees a power switch or
 
 ```
 python -m irilay.checks.rings GDS [TOP]
-make rings        # every power switch of the build
+make rings        # every power switch and comparator of the build
 ```
 
 It prints one line for each checked cell, `PASS` or `FAIL` with the reason, and exits non-zero on any failure. A missing or unreadable file, a top cell that is not there, a file with no marked cell, or a marked cell with no diffusion fails too.
