@@ -77,9 +77,14 @@ def test_missing_edge_in_the_last_cycles_fails():
         comparator.ac_figures(ac_wave(ON_NS, OFF_NS, skip={AC_CYCLES - 20}), VDD, LEVEL)
 
 
-def test_missing_edge_just_before_the_last_cycles_reads():
-    figures = comparator.ac_figures(ac_wave(ON_NS, OFF_NS, skip={AC_CYCLES - 21}), VDD, LEVEL)
-    assert figures["settle_cycle"] == AC_CYCLES - 20
+def test_missing_edge_in_the_window_before_the_last_cycles_fails():
+    with pytest.raises(ComparatorError, match="drifts by \\+nan"):
+        comparator.ac_figures(ac_wave(ON_NS, OFF_NS, skip={AC_CYCLES - 21}), VDD, LEVEL)
+
+
+def test_missing_edge_just_before_both_windows_reads():
+    figures = comparator.ac_figures(ac_wave(ON_NS, OFF_NS, skip={AC_CYCLES - 41}), VDD, LEVEL)
+    assert figures["settle_cycle"] == AC_CYCLES - 40
     assert figures["t_off_ns"] == pytest.approx(-0.4625, abs=0.05)
 
 
@@ -89,9 +94,9 @@ def test_unsettled_turn_off_fails():
         comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
 
 
-@pytest.mark.parametrize("step, fails", [(0.009, False), (0.011, True), (-0.011, True)])
+@pytest.mark.parametrize("step, fails", [(0.007, False), (0.008, True), (-0.008, True)])
 def test_drift_limit_either_side(step, fails):
-    """A drift of 10 steps between the tail's halves: 0.09 ns passes, 0.11 ns fails, in either sense."""
+    """A drift of 20 steps between the last two windows of 20 cycles: 0.14 ns passes, 0.16 ns fails, either sense."""
     drifting = [-0.5 + step * k for k in range(AC_CYCLES)]
     if fails:
         with pytest.raises(ComparatorError, match="still drifts"):

@@ -65,7 +65,8 @@ C {devices/lab_pin.sym} -280 610 0 0 {name=l37 lab=ld}
 C {devices/lab_pin.sym} -280 670 0 0 {name=l38 lab=0}
 C {devices/code_shown.sym} -700 800 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-.ic v(sp)=3.04 v(ld)=3.04 v(cs)=3.04 v(vout)=3.04 v(pv)=3.04 v(vctl)=3.04 v(pc)=3.04 v(pcs)=3.04
+* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
+.ic v(sp)=3.04 v(ld)=3.04 v(cs)=3.04 v(vout)=3.04 v(pv)=3.04 v(vctl)=3.04 v(pc)=3.04 v(pcs)=3.04 v(x1.vcf)=3.04
 .control
 set num_threads=1
 save v(ra) v(rb) v(vout) v(node_gnd) v(vctl) v(sp) v(x1.gpa) v(x1.gpb) i(vma) i(vmb) i(vmc) i(vml) i(vms)

@@ -59,7 +59,8 @@ C {devices/lab_pin.sym} -560 610 0 0 {name=l33 lab=ld}
 C {devices/lab_pin.sym} -560 670 0 0 {name=l34 lab=0}
 C {devices/code_shown.sym} -700 800 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-.ic v(sp)=3.25 v(ld)=3.25 v(vout)=3.25 v(pv)=3.25 v(vctl)=3.25 v(pc)=3.25 v(pcs)=3.25
+* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
+.ic v(sp)=3.25 v(ld)=3.25 v(vout)=3.25 v(pv)=3.25 v(vctl)=3.25 v(pc)=3.25 v(pcs)=3.25 v(x1.vcf)=3.25
 .control
 set num_threads=1
 save v(ra) v(rb) v(sp) i(vma) i(vmb) i(vmc) i(vml)

@@ -65,7 +65,8 @@ C {devices/lab_pin.sym} -280 610 0 0 {name=l37 lab=ld}
 C {devices/lab_pin.sym} -280 670 0 0 {name=l38 lab=0}
 C {devices/code_shown.sym} -700 800 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-.ic v(sp)=0 v(ld)=0 v(cs)=0 v(vout)=0 v(pv)=0 v(vctl)=0 v(pc)=0 v(pcs)=0
+* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
+.ic v(sp)=0 v(ld)=0 v(cs)=0 v(vout)=0 v(pv)=0 v(vctl)=0 v(pc)=0 v(pcs)=0 v(x1.vcf)=0
 .control
 set num_threads=1
 save v(ra) v(rb) v(vout) v(sp) i(vma) i(vmb)

@@ -65,7 +65,8 @@ C {devices/lab_pin.sym} -280 610 0 0 {name=l37 lab=ld}
 C {devices/lab_pin.sym} -280 670 0 0 {name=l38 lab=0}
 C {devices/code_shown.sym} -700 800 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-.ic v(sp)=3 v(ld)=3 v(cs)=3 v(vout)=3 v(pv)=3 v(vctl)=3 v(pc)=3 v(pcs)=3
+* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
+.ic v(sp)=3 v(ld)=3 v(cs)=3 v(vout)=3 v(pv)=3 v(vctl)=3 v(pc)=3 v(pcs)=3 v(x1.vcf)=3
 .control
 set num_threads=1
 save v(cs) v(vout) v(x1.gpa) v(x1.gpb) v(x1.vcf)

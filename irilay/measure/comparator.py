@@ -27,7 +27,9 @@ BIAS_UA = 2.0
 SWITCH_W = 300
 SWITCH_FINGERS = 12
 COLUMNS = ("rail", "gp", "i_vout", "i_vctl", "i_rail", "i_switch")
-DRIFT_LIMIT_NS = 0.1         # between the means of the two halves of the settled cycles
+# The settled loop runs a limit cycle of about four RF cycles and 1.3 ns peak to peak, so the means of
+# two windows of 20 cycles differ by up to about 0.1 ns with its phase.
+DRIFT_LIMIT_NS = 0.15        # between the means of the last 20 cycles and the 20 before them
 FIGURES = {"ac": ("t_on_ns", "t_off_ns", "t_off_min_ns", "t_off_max_ns"), "dc": ("offset_mv", "static_ua")}
 
 
@@ -115,11 +117,11 @@ def ac_figures(wave, vdd, level):
     tail_off, tail_on = off[-TAIL_CYCLES:], on[-TAIL_CYCLES:]
     if off.size < AC_CYCLES - 1 or np.isnan(tail_off).any() or np.isnan(tail_on).any():
         raise ComparatorError("a switch edge is missing in the settled cycles")
-    half = TAIL_CYCLES // 2
-    drift = float(np.mean(tail_off[half:]) - np.mean(tail_off[:half]))
-    if settled is None or abs(drift) > DRIFT_LIMIT_NS:
-        raise ComparatorError(f"the turn-off error still drifts by {drift:+.3f} ns between the halves of the "
-                              f"last {TAIL_CYCLES} cycles (at most {DRIFT_LIMIT_NS} ns)")
+    before = off[-2 * TAIL_CYCLES:-TAIL_CYCLES]
+    drift = float(np.mean(tail_off) - np.mean(before)) if before.size == TAIL_CYCLES else math.nan
+    if settled is None or not abs(drift) <= DRIFT_LIMIT_NS:
+        raise ComparatorError(f"the turn-off error still drifts by {drift:+.3f} ns from the {TAIL_CYCLES} cycles "
+                              f"before the last {TAIL_CYCLES} to those (at most {DRIFT_LIMIT_NS} ns)")
     return {"t_on_ns": float(np.mean(tail_on)), "t_off_ns": float(np.mean(tail_off)),
             "t_off_min_ns": float(np.min(tail_off)), "t_off_max_ns": float(np.max(tail_off)),
             "settle_cycle": settled}
