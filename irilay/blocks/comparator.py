@@ -189,9 +189,12 @@ MATCHED = {"M1": "M2", "LIa": "LIb", "LNa": "LNb", "LPa": "LPb"}
 # nets beside them delays the turn-on by nanoseconds.
 NET_WEIGHTS = {"sense": 40, "ref": 20, "sink1": 20, "sink2": 20, "nbias": 10, "hyst": 10, "nobias": 10,
                "ramp": 20, "below": 10, "on": 10, "trip": 10, "step": 8, "step_up": 8, "boost": 8, "drive1": 5,
-               "drive2": 5, "gp": 3, "clk": 4, "blank": 4, "blank_n": 4, "idle": 4, "early_n": 4, "late_n": 4,
-               "leg_rail": 4, "leg_vout": 4, "vc": 2}
-ISOLATED = ("sense", "ref", "sink1", "sink2", "nbias", "hyst", "nobias", "ramp")
+               "drive2": 5, "gp": 3, "clk": 8, "blank": 4, "blank_n": 4, "idle": 4, "early_n": 20, "late_n": 20,
+               "leg_rail": 10, "leg_vout": 10, "tail": 10, "vc": 2}
+# The late detector's latch nodes too: a load or coupling on one side only skews its decision, and with
+# it the loop's settled turn-off.
+ISOLATED = ("sense", "ref", "sink1", "sink2", "nbias", "hyst", "nobias", "ramp", "early_n", "late_n", "leg_rail",
+            "leg_vout")
 
 
 class CmpAdc(Block):
