@@ -2,7 +2,7 @@
 
 The rectifier charges the node's storage from the two rails of the yarn network, at DC in either polarity or from the patch at 13.56 MHz. A cross-coupled NMOS pair ties the lower rail to `gnd`, and two PMOS switches, each driven by its own adaptive comparator, connect the higher rail to `vout`. The comparators and their bias run from `vctl` behind an RC filter, and the gate drivers from `vout`. While `dis` is high (the data phase) the bias is off and both PMOS gates are held at `vout`.
 
-The block exists at schematic level. `irilay/blocks/` describes its three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to.
+`irilay/blocks/` describes the block's three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to. The comparator and the bias are drawn and signed off as cells of their own (Layout of the comparator and the bias, below). The top cell is not drawn yet, so the rectifier's rows are still judged on its schematic.
 
 ## Ports
 
@@ -30,32 +30,34 @@ Every device is a kit device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `cap_mim_m3_1`
 |---|---|---|
 | high side `MPA`, `MPB` | 280 um, L 0.5 um | 14 fingers of 20 um |
 | low side `MNA`, `MNB` | 130 um, L 0.5 um | 10 fingers of 13 um |
-| comparator bias units `XU11` to `XU41` | 4.2 um / 2 um | eight separate instances, one width constant (`BIAS_UNIT_W_UM`) |
+| comparator bias units `XU11` to `XU41` | 4.2 um / 2 um | eleven separate instances, one width constant (`BIAS_UNIT_W_UM`) |
 | comparator charge-sharing capacitor | 32 um by 32 um in the study | two units of 22.6 um by 22.6 um (2070 fF against 2067 fF) |
 | bias resistor `R1` | `res_xhigh_po_0p35`, 200 um | 8 segments of 25 um |
 | `vctl` filter | `res_xhigh_po_1p41` 2 um and two MIM units of 30 um | as in the study |
 | decoupling | sixteen MIM units of 30 um | as in the study |
 
-The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in module constants of `irilay/blocks/rectifier.py`. Even finger counts put sources on both outer stripes, so each rail sees the smaller number of drain stripes, and fingers of 13 to 20 um lie inside the range of finger widths (10 to 25 um) of the primitive sweep that sign-off judges. The study's netlists took about 25 um per finger and rounded the count (11 and 5), which puts the PMOS fingers off the drawing step and gives both switches an odd count. The study's 32 um capacitor is over the kit's 30 um MIM side. Folding the bias resistor adds heads and end trims that lower its value by 0.15 % at tt. Otherwise the comparator and the bias are the study's decks (`irilay/sizing/spice/`) device for device, and a unit test holds them so. The study's comparator deck gave no junction geometry, where the kit's symbols now give each device its drain and source areas.
+The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in module constants of `irilay/blocks/rectifier.py`. Even finger counts put sources on both outer stripes, so each rail sees the smaller number of drain stripes, and fingers of 13 to 20 um lie inside the range of finger widths (10 to 25 um) of the primitive sweep that sign-off judges. The study's netlists took about 25 um per finger and rounded the count (11 and 5), which puts the PMOS fingers off the drawing step and gives both switches an odd count. The study's 32 um capacitor is over the kit's 30 um MIM side. Folding the bias resistor adds heads and end trims that lower its value by 0.15 % at tt. Otherwise the bias is the study's deck (`irilay/sizing/spice/`) device for device, and the comparator is the study's deck with the changes that its layout brought (Changes to the circuit, below). A unit test holds both so. The study's comparator deck gave no junction geometry, where the kit's symbols now give each device its drain and source areas.
 
 ## Results at schematic level
 
-`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the layout is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from the run at commit 682a273 on 2026-12-21 for the first six rows, and at commit d87f811 on 2026-12-22 for the rest (the first six read the same there), each pinned to two cores with `taskset -c 0,1`:
+`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the top cell is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from `signoff run signoff/rectifier.toml --only spec,faults` at commit 1876ef8 on 2026-12-22 (eight cores, with other runs on the machine), with the comparator as resized for its layout:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `pce` (`.meas`) | >= 70 % | 84.83 % | 85.96 % | 84.05 % |
-| `pce_numpy` | >= 70 % | 84.90 % | 86.03 % | 84.13 % |
-| `vout_ratio` | >= 0.82 | 0.875 | 0.885 | 0.871 |
-| `dc_efficiency`, polarity 1 / -1 | >= 93 % | 97.63 / 97.63 % | 97.99 / 97.99 % | 97.25 / 97.25 % |
-| `control_current`, polarity 1 / -1 | <= 40 uA | 11.58 / 11.58 uA | 9.77 / 9.77 uA | 14.02 / 14.02 uA |
-| `dc_start`, polarity 1 / -1 | <= 20 us | 1.518 / 1.518 us | 1.605 / 1.605 us | 1.466 / 1.467 us |
-| `data_leakage`, crail 30 / 35 / 40 pF | <= 1 uA | 0.14 nA at each | 0.004 nA at each | 8.1 nA at each |
-| `reverse_charge` (`burst`) | <= 2 % | 0 % | 0.0002 % | 0 % |
-| `resume`, polarity 1 / -1 | <= 30 mV | 5.90 / 5.90 mV | 6.25 / 6.25 mV | 5.38 / 5.38 mV |
-| `cold_start` (stretch, tt only) | <= 20 us | 2.34 us | | |
+| `pce` (`.meas`) | >= 70 % | 85.22 % | 86.39 % | 84.38 % |
+| `pce_numpy` | >= 70 % | 85.27 % | 86.44 % | 84.45 % |
+| `vout_ratio` | >= 0.82 | 0.882 | 0.892 | 0.877 |
+| `dc_efficiency`, polarity 1 / -1 | >= 93 % | 97.55 / 97.55 % | 97.99 / 97.99 % | 97.15 / 97.15 % |
+| `control_current`, polarity 1 / -1 | <= 40 uA | 12.39 / 12.39 uA | 9.80 / 9.80 uA | 15.02 / 15.03 uA |
+| `dc_start`, polarity 1 / -1 | <= 20 us | 1.305 / 1.305 us | 1.215 / 1.215 us | 1.359 / 1.358 us |
+| `data_leakage`, crail 30 / 35 / 40 pF | <= 1 uA | 0.14 nA at each | 0.07 to 0.08 nA | 8.2 nA at each |
+| `reverse_charge` (`burst`) | <= 2 % | 0 % | 0.0004 % | 0 % |
+| `resume`, polarity 1 / -1 | <= 30 mV | 6.21 / 6.21 mV | 6.87 / 6.87 mV | 5.59 / 5.60 mV |
+| `cold_start` (stretch, tt only) | <= 20 us | 2.12 us | | |
 
-`reverse_charge_mismatch` read 0 to 0.0040 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it (drift +3.5 % at tt), so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
+`reverse_charge_mismatch` read 0 to 0.014 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it, so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
+
+With the study's comparator (runs at 682a273 and d87f811, 2026-12-21 and 22) the same rows read PCE 84.05 to 85.96 %, `vout_ratio` 0.871 to 0.885, control current 9.77 to 14.02 uA, `dc_start` 1.47 to 1.61 us, `resume` 5.38 to 6.25 mV and `cold_start` 2.34 us. Moving the PMOS bodies to `vctl` alone (run at da1c4b2) read PCE 84.43 to 86.35 %, `dc_start` 1.21 to 1.36 us and `cold_start` 2.12 us, so the faster start came with the bodies. A likely path is the input device's source junction, through which the rail now also charges `vctl`, but no study run has shown it.
 
 ### Planted faults
 
