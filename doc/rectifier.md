@@ -61,15 +61,15 @@ With the study's comparator (runs at 682a273 and d87f811, 2026-12-21 and 22) the
 
 ### Planted faults
 
-The patch `tests/faults/high_side_quarter.patch` draws both high-side PMOS switches at a quarter of their width (70 um, 14 fingers of 5 um), and `tests/faults/bias_mirror_tenth.patch` draws every bias unit of both comparators, the timer's three among them, at a tenth of its width. In the same runs (the bias fault at d87f811):
+The patch `tests/faults/high_side_quarter.patch` draws both high-side PMOS switches at a quarter of their width (70 um, 14 fingers of 5 um), and `tests/faults/bias_mirror_tenth.patch` draws every bias unit of both comparators, the timer's six among them, at a tenth of its width, in the schematic and in the comparator's layout alike. In the same run (1876ef8):
 
 | Fault | Row | tt | ss_cold | ff_hot | Caught |
 |---|---|---|---|---|---|
-| `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.815 | 0.823 | 0.812 | yes, at tt and ff_hot |
-| `high_side_quarter_pce` | `pce` >= 70 % | 80.3 % | 81.4 % | 79.5 % | no |
-| `bias_mirror_tenth` | `reverse_charge` <= 2 % | 40.6 % | 43.7 % | 47.5 % | yes, at every corner |
+| `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.818 | 0.826 | 0.814 | yes, at tt and ff_hot |
+| `high_side_quarter_pce` | `pce` >= 70 % | 80.5 % | 81.7 % | 79.6 % | no |
+| `bias_mirror_tenth` | `reverse_charge` <= 2 % | 101.8 % | 103.0 % | 27.5 % | yes, at every corner |
 
-The PCE fault is not caught, as the sizing predicted (79.1, 80.9 and 77.7 %): the gate charge that the narrow switch saves nearly pays for its added conduction loss. The switch is not widened to catch it, and the fault stays in `signoff/pending` with these figures.
+The PCE fault is not caught, as the sizing predicted (79.1, 80.9 and 77.7 %): the gate charge that the narrow switch saves nearly pays for its added conduction loss. The switch is not widened to catch it, and the fault stays in `signoff/pending` with these figures. With the study's comparator the bias fault read 40.6 / 43.7 / 47.5 %.
 
 ### Comparisons
 
@@ -86,6 +86,90 @@ The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on t
 In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `make test` took 836 s, of which the rectifier's sign-off was about 630 s (`doc/ci_time.md`).
 
 With the `data`, `burst`, `resume` and `start` benches and the bias fault, the run at commit d87f811 took 24 min 56 s of wall time on two cores: 824 s in the benches (41 runs) and 671 s in the three faults. On one core a `burst` run takes about 137 s, a `data` run 22 s, a `resume` run 31 s and the `start` run 46 s, and a faulted `burst` run 123 to 252 s, because the starved comparator keeps switching. That is past the 20 minutes that the rectifier's schematic sign-off was to stay well under, so the extracted runs will need the benches shortened, with a recorded check against the present lengths.
+
+## Layout of the comparator and the bias
+
+`cmp_adc` and `rectifier_bias` are drawn by `irilay/blocks/rows.py` from the same device tables that give their schematics, and `python3 -m irilay.build` writes them to `build/gds/` with the other cells. The top cell `rectifier` is not drawn yet.
+
+Each cell is one row of PMOS and one row of NMOS with a routing channel between them:
+
+- Every PMOS sits in one n-well, tied to `vctl` by an n+ ring, inside a substrate ring. Every NMOS sits in one substrate ring on `gnd`. The guard-ring check finds the NMOS 0.80 um inside their ring and the PMOS 0.85 um inside theirs (`make rings`, 2026-12-22).
+- Every source, drain and gate leaves its device on a metal2 column of its own. PMOS columns end on the upper metal3 tracks of the channel and NMOS columns on the lower ones, so no two columns cross. A net with devices in both rows is joined across the channel by one metal4 connector.
+- Tracks are shared along the channel where the nets' spans lie apart (left-edge packing). The input stage's nodes (`sense`, `ref`, `sink1`, `sink2`, `nbias`, `hyst`, `nobias`) and the timer's `ramp` run with an empty track either side.
+- The MIM capacitors, and the bias resistor in its own substrate ring, sit below the NMOS ring and reach their tracks on metal4 risers over the NMOS row.
+- The devices come from the kit's Magic generators, and the cell is flattened before it is written, because Magic writes the thick-oxide layer cell by cell and two generator cells closer than 0.7 um would break its spacing rule.
+
+The order of the devices along each row comes from `irilay/blocks/placement.py`. It minimises the weighted sum of the nets' spans, from a fixed seed over a fixed count of moves (40,000). The weights favour the input stage's nodes, then the gate path and the timer's capacitor nodes, and the supplies weigh little because they run the whole row anyway.
+
+### Matching
+
+| Pair | Drawn as | Why |
+|---|---|---|
+| input pair `M1`, `M2` | units of half width, A B B A between two dummies | the pair sets the comparator's offset; `M1`'s source is the rail and `M2`'s is `vout`, so the units cannot share diffusion and are interdigitated as separate devices |
+| late detector's input pair `LIa`, `LIb`, its cross-coupled NMOS `LNa`, `LNb` and PMOS `LPa`, `LPb` | the same | an uneven pair skews the early or late decision that steers the timer |
+
+A B B A puts the centroids of both devices at the same point of the row, so a gradient along the row cancels to first order. The dummies have every terminal on the ring's net, so LVS drops them as shorted. The bias mirror's outputs are separate unit devices of one width constant, so the planted bias fault narrows them in the layout as in the schematic (a unit test reads the widths from the Magic script).
+
+### Changes to the circuit
+
+The layout brought two changes to the comparator, and the schematic carries both:
+
+- Every PMOS body is `vctl`. The study had the input pair's bodies on their sources (`vout` and the rail) and the drivers' on `vout`, which would need three n-wells, and the guard-ring check wants every PMOS of the cell in one n-well ring. At the decision point the rail equals `vout`, and `vctl` follows `vout` through the filter, so the input pair sees the same body bias there.
+- The drawn cell turned on about 4 ns late, and its timer then ran out of range, so the settled turn-off was late (attempts below). The input pair is now twice as wide (4 um) on the same two bias units a side, the inverter after the input stage (`IBp`, `IBn`), the NOR gate (`ONp1`, `ONp2`, `ONn1`, `ONn2`) and the first driver (`D1p`, `D1n`) are twice as wide, the timer device `T3` is 0.84 um / 2 um in place of 0.42 um / 4 um, and the timer has six bias units in place of three. The timer units conduct only while the switch is on, so the static current stays as it was (8.19 uA at tt against 8.23 uA).
+
+A unit test holds the comparator to the sizing study's deck with exactly these changes.
+
+### The drawn comparator against its schematic
+
+The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 100 cycles where the study ran 60, because the drawn cell takes about 65 cycles from `vc` at 0 V to settle, and its figures are taken over the last 20. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
+
+Figures from `signoff sim` at commit 14d353a on 2026-12-22, schematic against drawn:
+
+| Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| turn-on delay | shift within 1 ns | 2.88 / 5.12 ns | 2.74 / 4.87 ns | 2.93 / 5.22 ns |
+| settled turn-off, mean | shift within 0.3 ns | -0.73 / -0.08 ns | -0.73 / -0.45 ns | -0.71 / -0.06 ns |
+| settled turn-off, range | drawn never late | -1.36 to -0.07 / -0.11 to -0.04 ns | -1.41 to +0.01 / -0.48 to -0.42 ns | -1.27 to -0.10 / -0.09 to -0.03 ns |
+| static offset | shift within 5 mV | -5.31 / -4.91 mV | -3.58 / -3.19 mV | -7.21 / -6.75 mV |
+| static current | within 10 % | 8.196 / 8.188 uA | 8.188 / 8.181 uA | 8.224 / 8.212 uA |
+
+The drawn cell now settles early at every corner, by 26 ps at least (ff_hot), and its offset and static current hold to the schematic. It still turns on 2.1 to 2.3 ns later than the schematic, and its settled turn-off lies 0.27 to 0.65 ns later, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The schematic's own limit cycle reaches 8 ps past the crossing at ss_cold, and the drawn cell's limit cycle is far smaller (under 0.07 ns against 1.3 ns peak to peak); we have not traced why.
+
+The measurement was compared once with a second simulation: with only the PMOS bodies changed (commit da1c4b2), `cmp_dc` on the schematic read a static current of 8.234 uA at tt against 8.233 uA from the sizing study's own run and analysis (its pin currents less its share of the bias), and `cmp_ac` a turn-on delay of 3.26 ns and a settled turn-off of -0.48 ns against the study's 3.33 and -0.46 ns.
+
+### Attempts
+
+Each attempt was extracted and run in `cmp_ac` at tt (60 cycles up to attempt 4, 100 from attempt 5):
+
+| Attempt | Change | Turn-on | Settled turn-off |
+|---|---|---|---|
+| 1 (63bd277) | devices in the order of the device table | 7.87 ns | +12.76 ns |
+| 2 | placement by the span of every net | 8.70 ns | +10.18 ns |
+| 3 | weights on the input stage, gate path and timer nets | 6.88 ns | +7.67 ns |
+| 3b (dropped) | as 3, with four bias units a side in the input stage and six in the timer | 8.33 ns | +7.30 ns |
+| 4 | the input stage's nets on isolated tracks | 6.93 ns | +6.60 ns |
+| 5 (ac34c1a) | the resized circuit, with four bias units a side | 5.24 ns | -0.84 ns |
+| 6 (fb4d1ca) | the input pair back on two units a side, as the static current had doubled to 16.3 uA | 4.9 to 5.2 ns | +0.07 ns (range up to +0.45 ns over the corners) |
+| 7 (14d353a) | the late detector's latch nodes and legs weighted and isolated | 5.12 ns | -0.08 ns |
+
+Between attempts 4 and 5 the netlist of attempt 4 was run with `T3` at half its length (+5.00 ns settled turn-off) and at four times its width (+5.37 ns), which showed that the timer's range alone could not bring the turn-off early while the switch turned on late.
+
+### Analysis
+
+With every wiring capacitor deleted from the extracted netlist of attempt 1, the sense node crossed mid-level 2.80 ns and the gate 3.51 ns after the rail, against 2.78 and 3.50 ns on the schematic. The devices as drawn (units of half width, junction areas from the layout) therefore match, and the delay is all wiring. Deleting the wiring of the input stage's nets alone (`sense`, `ref`, `sink1`, `sink2`, `hyst`, `nobias`, `nbias`) brought the sense node back on time, and deleting that of the gate path too (`below`, `on`, `drive1`, `drive2`, `gp`) brought the gate to 3.59 ns. On the netlist of attempt 4, the wiring of `sense` alone cost 1.6 ns, `sink1` and `sink2` 0.4 ns, `ref` 0.25 ns and `nbias` 0.1 ns.
+
+These nets carry 15 to 40 fF of wiring in the drawn cell, against a few fF of device capacitance in the schematic, and the input stage runs on a few uA. The row and channel floorplan puts every net that joins a PMOS and an NMOS across the channel (about 20 um of columns and connector), so we estimate that `sense` cannot come much below 10 fF in this floorplan. Bringing the turn-on within 1 ns would take either a floorplan that keeps the input stage's nets short across the two wells, or an input stage sized for about 20 fF on `sense`. In attempt 6 the late detector's latch nodes carried 63.8 fF (`early_n`) and 47.7 fF (`late_n`), coupled unevenly to switching nets (`blank`, `on`, `hold`). Weighted and isolated they carry 30.8 and 31.1 fF, and the latest settled turn-off over the corners came from +0.45 ns (ff_hot) to -0.03 ns.
+
+### Size and run time
+
+| Cell | Size | Area | Extracted |
+|---|---|---|---|
+| `cmp_adc` | 196.0 um by 82.7 um | 16,216 um2 | 61 nets, 154 devices (16 of them dummies), 785 capacitors |
+| `rectifier_bias` | 9.4 um by 54.1 um | 509 um2 | 12 nets, 11 devices, 35 capacitors |
+
+Two comparators take 32,400 um2 of the rectifier's 40,000 um2 stretch row, most of it channel and the MIM capacitors below the NMOS row.
+
+With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The extracted rectifier of the next step will need longer settling in its AC benches, or a comparator that starts early.
 
 ## Data phase
 

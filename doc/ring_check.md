@@ -51,3 +51,7 @@ On 2026-12-21 the built switches `sw_n_w0p42_fw0p42_l0p5` and `sw_p_w0p42_fw0p42
 Magic's DRC (`drc check`) reported every variant, with diff/tap.11 (p+ tap to n-well) on each p+ case and diff/tap.19 (n-well enclosure of the n+ tap) on each n+ case, and found no error in the two unchanged cells. This check at commit d0732cd failed all seven with the ring named as lying in the wrong well, and passed the two unchanged cells. At commit 07104a9 it had passed six of the seven, and failed only the n+ ring cut across its width, as not closed. On the same day an NMOS drawn by the generator alone (`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5` with `w 10 l 0.5 nf 1 guard 1` and every other parameter at its default), flattened into a cell named `sw_n_probe_flat`, was clean in Magic's DRC and failed here on mcon and metal 1.
 
 The planted fault `switch_ring_deleted` in `signoff/primitives.toml` draws every power switch without its rings and must make `make rings` fail.
+
+## The comparator
+
+The comparator `cmp_adc` holds all its NMOS in one substrate ring and all its PMOS in one n-well ring inside a substrate ring, so it passes with the rules unchanged: the NMOS 0.80 um and the PMOS 0.85 um inside their rings (`make rings`, 2026-12-22). `tests/test_rows.py` draws the comparator with Magic at run time, passes it, and fails two copies drawn with the NMOS ring or the PMOS n-well ring left out, each with the ring named.
