@@ -13,7 +13,8 @@ CHARGE_UNIT_UM = 22.6
 
 # The comparator as the sizing study chose it, device for device: ("p" or "n", name, drain, gate,
 # source, body, W, L[, fingers]), ("u", name, drain) for a bias unit on nbias, ("c", name, top, W, L)
-# for a MIM capacitor to gnd. Every PMOS body is vctl, since the layout holds them all in one n-well inside
+# for a MIM capacitor to gnd. Some sizes differ from the study's, where the drawn cell turned on late and
+# its timer ran out of range (the rectifier note, Changes to the circuit). Every PMOS body is vctl, since the layout holds them all in one n-well inside
 # one guard ring; the input pair sees the same body bias where the rail crosses vout, where it decides.
 DEVICES = [
     # INPUT STAGE
