@@ -158,7 +158,9 @@ Between attempts 4 and 5 the netlist of attempt 4 was run with `T3` at half its 
 
 With every wiring capacitor deleted from the extracted netlist of attempt 1, the sense node crossed mid-level 2.80 ns and the gate 3.51 ns after the rail, against 2.78 and 3.50 ns on the schematic. The devices as drawn (units of half width, junction areas from the layout) therefore match, and the delay is all wiring. Deleting the wiring of the input stage's nets alone (`sense`, `ref`, `sink1`, `sink2`, `hyst`, `nobias`, `nbias`) brought the sense node back on time, and deleting that of the gate path too (`below`, `on`, `drive1`, `drive2`, `gp`) brought the gate to 3.59 ns. On the netlist of attempt 4, the wiring of `sense` alone cost 1.6 ns, `sink1` and `sink2` 0.4 ns, `ref` 0.25 ns and `nbias` 0.1 ns.
 
-These nets carry 15 to 40 fF of wiring in the drawn cell, against a few fF of device capacitance in the schematic, and the input stage runs on a few uA. The row and channel floorplan puts every net that joins a PMOS and an NMOS across the channel (about 20 um of columns and connector), so we estimate that `sense` cannot come much below 10 fF in this floorplan. Bringing the turn-on within 1 ns would take either a floorplan that keeps the input stage's nets short across the two wells, or an input stage sized for about 20 fF on `sense`. In attempt 6 the late detector's latch nodes carried 63.8 fF (`early_n`) and 47.7 fF (`late_n`), coupled unevenly to switching nets (`blank`, `on`, `hold`). Weighted and isolated they carry 30.8 and 31.1 fF, and the latest settled turn-off over the corners came from +0.45 ns (ff_hot) to -0.03 ns.
+These nets carry 15 to 40 fF of wiring in the drawn cell, against a few fF of device capacitance in the schematic, and the input stage runs on a few uA. The row and channel floorplan puts every net that joins a PMOS and an NMOS across the channel (about 20 um of columns and connector), so we estimate that `sense` cannot come much below 10 fF in this floorplan. Bringing the turn-on within 1 ns would take either a floorplan that keeps the input stage's nets short across the two wells, or an input stage sized for about 20 fF on `sense`.
+
+On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the rail crosses `vout` (2.93 ns on the schematic), four edits of the extracted netlist were run once each over 1.5 us: deleting the wiring of `sense` gained 1.01 ns, doubling the input pair and its two bias units a side 0.74 ns, doubling `IBn` 0.16 ns, and `RC` at four times its area 0.05 ns. The gate path from `sense` to the gate took 1.36 ns there, against 0.72 ns on the schematic at tt. No single change within the present floorplan closes the 1.3 ns that the row lacks, and doubling the input stage would add about 4 uA to each comparator's static current. In attempt 6 the late detector's latch nodes carried 63.8 fF (`early_n`) and 47.7 fF (`late_n`), coupled unevenly to switching nets (`blank`, `on`, `hold`). Weighted and isolated they carry 30.8 and 31.1 fF, and the latest settled turn-off over the corners came from +0.45 ns (ff_hot) to -0.03 ns.
 
 ### Size and run time
 
