@@ -2,6 +2,8 @@
 
 `irilay/sizing/spice/cmp_adc.spice` holds the alternative high-side comparator with its gate driver. It has the ports of `cmp_cg`, so a bench can swap the two, and it is built only from the kit's 5 V devices and MIM capacitors.
 
+This note describes the comparator as the sizing study chose it. The block `cmp_adc` that is drawn has every PMOS well on `vctl`, a wider input pair, a stronger gate path and a timer with more range; the rectifier note (Layout of the comparator and the bias) gives the changes, their reasons and the drawn cell's figures.
+
 ## Circuit
 
 The comparator turns the switch on at zero offset and leaves the turn-off to a timer. The timer starts when the switch turns on and ends its conduction after a time set by the voltage `vc` on a 2 pF capacitor. At every turn-off a clocked latch checks whether the rail had already fallen below `vout`, and a switched-capacitor pump steps `vc` up (turn off earlier) when it had and down when it had not. After about a dozen cycles the turn-off lands just before the crossing, whatever the comparator's own turn-off delay. At DC the rail never dips below `vout`, a watchdog clears `vc`, the timer stays idle, and only the zero-offset comparator drives the switch.
