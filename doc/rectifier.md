@@ -96,7 +96,7 @@ Each cell is one row of PMOS and one row of NMOS with a routing channel between 
 - Every PMOS sits in one n-well, tied to `vctl` by an n+ ring, inside a substrate ring. Every NMOS sits in one substrate ring on `gnd`. The guard-ring check finds the NMOS 0.80 um inside their ring and the PMOS 0.85 um inside theirs (`make rings`, 2026-12-22).
 - Every source, drain and gate leaves its device on a metal2 column of its own. PMOS columns end on the upper metal3 tracks of the channel and NMOS columns on the lower ones, so no two columns cross. A net with devices in both rows is joined across the channel by one metal4 connector.
 - Tracks are shared along the channel where the nets' spans lie apart (left-edge packing). The input stage's nodes (`sense`, `ref`, `sink1`, `sink2`, `nbias`, `hyst`, `nobias`) and the timer's `ramp` run with an empty track either side.
-- The MIM capacitors, and the bias resistor in its own substrate ring, sit below the NMOS ring and reach their tracks on metal4 risers over the NMOS row.
+- The MIM capacitors, and the bias resistor in its own substrate ring, sit below the NMOS ring and reach their tracks on metal4 risers over the NMOS row. None is drawn over the devices yet: the two 22.6 um charge-sharing units are taller than either row, and the smaller ones were left beside them, so the capacitors add about 25 um to the cell's height.
 - The devices come from the kit's Magic generators, and the cell is flattened before it is written, because Magic writes the thick-oxide layer cell by cell and two generator cells closer than 0.7 um would break its spacing rule.
 
 The order of the devices along each row comes from `irilay/blocks/placement.py`. It minimises the weighted sum of the nets' spans, from a fixed seed over a fixed count of moves (40,000). The weights favour the input stage's nodes, then the gate path and the timer's capacitor nodes, and the supplies weigh little because they run the whole row anyway.
