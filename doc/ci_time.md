@@ -12,6 +12,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | 7daf095: the same, with the ring check's new tests and `make test` making its own Python environment | 2 | about 210 s | 207 s, the installation included |
 | b70815e: the same, with the rectifier at schematic level (`ac`, `dc`, `dcstart` at three corners, five mismatch samples, two planted faults) | 2 | about 840 s | 836 s |
 | 1ae2ca1: the same, with the rectifier's `data`, `burst`, `resume` and `start` benches and the bias-mirror fault | 2 | about 1755 s | 1750 s |
+| 9d29eaa: the same, with the comparator and the bias drawn (drc, lvs, pex), the comparator's `cmp_ac` and `cmp_dc` benches on its extracted netlist at three corners, and the ring check on the comparator | 2 | about 2675 s | 2673 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
@@ -24,3 +25,5 @@ The run of 7daf095 was made on 2026-12-21 in the same way, with `make test` now 
 The run of b70815e was made on 2026-12-22 in the same way, with other simulations on the machine's other cores. The rectifier's sign-off took about 630 s of it: 384 s in the benches (20 runs, of which the eight `ac` runs take about 75 s each on one core) and 244 s in its two faults (three `ac` runs each). The primitives' part took about 130 s and the unit tests 51 s.
 
 The run of 1ae2ca1 was made on 2026-12-22 in the same way, with no other simulation on the machine. The rectifier's sign-off took about 1505 s of it: 866 s in the benches (41 runs) and 637 s in its three faults. That is past the 20 minutes that the rectifier's schematic sign-off was meant to stay well under, and it leaves about 30 minutes of the 60 for the extracted runs to come, so the benches will need shortening with a recorded accuracy check before the layout's runs are added.
+
+The run of 9d29eaa was made on 2026-12-22 in the same way, with light work on the machine's other cores. The rectifier's sign-off took about 2345 s of it: 1584 s in the benches (47 runs, the rectifier's still on its schematic) and 752 s in its three faults, whose builds now draw the comparator with Magic too. The unit tests took 103 s, among them three Magic drawings of the comparator. That leaves about 15 minutes of the 60 for the extracted top cell, so its benches will need shortening with a recorded accuracy check.

@@ -85,7 +85,7 @@ The whole `signoff run signoff/rectifier.toml` took 11 min 1 s of wall time on t
 
 In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `make test` took 836 s, of which the rectifier's sign-off was about 630 s (`doc/ci_time.md`).
 
-With the `data`, `burst`, `resume` and `start` benches and the bias fault, the run at commit d87f811 took 24 min 56 s of wall time on two cores: 824 s in the benches (41 runs) and 671 s in the three faults. On one core a `burst` run takes about 137 s, a `data` run 22 s, a `resume` run 31 s and the `start` run 46 s, and a faulted `burst` run 123 to 252 s, because the starved comparator keeps switching. That is past the 20 minutes that the rectifier's schematic sign-off was to stay well under, so the extracted runs will need the benches shortened, with a recorded check against the present lengths.
+With the `data`, `burst`, `resume` and `start` benches and the bias fault, the run at commit d87f811 took 24 min 56 s of wall time on two cores: 824 s in the benches (41 runs) and 671 s in the three faults. On one core a `burst` run takes about 137 s, a `data` run 22 s, a `resume` run 31 s and the `start` run 46 s, and a faulted `burst` run 123 to 252 s, because the starved comparator keeps switching. That is past the 20 minutes that the rectifier's schematic sign-off was to stay well under, so the extracted runs will need the benches shortened, with a recorded check against the present lengths. With the comparator and the bias drawn and the comparator's own two benches added, CI at commit 9d29eaa spent about 2345 s of its 2673 s in the rectifier's sign-off (`doc/ci_time.md`).
 
 ## Layout of the comparator and the bias
 
