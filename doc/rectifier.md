@@ -171,7 +171,7 @@ On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the ra
 
 Two comparators take 32,400 um2 of the rectifier's 40,000 um2 stretch row, most of it channel and the MIM capacitors below the NMOS row.
 
-With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The extracted rectifier of the next step will need longer settling in its AC benches, or a comparator that starts early.
+With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The same run with 100 cycles of settling and the same 20 measured (332 s on one core) read PCE 76.5 %, `vout_ratio` 0.881 (drift 0.13 %) and reverse charge 9.66 %, so in the rectifier the drawn comparators settle late, where alone on the study's bench they settle early. The rectifier's rail slope, the filtered `vctl` and the 280 um switch differ from that bench, and we have not yet traced which of them moves the turn-off. The extracted rectifier of the next step would fail `reverse_charge` and `reverse_charge_mismatch` (2 %) with the comparator as drawn.
 
 ## Data phase
 
