@@ -133,7 +133,7 @@ Figures from `signoff sim` at commit 14d353a on 2026-12-22, schematic against dr
 | static offset | shift within 5 mV | -5.31 / -4.91 mV | -3.58 / -3.19 mV | -7.21 / -6.75 mV |
 | static current | within 10 % | 8.196 / 8.188 uA | 8.188 / 8.181 uA | 8.224 / 8.212 uA |
 
-The drawn cell now settles early at every corner, by 26 ps at least (ff_hot), and its offset and static current hold to the schematic. It still turns on 2.1 to 2.3 ns later than the schematic, and its settled turn-off lies 0.27 to 0.65 ns later, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The schematic's own limit cycle reaches 8 ps past the crossing at ss_cold, and the drawn cell's limit cycle is far smaller (under 0.07 ns against 1.3 ns peak to peak); we have not traced why.
+The drawn cell's settled turn-off is early at every corner, by 26 ps at least (ff_hot), and its offset and static current hold to the schematic. That turn-off is not the loop's balance point, though: in a run of `cmp_ac` at ff_hot with `vc` and the detector's outputs probed, the late detector reported late in every cycle and `vc` rose to 3.16 V by cycle 99, so the timer runs at its fastest and the loop has no range left. It still turns on 2.1 to 2.3 ns later than the schematic, and its settled turn-off lies 0.27 to 0.65 ns later, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The schematic's own limit cycle reaches 8 ps past the crossing at ss_cold, and the drawn cell's limit cycle is far smaller (under 0.07 ns against 1.3 ns peak to peak), as a loop at the end of its range would show.
 
 The measurement was compared once with a second simulation: with only the PMOS bodies changed (commit da1c4b2), `cmp_dc` on the schematic read a static current of 8.234 uA at tt against 8.233 uA from the sizing study's own run and analysis (its pin currents less its share of the bias), and `cmp_ac` a turn-on delay of 3.26 ns and a settled turn-off of -0.48 ns against the study's 3.33 and -0.46 ns.
 
@@ -171,7 +171,7 @@ On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the ra
 
 Two comparators take 32,400 um2 of the rectifier's 40,000 um2 stretch row, most of it channel and the MIM capacitors below the NMOS row.
 
-With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The same run with 100 cycles of settling and the same 20 measured (332 s on one core) read PCE 76.5 %, `vout_ratio` 0.881 (drift 0.13 %) and reverse charge 9.66 %, so in the rectifier the drawn comparators settle late, where alone on the study's bench they settle early. The rectifier's rail slope, the filtered `vctl` and the 280 um switch differ from that bench, and we have not yet traced which of them moves the turn-off. The extracted rectifier of the next step would fail `reverse_charge` and `reverse_charge_mismatch` (2 %) with the comparator as drawn.
+With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The same run with 100 cycles of settling and the same 20 measured (332 s on one core) read PCE 76.5 %, `vout_ratio` 0.881 (drift 0.13 %) and reverse charge 9.66 %, so in the rectifier the drawn comparators settle late, where alone on the study's bench they settle early. In its last cycles switch A turned on 5.4 ns after its rail rose through `vout` and off 1.3 to 1.4 ns after the rail fell through it, against 3.3 ns and 0.5 to 1.3 ns early on the schematic. The conduction window in the rectifier is about 0.6 ns shorter than on the comparator's bench, and a timer already at its fastest cannot follow it. The extracted rectifier of the next step would fail `reverse_charge` and `reverse_charge_mismatch` (2 %) with the comparator as drawn.
 
 ## Data phase
 
