@@ -10,6 +10,7 @@ from ..primitives.mim import (CAP_SHIFT, GENERATOR as MIM_GENERATOR, METAL3_END,
 from ..primitives.resistor import (BODY_TRIM, PAD_END, PAD_INSET, PAD_START, SEGMENT_GAP, generator as
                                    resistor_generator)
 from ..primitives.ring import draw_ring
+from ..primitives.switch import OUTER_GAP
 from ..primitives.transistor import RING, RING_GAP
 
 # A block drawn as one row of PMOS in an n-well ring inside a substrate ring, one row of NMOS in a
@@ -43,7 +44,6 @@ METAL4_HALF = 200
 METAL4_END = 260            # metal4 beyond a via3's centre, for the cut's enclosure
 METAL4_SLOT = 1000          # connector and riser pitch
 CHANNEL_MARGIN = 500        # ring to the nearest track
-OUTER_RING_GAP = 800        # n-well ring to the substrate ring around it
 
 # BELOW THE NMOS RING (nm)
 PART_GAP = 1500             # ring to capacitors, capacitor to capacitor
@@ -225,7 +225,7 @@ def draw_row(kit, kind, units, body, facing, x0=0):
     if kind == "p":
         well_ring = draw_ring(sketch, kit.taps["nwell"], inner, RING)
         space = max(kits.NTAP_PTAP_SPACE, kits.NWELL_TAP_ENCLOSURE + kits.NWELL_PTAP_SPACE)
-        outer = draw_ring(sketch, kit.taps["substrate"], well_ring.outer.grow(space + 40), RING)
+        outer = draw_ring(sketch, kit.taps["substrate"], well_ring.outer.grow(space + OUTER_GAP), RING)
         rings = [(well_ring, body), (outer, "gnd")]
     else:
         rings = [(draw_ring(sketch, kit.taps["substrate"], inner, RING), body)]
@@ -303,7 +303,7 @@ def stack(sketch, centre, lowest="metal1"):
     return square
 
 
-def draw_resistor(sketch, kit, part, x0, top_y):
+def draw_resistor(sketch, part, x0, top_y):
     """Segments left to right below y = top_y in a substrate ring; returns the ring and the two ends' stacks."""
     pitch_x = part.width + SEGMENT_GAP
     body = (part.length - BODY_TRIM) // 2
@@ -417,7 +417,7 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         x = metal3.x2 + PART_GAP
     resistor_rings = []
     for part in resistors:
-        extent, ends = draw_resistor(below, kit, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
+        extent, ends = draw_resistor(below, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
                                      -PART_GAP - RING)
         for net, square in zip((part.p, part.n), ends):
             risers.append(Riser(net, square.centre[0], square.y1))
