@@ -20,8 +20,8 @@ CONFIG = "signoff/rectifier.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "python3 -m irilay.measure.comparator"
 
-# BENCH, as the sizing study's comparator bench, run longer: from vc at 0 V the drawn cell's timer
-# takes about 40 cycles to reach its settled turn-off
+# BENCH, as the sizing study's comparator bench, run longer: from vc at 0 V the drawn cell took about 65
+# cycles to settle before its turn-off path was widened, and 21 to 26 since
 AC_CYCLES = 100
 BIAS_UA = 2.0
 SWITCH_W = 300

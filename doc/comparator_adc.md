@@ -2,7 +2,7 @@
 
 `irilay/sizing/spice/cmp_adc.spice` holds the alternative high-side comparator with its gate driver. It has the ports of `cmp_cg`, so a bench can swap the two, and it is built only from the kit's 5 V devices and MIM capacitors.
 
-This note describes the comparator as the sizing study chose it. The block `cmp_adc` that is drawn has every PMOS well on `vctl`, a wider input pair, a stronger gate path and a timer with more range; the rectifier note (Layout of the comparator and the bias) gives the changes, their reasons and the drawn cell's figures.
+This note describes the comparator as the sizing study chose it. The block `cmp_adc` that is drawn has every PMOS well on `vctl`, a wider input pair, a stronger gate path, a timer with more range, and a wider sample clock, blanking latch and late detector; the rectifier note (Layout of the comparator and the bias) gives the changes, their reasons and the drawn cell's figures.
 
 ## Circuit
 

@@ -112,28 +112,30 @@ A B B A puts the centroids of both devices at the same point of the row, so a gr
 
 ### Changes to the circuit
 
-The layout brought two changes to the comparator, and the schematic carries both:
+The layout brought three changes to the comparator, and the schematic carries all of them:
 
 - Every PMOS body is `vctl`. The study had the input pair's bodies on their sources (`vout` and the rail) and the drivers' on `vout`, which would need three n-wells, and the guard-ring check wants every PMOS of the cell in one n-well ring. At the decision point the rail equals `vout`, and `vctl` follows `vout` through the filter, so the input pair sees the same body bias there.
 - The drawn cell turned on about 4 ns late, and its timer then ran out of range, so the settled turn-off was late (attempts below). The input pair is now twice as wide (4 um) on the same two bias units a side, the inverter after the input stage (`IBp`, `IBn`), the NOR gate (`ONp1`, `ONp2`, `ONn1`, `ONn2`) and the first driver (`D1p`, `D1n`) are twice as wide, the timer device `T3` is 0.84 um / 2 um in place of 0.42 um / 4 um, and the timer has six bias units in place of three. The timer units conduct only while the switch is on, so the static current stays as it was (8.19 uA at tt against 8.23 uA).
+- The drawn cell's loop then still ran to the end of its range, because its turn-off path and its sampling were slow, not its timer (Analysis, below). The sample clock's skewed inverter (`K1p` 8 um, `K1n` 1.68 um, the same ratio) and its NOR (`K7p1`, `K7p2` 8 um, `K7n1` 4 um, `K7n2` 1.68 um) are four times as wide, the blanking latch's NOR3 (`BAp1` to `BAp3` 3.36 um, `BAn1` to `BAn3` 0.84 um) and NOR2 (`BBp1`, `BBp2` 1.68 um, `BBn1`, `BBn2` 0.84 um) two to four times, the NOR gate (`ONp1`, `ONp2` 3.36 um, `ONn1`, `ONn2` 1.68 um) and the trip inverter (`T5p`, `T5n` 0.84 um) twice, and the late detector's tail (4 um), input pair, latch NMOS and latch PMOS (2 um) twice. These gates switch only at the edges, so the static current is unchanged (8.19 uA at tt).
 
 A unit test holds the comparator to the sizing study's deck with exactly these changes.
 
 ### The drawn comparator against its schematic
 
-The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 100 cycles where the study ran 60, because the drawn cell takes about 65 cycles from `vc` at 0 V to settle, and its figures are taken over the last 20. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
+The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 100 cycles where the study ran 60, because the drawn cell of attempt 7 took about 65 cycles from `vc` at 0 V to settle (21 to 26 since attempt 8), and its figures are taken over the last 20. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
 
-Figures from `signoff sim` at commit 14d353a on 2026-12-22, schematic against drawn:
+Figures from `signoff sim signoff/rectifier.toml cmp_ac cmp_dc --corner CORNER` on the tree of commit 08ad891 on 2026-12-22, schematic (from `cmp_schematic.json` of that commit) against drawn:
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| turn-on delay | shift within 1 ns | 2.88 / 5.12 ns | 2.74 / 4.87 ns | 2.93 / 5.22 ns |
-| settled turn-off, mean | shift within 0.3 ns | -0.73 / -0.08 ns | -0.73 / -0.45 ns | -0.71 / -0.06 ns |
-| settled turn-off, range | drawn never late | -1.36 to -0.07 / -0.11 to -0.04 ns | -1.41 to +0.01 / -0.48 to -0.42 ns | -1.27 to -0.10 / -0.09 to -0.03 ns |
-| static offset | shift within 5 mV | -5.31 / -4.91 mV | -3.58 / -3.19 mV | -7.21 / -6.75 mV |
-| static current | within 10 % | 8.196 / 8.188 uA | 8.188 / 8.181 uA | 8.224 / 8.212 uA |
+| turn-on delay | shift within 1 ns | 2.87 / 4.85 ns | 2.73 / 4.60 ns | 2.93 / 4.96 ns |
+| settled turn-off, mean | shift within 0.3 ns | -0.63 / -1.55 ns | -0.67 / -1.44 ns | -0.68 / -1.60 ns |
+| settled turn-off, range | drawn never late | -1.22 to +0.04 / -1.67 to -1.40 ns | -1.38 to +0.11 / -1.63 to -1.26 ns | -1.22 to -0.05 / -1.70 to -1.48 ns |
+| settled at cycle, from `vc` at 0 V | none | - / 25 | - / 21 | - / 26 |
+| static offset | shift within 5 mV | -5.30 / -4.91 mV | -3.58 / -3.19 mV | -7.20 / -6.75 mV |
+| static current | within 10 % | 8.204 / 8.188 uA | 8.193 / 8.180 uA | 8.222 / 8.212 uA |
 
-The drawn cell's settled turn-off is early at every corner, by 26 ps at least (ff_hot), and its offset and static current hold to the schematic. That turn-off is not the loop's balance point, though: in a run of `cmp_ac` at ff_hot with `vc` and the detector's outputs probed, the late detector reported late in every cycle and `vc` rose to 3.16 V by cycle 99, so the timer runs at its fastest and the loop has no range left. It still turns on 2.1 to 2.3 ns later than the schematic, and its settled turn-off lies 0.27 to 0.65 ns later, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The schematic's own limit cycle reaches 8 ps past the crossing at ss_cold, and the drawn cell's limit cycle is far smaller (under 0.07 ns against 1.3 ns peak to peak), as a loop at the end of its range would show.
+The drawn cell's loop is in its range at every corner now: it settles within 21 to 26 cycles (65 before), and in the probe runs of the netlist edits below `vc` settled at 2.2 V (tt) and 2.2 to 2.5 V (ff_hot, rail peak 3.8 V and 3.75 V), where the late detector decides early and late in turn. Its settled turn-off is never late, by 1.26 ns at least (ss_cold), and its offset and static current hold to the schematic. It still turns on 1.9 to 2.0 ns later than the schematic, and it now settles 0.8 to 0.9 ns earlier than the schematic, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The earlier lock comes from the late detector: its latch nodes carry about 31 fF of wiring each, so it resolves about a nanosecond after the clock, while the rail falls at about 0.16 V/ns, and the loop balances where the rail is about 0.1 V above `vout` at the clock edge. The schematic's own limit cycle, with the faster sample clock, now reaches 0.04 ns (tt) and 0.11 ns (ss_cold) past the crossing.
 
 The measurement was compared once with a second simulation: with only the PMOS bodies changed (commit da1c4b2), `cmp_dc` on the schematic read a static current of 8.234 uA at tt against 8.233 uA from the sizing study's own run and analysis (its pin currents less its share of the bias), and `cmp_ac` a turn-on delay of 3.26 ns and a settled turn-off of -0.48 ns against the study's 3.33 and -0.46 ns.
 
@@ -151,10 +153,27 @@ Each attempt was extracted and run in `cmp_ac` at tt (60 cycles up to attempt 4,
 | 5 (ac34c1a) | the resized circuit, with four bias units a side | 5.24 ns | -0.84 ns |
 | 6 (fb4d1ca) | the input pair back on two units a side, as the static current had doubled to 16.3 uA | 4.9 to 5.2 ns | +0.07 ns (range up to +0.45 ns over the corners) |
 | 7 (14d353a) | the late detector's latch nodes and legs weighted and isolated | 5.12 ns | -0.08 ns |
+| 8 (08ad891) | the sample clock, blanking latch, NOR gate, trip inverter and late detector widened (Changes to the circuit) | 4.85 ns | -1.55 ns |
 
 Between attempts 4 and 5 the netlist of attempt 4 was run with `T3` at half its length (+5.00 ns settled turn-off) and at four times its width (+5.37 ns), which showed that the timer's range alone could not bring the turn-off early while the switch turned on late.
 
+Before attempt 8, the extracted netlist of attempt 7 was run in `cmp_ac` at ff_hot for 100 cycles with device widths edited in place (no new layout), each once, with the rail's peak at 3.8 V and at 3.75 V (whose conduction window, 11.6 ns, is the rectifier's), and `vc`, the clock and the detector's nodes written out:
+
+| Edit of the netlist of attempt 7 | Settled turn-off, 3.8 / 3.75 V | `vc` at cycle 99 | Detector in the last 20 cycles |
+|---|---|---|---|
+| none | -0.06 / +0.65 ns | 3.16 V | late in every cycle |
+| timer: `T3` twice as wide, `T2` twice as wide, the six units twice as wide, or `CR` deleted, each alone | +0.09 to +0.44 ns at 3.75 V | 3.15 to 3.16 V | late in every cycle |
+| the units, `T2` and `CR` together | -0.39 ns at 3.75 V | 3.16 V | late in every cycle |
+| sample clock's inverter and NOR four times as wide | -0.07 / +0.65 ns | 3.17 V | late in every cycle |
+| as above, with the blanking latch two to four times as wide | -1.67 / -1.48 ns | 2.63 / 3.18 V | both, at 3.8 V only |
+| as above, with the NOR gate and trip inverter twice as wide | -1.66 / -1.71 ns | 2.27 / 2.67 V | both |
+| as above, with the late detector twice as wide | -1.40 / -1.44 ns | 2.16 / 2.46 V | both, cleanly resolved |
+
+The widths of the last row are the circuit of attempt 8; the same edit at tt and ss_cold read -1.36 and -1.31 ns with `vc` at 2.17 and 2.08 V.
+
 ### Analysis
+
+The drawn cell's loop ran out of range because of its turn-off path and its sampling, not its timer. In the last cycles of the unedited run at ff_hot the sample clock rose 1.78 ns after the gate crossed its threshold (0.44 ns on the schematic), when the rail was already 0.31 V below `vout`, so the detector read late even after an early turn-off and drove `vc` to its top. The weak pull-down of the skewed inverter (`K1n`, 0.42 um / 1 um) drives `clk_n`, which carries 33.6 fF in the drawn cell. With the clock fast and `vc` in range, the blanking latch then took 3.9 ns from the trip inverter's edge to the NOR's output falling (0.9 ns on the schematic): its NOR3 pulls `blank` (37.0 fF) up through three PMOS of 0.84 um in series. The timer was not the limit: with the timer alone changed, even to a settled turn-off 0.39 ns early, the detector still read late in every cycle.
 
 With every wiring capacitor deleted from the extracted netlist of attempt 1, the sense node crossed mid-level 2.80 ns and the gate 3.51 ns after the rail, against 2.78 and 3.50 ns on the schematic. The devices as drawn (units of half width, junction areas from the layout) therefore match, and the delay is all wiring. Deleting the wiring of the input stage's nets alone (`sense`, `ref`, `sink1`, `sink2`, `hyst`, `nobias`, `nbias`) brought the sense node back on time, and deleting that of the gate path too (`below`, `on`, `drive1`, `drive2`, `gp`) brought the gate to 3.59 ns. On the netlist of attempt 4, the wiring of `sense` alone cost 1.6 ns, `sink1` and `sink2` 0.4 ns, `ref` 0.25 ns and `nbias` 0.1 ns.
 
@@ -172,6 +191,8 @@ On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the ra
 Two comparators take 32,400 um2 of the rectifier's 40,000 um2 stretch row, most of it channel and the MIM capacitors below the NMOS row.
 
 With both comparators and the bias replaced by their extracted netlists (commit 14d353a, the top cell still schematic), one `ac` run at tt took 123 s on one core against 91 s for the schematic, with other runs on the machine. It read PCE 78.7 %, `vout_ratio` 0.824 and reverse charge 5.36 % (85.2 %, 0.881 and 0 % on the schematic), because the bench settles for 20 cycles and the drawn comparator starts from `vc` at 0 V with its turn-off more than 11 ns late. In `cmp_ac` at ff_hot its first early turn-off comes at cycle 75. The same run with 100 cycles of settling and the same 20 measured (332 s on one core) read PCE 76.5 %, `vout_ratio` 0.881 (drift 0.13 %) and reverse charge 9.66 %, so in the rectifier the drawn comparators settle late, where alone on the study's bench they settle early. In its last cycles switch A turned on 5.4 ns after its rail rose through `vout` and off 1.3 to 1.4 ns after the rail fell through it, against 3.3 ns and 0.5 to 1.3 ns early on the schematic. The conduction window in the rectifier is about 0.6 ns shorter than on the comparator's bench, and a timer already at its fastest cannot follow it. The extracted rectifier of the next step would fail `reverse_charge` and `reverse_charge_mismatch` (2 %) with the comparator as drawn.
+
+With attempt 8 the loop follows the rectifier. The rectifier's `ac` at tt with both comparators replaced by their extracted netlists (the tree of commit 08ad891, the bias and the top cell still schematic; the bench's deck from `signoff sim --schematic` with the comparator's subcircuit swapped and its window moved, run by ngspice in its folder) read, over 20 cycles after 20 of settling, PCE 79.6 %, `vout_ratio` 0.836 (the storage still rising, drift 6.8 %) and no reverse charge; after 60 cycles of settling, PCE 77.3 %, `vout_ratio` 0.881 (drift 0.75 %) and no reverse charge. The schematic reads 85.2 % and 0.881. PCE is by the post script's own sum; the deck's `.meas` figure of the 60-cycle run is void, because the window's length in its stored-energy term was edited with the start.
 
 ## Data phase
 
