@@ -31,7 +31,7 @@ def rail_crossings():
     return (cycle + phase) * PERIOD, (cycle + 0.5 - phase) * PERIOD
 
 
-def ac_wave(on_ns, off_ns, skip=()):
+def ac_wave(on_ns, off_ns, skip=(), level=LEVEL):
     t = np.arange(0, AC_CYCLES * PERIOD, AC_STEP)
     rail = np.maximum(0, V_PEAK * np.sin(2 * np.pi * FREQUENCY * t))
     gate = np.full_like(t, VDD)
@@ -40,7 +40,7 @@ def ac_wave(on_ns, off_ns, skip=()):
         if k in skip:
             continue
         on, off = rising[k] + on_ns[k] * 1e-9, falling[k] + off_ns[k] * 1e-9
-        gate = np.minimum(gate, gate_pulse(t, on, off, LEVEL, VDD / 250e-12))
+        gate = np.minimum(gate, gate_pulse(t, on, off, level, VDD / 250e-12))
     return {"t": t, "rail": rail, "gp": gate}
 
 
@@ -103,6 +103,117 @@ def test_drift_limit_either_side(step, fails):
             comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
     else:
         comparator.ac_figures(ac_wave(ON_NS, drifting), VDD, LEVEL)
+
+
+# CONTROL CURRENT
+
+def rail_wave(period=PERIOD, cycles=AC_CYCLES, dropped=()):
+    """The rectified rail over whole cycles; a dropped cycle stays under vout."""
+    t = np.arange(0, cycles * period, AC_STEP)
+    rail = np.maximum(0, V_PEAK * np.sin(2 * np.pi * t / period))
+    for k in dropped:
+        inside = (t >= k * period) & (t < (k + 1) * period)
+        rail[inside] = np.minimum(rail[inside], VDD - 0.5)
+    return {"t": t, "rail": rail}
+
+
+def last_falls():
+    """The rail's falls through vout that bound the settled window."""
+    _, falling = rail_crossings()
+    return falling[-21], falling[-1]
+
+
+def test_settled_window_is_the_last_twenty_cycles():
+    wave = rail_wave()
+    start, stop = comparator.settled_window(wave["t"], wave["rail"], VDD)
+    assert (start, stop) == pytest.approx(last_falls(), abs=1e-12)
+    assert (stop - start) / PERIOD == pytest.approx(20, abs=1e-4)
+
+
+def test_constant_current_drawn_reads_positive():
+    wave = rail_wave()
+    wave["i_vctl"] = np.full_like(wave["t"], -12e-6)
+    window = comparator.settled_window(wave["t"], wave["rail"], VDD)
+    assert comparator.control_ua(wave, *window) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_current_into_the_source_reads_negative():
+    wave = rail_wave()
+    wave["i_vctl"] = np.full_like(wave["t"], 3e-6)
+    window = comparator.settled_window(wave["t"], wave["rail"], VDD)
+    assert comparator.control_ua(wave, *window) == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_square_current_reads_its_mean():
+    """30 uA for the first quarter of each RF cycle and 10 uA for the rest: 0.25 x 30 + 0.75 x 10 = 15 uA."""
+    wave = rail_wave()
+    phase = (wave["t"] / PERIOD) % 1
+    wave["i_vctl"] = np.where(phase < 0.25, -30e-6, -10e-6)
+    window = comparator.settled_window(wave["t"], wave["rail"], VDD)
+    assert comparator.control_ua(wave, *window) == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_ns, expected", [(1.0, 10.0 + 40.0 * 1e-9 / (20 * PERIOD)), (-1.0, 10.0)],
+                         ids=["inside", "before"])
+def test_window_starts_at_the_twenty_first_fall_from_the_end(offset_ns, expected):
+    """50 uA until a step 1 ns either side of the window's start, 10 uA after it."""
+    wave = rail_wave()
+    start, _ = last_falls()
+    wave["i_vctl"] = np.where(wave["t"] < start + offset_ns * 1e-9, -50e-6, -10e-6)
+    window = comparator.settled_window(wave["t"], wave["rail"], VDD)
+    assert comparator.control_ua(wave, *window) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0004, False), (1.0006, True), (0.9994, True)])
+def test_window_must_be_whole_cycles(scale, fails):
+    """A rail of another period: 20 of its cycles are 20.008 RF cycles, or 20.012, or 19.988."""
+    wave = rail_wave(period=PERIOD * scale)
+    if fails:
+        with pytest.raises(ComparatorError, match="not 20 whole ones"):
+            comparator.settled_window(wave["t"], wave["rail"], VDD)
+    else:
+        comparator.settled_window(wave["t"], wave["rail"], VDD)
+
+
+def test_rail_that_misses_a_cycle_fails():
+    wave = rail_wave(dropped={AC_CYCLES - 5})
+    with pytest.raises(ComparatorError, match="span 21.000 RF cycles"):
+        comparator.settled_window(wave["t"], wave["rail"], VDD)
+
+
+@pytest.mark.parametrize("cycles, fails", [(21, False), (20, True)])
+def test_run_too_short_for_the_window_fails(cycles, fails):
+    wave = rail_wave(cycles=cycles)
+    if fails:
+        with pytest.raises(ComparatorError, match="20 times, too few"):
+            comparator.settled_window(wave["t"], wave["rail"], VDD)
+    else:
+        comparator.settled_window(wave["t"], wave["rail"], VDD)
+
+
+@pytest.mark.parametrize("shift", [-1e-12, 1e-12], ids=["before_the_run", "past_the_run"])
+def test_window_not_covered_by_the_wave_fails(shift):
+    wave = rail_wave()
+    wave["i_vctl"] = np.full_like(wave["t"], -12e-6)
+    start, stop = (wave["t"][0] + shift, wave["t"][-1]) if shift < 0 else (wave["t"][0], wave["t"][-1] + shift)
+    with pytest.raises(ComparatorError, match="outside the run"):
+        comparator.control_ua(wave, start, stop)
+    assert comparator.control_ua(wave, wave["t"][0], wave["t"][-1]) == pytest.approx(12.0)
+
+
+def test_wave_without_the_vctl_current_fails():
+    wave = rail_wave()
+    with pytest.raises(ComparatorError, match="no vctl current"):
+        comparator.control_ua(wave, *last_falls())
+
+
+def test_vctl_current_that_is_not_a_number_fails():
+    wave = rail_wave()
+    wave["i_vctl"] = np.full_like(wave["t"], -12e-6)
+    start, stop = last_falls()
+    wave["i_vctl"][np.searchsorted(wave["t"], (start + stop) / 2)] = math.nan
+    with pytest.raises(ComparatorError, match="not a finite number"):
+        comparator.control_ua(wave, start, stop)
 
 
 # SYNTHETIC DC RUN
@@ -351,6 +462,33 @@ def test_main_prints_dc_figures_and_shifts(signoff_env, tmp_path, capsys):
     assert float(printed["offset_shift_mv"]) == pytest.approx(float(printed["offset_mv"]) - reference["offset_mv"],
                                                               abs=1e-3)
     assert float(printed["static_shift_pct"]) == pytest.approx(100 * (8.5 / reference["static_ua"] - 1), abs=1e-3)
+
+
+def full_ac_wave(i_vctl):
+    wave = ac_wave(ON_NS, OFF_NS, level=comparator.gate_level("tt", VDD))
+    zero = np.zeros_like(wave["t"])
+    return dict(wave, i_vout=zero, i_vctl=np.full_like(zero, i_vctl), i_rail=zero, i_switch=zero)
+
+
+def test_main_prints_the_control_current_with_the_ac_figures(signoff_env, tmp_path, capsys):
+    write_wave(tmp_path / "wave.txt", full_ac_wave(-7e-6))
+    assert comparator.main(["--post", "ac"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["control_ua"]) == pytest.approx(7.0, abs=1e-4)
+    assert {"t_on_ns", "t_off_ns", "t_off_min_ns", "t_off_max_ns", "t_on_shift_ns", "t_off_shift_ns"} <= set(printed)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda lines: [" ".join(line.split()[:6] + line.split()[8:]) for line in lines], "does not hold the columns"),
+    (lambda lines: lines[:-1] + [" ".join(lines[-1].split()[:7] + ["-7e-6u"] + lines[-1].split()[8:])],
+     "not a table of numbers"),
+], ids=["no_vctl_column", "garbled_value"])
+def test_post_of_a_bad_vctl_column_fails(signoff_env, tmp_path, capsys, garble, message):
+    path = tmp_path / "wave.txt"
+    write_wave(path, full_ac_wave(-7e-6))
+    path.write_text("\n".join(garble(path.read_text().splitlines())) + "\n")
+    assert comparator.main(["--post", "ac"]) == 1
+    assert message in capsys.readouterr().err
 
 
 # GATE LEVEL

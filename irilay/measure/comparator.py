@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from ..sizing.adc_study import (DC_TIMES, FREQUENCY, PERIOD, STEP_PS, SWITCH_L, TABLE as STUDY_TABLE,
-                                TAIL_CYCLES, V_PEAK, StudyError, edge_delays, settle_cycle, threshold_mv,
-                                window_mean)
+                                TAIL_CYCLES, V_PEAK, StudyError, crossings, edge_delays, settle_cycle,
+                                threshold_mv, window_mean)
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "rectifier"
@@ -30,6 +30,7 @@ COLUMNS = ("rail", "gp", "i_vout", "i_vctl", "i_rail", "i_switch")
 # The settled loop runs a limit cycle of about four RF cycles and 1.3 ns peak to peak, so the means of
 # two windows of 20 cycles differ by up to about 0.1 ns with its phase.
 DRIFT_LIMIT_NS = 0.15        # between the means of the last 20 cycles and the 20 before them
+WHOLE_TOLERANCE = 0.01       # RF cycles, the settled window's length against whole periods
 FIGURES = {"ac": ("t_on_ns", "t_off_ns", "t_off_min_ns", "t_off_max_ns"), "dc": ("offset_mv", "static_ua")}
 
 
@@ -127,6 +128,37 @@ def ac_figures(wave, vdd, level):
             "settle_cycle": settled}
 
 
+def settled_window(t, rail, vdd):
+    """The last TAIL_CYCLES whole RF cycles, from one fall of the rail through vout to another, in s."""
+    falls = crossings(t, rail, vdd, rising=False)
+    if falls.size < TAIL_CYCLES + 1:
+        raise ComparatorError(f"the rail falls through vout {falls.size} times, too few to bound "
+                              f"{TAIL_CYCLES} whole cycles")
+    start, stop = float(falls[-TAIL_CYCLES - 1]), float(falls[-1])
+    cycles = (stop - start) / PERIOD
+    if not abs(cycles - TAIL_CYCLES) <= WHOLE_TOLERANCE:
+        raise ComparatorError(f"the last {TAIL_CYCLES + 1} falls of the rail span {cycles:.3f} RF cycles, "
+                              f"not {TAIL_CYCLES} whole ones")
+    return start, stop
+
+
+def control_ua(wave, start, stop):
+    """Mean current drawn from the vctl source over the window, in uA.
+
+    ngspice counts a source's current from its + node through the source, so the source reads negative
+    while the comparator draws from it.
+    """
+    if "i_vctl" not in wave:
+        raise ComparatorError("the wave holds no vctl current")
+    try:
+        value = -window_mean(wave["t"], wave["i_vctl"], start, stop) * 1e6
+    except StudyError as error:
+        raise ComparatorError(f"vctl current: {error}") from None
+    if not math.isfinite(value):
+        raise ComparatorError("the vctl current over the settled window is not a finite number")
+    return value
+
+
 def dc_figures(wave, vdd, level):
     """The rail above vout at which the switch turns on, and the current drawn while it is held on."""
     t = wave["t"]
@@ -192,7 +224,11 @@ def post(bench, run_dir=None, reference=REFERENCE, with_shifts=True):
         raise ComparatorError("SIGNOFF_VDD is not a number") from None
     level = gate_level(corner, vdd)
     wave = read_wave(run_dir / "wave.txt")
-    figures = ac_figures(wave, vdd, level) if bench == "ac" else dc_figures(wave, vdd, level)
+    if bench == "ac":
+        figures = ac_figures(wave, vdd, level)
+        figures["control_ua"] = control_ua(wave, *settled_window(wave["t"], wave["rail"], vdd))
+    else:
+        figures = dc_figures(wave, vdd, level)
     if with_shifts:
         figures.update(shifts(bench, figures, load_reference(corner, bench, reference)))
     return figures
