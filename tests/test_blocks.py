@@ -188,14 +188,14 @@ def test_netlist_holds_every_subcell(views):
 # PMOS whose body the study put on vout or on the rail; the layout holds every PMOS in one n-well on vctl
 BODY_ON_VCTL = {"XM1", "XM2", "XRC", "XD1P", "XD2P", "XD3P"}
 # sizes changed once the drawn cell turned on late and its timer ran out of range: the input pair at twice
-# its width on the same bias, a stronger gate path, and more timer current
-RESIZED = {"XM1": {"W": 4}, "XM2": {"W": 4}, "XIBP": {"W": 0.84}, "XIBN": {"W": 2}, "XONP1": {"W": 3.36},
+# its width on the same bias, a stronger gate path, and more timer current; the inverters on sense and ramp
+# and the clock NOR's leg on ended stay at the study's sizes, because wider ones drew crowbar current
+RESIZED = {"XM1": {"W": 4}, "XM2": {"W": 4}, "XIBN": {"W": 2}, "XONP1": {"W": 3.36},
            "XONP2": {"W": 3.36}, "XONN1": {"W": 1.68}, "XONN2": {"W": 1.68}, "XD1P": {"W": 4}, "XD1N": {"W": 2},
-           "XT3": {"W": 0.84, "L": 2}, "XT5P": {"W": 0.84}, "XT5N": {"W": 0.84},
-           "XBAP1": {"W": 3.36}, "XBAP2": {"W": 3.36}, "XBAP3": {"W": 3.36}, "XBAN1": {"W": 0.84},
-           "XBAN2": {"W": 0.84}, "XBAN3": {"W": 0.84}, "XBBP1": {"W": 1.68}, "XBBP2": {"W": 1.68},
+           "XT3": {"W": 0.84, "L": 2}, "XBAP1": {"W": 3.36}, "XBAP2": {"W": 3.36}, "XBAP3": {"W": 3.36},
+           "XBAN1": {"W": 0.84}, "XBAN2": {"W": 0.84}, "XBAN3": {"W": 0.84}, "XBBP1": {"W": 1.68}, "XBBP2": {"W": 1.68},
            "XBBN1": {"W": 0.84}, "XBBN2": {"W": 0.84}, "XK1P": {"W": 8}, "XK1N": {"W": 1.68}, "XK7P1": {"W": 8},
-           "XK7P2": {"W": 8}, "XK7N1": {"W": 4}, "XK7N2": {"W": 1.68}, "XLT": {"W": 4}, "XLIA": {"W": 2},
+           "XK7P2": {"W": 8}, "XK7N1": {"W": 4}, "XLT": {"W": 4}, "XLIA": {"W": 2},
            "XLIB": {"W": 2}, "XLNA": {"W": 2}, "XLNB": {"W": 2}, "XLPA": {"W": 2}, "XLPB": {"W": 2}}
 ADDED_UNITS = {"XU34", "XU35", "XU36"}
 

@@ -27,7 +27,7 @@ DEVICES = [
     ("u", "U11", "sink1"),
     ("u", "U12", "sink1"),
     ("p", "RC", "vout", "ref", "vout", "vctl", 4, 4),
-    ("p", "IBp", "below", "sense", "vctl", "vctl", 0.84, 0.5),
+    ("p", "IBp", "below", "sense", "vctl", "vctl", 0.42, 0.5),
     ("n", "IBn", "below", "sense", "gnd", "gnd", 2, 0.5),
     # BIAS LOSS
     # With nbias off nothing else defines sense, so this holds it low and the switch off.
@@ -63,8 +63,8 @@ DEVICES = [
     ("u", "U35", "ramp2"),
     ("u", "U36", "ramp2"),
     ("p", "T4", "ramp", "ref", "vctl", "vctl", 0.42, 4),
-    ("p", "T5p", "trip", "ramp", "vctl", "vctl", 0.84, 0.5),
-    ("n", "T5n", "trip", "ramp", "gnd", "gnd", 0.84, 0.5),
+    ("p", "T5p", "trip", "ramp", "vctl", "vctl", 0.42, 0.5),
+    ("n", "T5n", "trip", "ramp", "gnd", "gnd", 0.42, 0.5),
     ("c", "CR", "ramp", 2, 2),
     # BLANKING LATCH
     ("p", "BAp1", "nor1", "below", "vctl", "vctl", 3.36, 0.5),
@@ -102,7 +102,7 @@ DEVICES = [
     ("p", "K7p1", "nor5", "clk_n", "vctl", "vctl", 8, 0.5),
     ("p", "K7p2", "clk", "ended", "nor5", "vctl", 8, 0.5),
     ("n", "K7n1", "clk", "clk_n", "gnd", "gnd", 4, 0.5),
-    ("n", "K7n2", "clk", "ended", "gnd", "gnd", 1.68, 0.5),
+    ("n", "K7n2", "clk", "ended", "gnd", "gnd", 0.42, 0.5),
     ("p", "K3p", "clkd_n", "clk", "vctl", "vctl", 0.42, 4),
     ("n", "K3n", "clkd_n", "clk", "gnd", "gnd", 0.42, 0.5),
     ("p", "K4p", "clkd", "clkd_n", "vctl", "vctl", 0.42, 0.5),
