@@ -245,3 +245,40 @@ each.
      - Not built yet. The ``ramp`` bench at 1 us comes with the reset, and
        ``por:held_low`` stands in the pending list until then.
 
+Third review
+------------
+
+A review of the drawn comparator ran the ``ac`` bench at tt with the
+extracted comparator in place of its schematic inside the schematic top cell,
+settled over 60 cycles and measured over 20.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 3 14 7 30 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - The comparator and bias current was bounded only at DC.
+     - high
+     - While rectifying at 13.56 MHz the ``vctl`` pin drew 39.1 / 35.2 /
+       44.7 uA on the schematic at tt / ss_cold / ff_hot, and 106 uA at tt
+       with the drawn comparator, against 9.8 to 15.0 uA in the ``dc`` bench,
+       where the clocked parts stand still. The ``dc`` row, the only one on
+       this current, still passed.
+     - The row holds at both points: ``control_current`` on
+       ``dc.control_ua`` and ``control_current_rf`` on ``ac.control_ua``,
+       40 uA each. The comparator's own bench prints its ``vctl`` current,
+       held to 18 uA by the row ``cmp_control_rf``, and three gates that drew
+       crowbar current are back at the study's sizes.
+     - The ``ac`` bench's ``control_ua`` at the three corners: 34.07 / 31.36
+       / 38.41 uA on the schematic of commit beaaa40. A second count of the
+       same current from the raw file at tt read 39.1158 uA against the
+       bench's 39.116 uA (commit a6e0d61). Not met as drawn: with the
+       extracted comparators and bias inside the schematic top cell a study
+       reads 92.1 / 85.8 / 101.6 uA, and ``rectifier:spec:cmp_control_rf``
+       and ``rectifier:spec:control_current_rf`` stand in the pending list.

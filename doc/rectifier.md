@@ -55,7 +55,7 @@ The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in 
 | `resume`, polarity 1 / -1 | <= 30 mV | 6.21 / 6.21 mV | 6.87 / 6.87 mV | 5.59 / 5.60 mV |
 | `cold_start` (stretch, tt only) | <= 20 us | 2.12 us | | |
 
-`reverse_charge_mismatch` read 0 to 0.014 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it, so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
+The row `control_current_rf`, added later, reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot on the schematic of commit beaaa40 (`signoff sim` of `ac` at each corner), against its 40 uA limit (Control current while rectifying, below). `reverse_charge_mismatch` read 0 to 0.014 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it, so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
 
 With the study's comparator (runs at 682a273 and d87f811, 2026-12-21 and 22) the same rows read PCE 84.05 to 85.96 %, `vout_ratio` 0.871 to 0.885, control current 9.77 to 14.02 uA, `dc_start` 1.47 to 1.61 us, `resume` 5.38 to 6.25 mV and `cold_start` 2.34 us. Moving the PMOS bodies to `vctl` alone (run at da1c4b2) read PCE 84.43 to 86.35 %, `dc_start` 1.21 to 1.36 us and `cold_start` 2.12 us, so the faster start came with the bodies. A likely path is the input device's source junction, through which the rail now also charges `vctl`, but no study run has shown it.
 
@@ -112,11 +112,12 @@ A B B A puts the centroids of both devices at the same point of the row, so a gr
 
 ### Changes to the circuit
 
-The layout brought three changes to the comparator, and the schematic carries all of them:
+The layout brought four changes to the comparator, and the schematic carries all of them:
 
 - Every PMOS body is `vctl`. The study had the input pair's bodies on their sources (`vout` and the rail) and the drivers' on `vout`, which would need three n-wells, and the guard-ring check wants every PMOS of the cell in one n-well ring. At the decision point the rail equals `vout`, and `vctl` follows `vout` through the filter, so the input pair sees the same body bias there.
 - The drawn cell turned on about 4 ns late, and its timer then ran out of range, so the settled turn-off was late (attempts below). The input pair is now twice as wide (4 um) on the same two bias units a side, the inverter after the input stage (`IBp`, `IBn`), the NOR gate (`ONp1`, `ONp2`, `ONn1`, `ONn2`) and the first driver (`D1p`, `D1n`) are twice as wide, the timer device `T3` is 0.84 um / 2 um in place of 0.42 um / 4 um, and the timer has six bias units in place of three. The timer units conduct only while the switch is on, so the static current stays as it was (8.19 uA at tt against 8.23 uA).
-- The drawn cell's loop then still ran to the end of its range, because its turn-off path and its sampling were slow, not its timer (Analysis, below). The sample clock's skewed inverter (`K1p` 8 um, `K1n` 1.68 um, the same ratio) and its NOR (`K7p1`, `K7p2` 8 um, `K7n1` 4 um, `K7n2` 1.68 um) are four times as wide, the blanking latch's NOR3 (`BAp1` to `BAp3` 3.36 um, `BAn1` to `BAn3` 0.84 um) and NOR2 (`BBp1`, `BBp2` 1.68 um, `BBn1`, `BBn2` 0.84 um) two to four times, the NOR gate (`ONp1`, `ONp2` 3.36 um, `ONn1`, `ONn2` 1.68 um) and the trip inverter (`T5p`, `T5n` 0.84 um) twice, and the late detector's tail (4 um), input pair, latch NMOS and latch PMOS (2 um) twice. These gates switch only at the edges, so the static current is unchanged (8.19 uA at tt).
+- The drawn cell's loop then still ran to the end of its range, because its turn-off path and its sampling were slow, not its timer (Analysis, below). The sample clock's skewed inverter (`K1p` 8 um, `K1n` 1.68 um, the same ratio) and its NOR (`K7p1`, `K7p2` 8 um, `K7n1` 4 um, `K7n2` 1.68 um) are four times as wide, the blanking latch's NOR3 (`BAp1` to `BAp3` 3.36 um, `BAn1` to `BAn3` 0.84 um) and NOR2 (`BBp1`, `BBp2` 1.68 um, `BBn1`, `BBn2` 0.84 um) two to four times, the NOR gate (`ONp1`, `ONp2` 3.36 um, `ONn1`, `ONn2` 1.68 um) twice, and the late detector's tail (4 um), input pair, latch NMOS and latch PMOS (2 um) twice. These gates switch only at the edges, so the static current is unchanged (8.19 uA at tt).
+- Three gates driven by slow nodes drew crowbar current from `vctl` every cycle (Control current while rectifying, below), so they are back at the study's sizes: the inverter on `sense` (`IBp` 0.42 um, `IBn` stays 2 um), the trip inverter on `ramp` (`T5p`, `T5n` 0.42 um) and the clock NOR's leg on `ended` (`K7n2` 0.42 um). None of them changes the row placement, whose widths follow the devices' lengths and finger counts.
 
 A unit test holds the comparator to the sizing study's deck with exactly these changes.
 
@@ -124,18 +125,19 @@ A unit test holds the comparator to the sizing study's deck with exactly these c
 
 The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 100 cycles where the study ran 60, because the drawn cell of attempt 7 took about 65 cycles from `vc` at 0 V to settle (21 to 26 since attempt 8), and its figures are taken over the last 20. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
 
-Figures from `signoff sim signoff/rectifier.toml cmp_ac cmp_dc --corner CORNER` on the tree of commit 08ad891 on 2026-12-22, schematic (from `cmp_schematic.json` of that commit) against drawn:
+Figures from `signoff sim` of `cmp_ac` and `cmp_dc` at each corner on the tree of commit beaaa40 on 2026-12-22 (study configurations that include `signoff/rectifier.toml`), schematic (as in `cmp_schematic.json` of that commit) against drawn:
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| turn-on delay | shift within 1 ns | 2.87 / 4.85 ns | 2.73 / 4.60 ns | 2.93 / 4.96 ns |
-| settled turn-off, mean | shift within 0.3 ns | -0.63 / -1.55 ns | -0.67 / -1.44 ns | -0.68 / -1.60 ns |
-| settled turn-off, range | drawn never late | -1.22 to +0.04 / -1.67 to -1.40 ns | -1.38 to +0.11 / -1.63 to -1.26 ns | -1.22 to -0.05 / -1.70 to -1.48 ns |
-| settled at cycle, from `vc` at 0 V | none | - / 25 | - / 21 | - / 26 |
-| static offset | shift within 5 mV | -5.30 / -4.91 mV | -3.58 / -3.19 mV | -7.20 / -6.75 mV |
-| static current | within 10 % | 8.204 / 8.188 uA | 8.193 / 8.180 uA | 8.222 / 8.212 uA |
+| turn-on delay | shift within 1 ns | 2.79 / 4.78 ns | 2.67 / 4.55 ns | 2.84 / 4.86 ns |
+| settled turn-off, mean | shift within 0.3 ns | -0.75 / -1.53 ns | -0.70 / -1.45 ns | -0.68 / -1.59 ns |
+| settled turn-off, range | drawn never late | -1.33 to -0.05 / -1.64 to -1.45 ns | -1.43 to +0.12 / -1.55 to -1.34 ns | -1.30 to -0.01 / -1.68 to -1.49 ns |
+| settled at cycle, from `vc` at 0 V | none | 6 / 27 | 7 / 23 | 4 / 27 |
+| static offset | shift within 5 mV | -5.89 / -5.49 mV | -4.00 / -3.61 mV | -7.98 / -7.51 mV |
+| static current | within 10 % | 8.205 / 8.189 uA | 8.194 / 8.180 uA | 8.221 / 8.212 uA |
+| `vctl` current at 13.56 MHz | drawn within 18 uA | 16.45 / 53.78 uA | 14.76 / 48.83 uA | 18.63 / 60.63 uA |
 
-The drawn cell's loop is in its range at every corner now: it settles within 21 to 26 cycles (65 before), and in the probe runs of the netlist edits below `vc` settled at 2.2 V (tt) and 2.2 to 2.5 V (ff_hot, rail peak 3.8 V and 3.75 V), where the late detector decides early and late in turn. Its settled turn-off is never late, by 1.26 ns at least (ss_cold), and its offset and static current hold to the schematic. It still turns on 1.9 to 2.0 ns later than the schematic, and it now settles 0.8 to 0.9 ns earlier than the schematic, so `cmp_turn_on_shift` and `cmp_turn_off_shift` are missed and stand in `signoff/pending` with these figures. The earlier lock comes from the late detector: its latch nodes carry about 31 fF of wiring each, so it resolves about a nanosecond after the clock, while the rail falls at about 0.16 V/ns, and the loop balances where the rail is about 0.1 V above `vout` at the clock edge. The schematic's own limit cycle, with the faster sample clock, now reaches 0.04 ns (tt) and 0.11 ns (ss_cold) past the crossing.
+The drawn cell's loop is in its range at every corner: it settles within 23 to 27 cycles (65 before attempt 8), and in the probe runs of the netlist edits below `vc` settled at 2.2 V (tt) and 2.2 to 2.5 V (ff_hot, rail peak 3.8 V and 3.75 V), where the late detector decides early and late in turn. Its settled turn-off is never late, by 1.34 ns at least (ss_cold), and its offset and static current hold to the schematic. It still turns on 1.9 to 2.0 ns later than the schematic, it settles 0.7 to 0.9 ns earlier than the schematic, and it draws three times the schematic's `vctl` current, so `cmp_turn_on_shift`, `cmp_turn_off_shift` and `cmp_control_rf` are missed and stand in `signoff/pending` with these figures. The earlier lock comes from the late detector: its latch nodes carry about 32 fF of wiring each, so it resolves about a nanosecond after the clock, while the rail falls at about 0.16 V/ns, and the loop balances where the rail is about 0.1 V above `vout` at the clock edge. The schematic's own limit cycle reaches 0.12 ns past the crossing at ss_cold.
 
 The measurement was compared once with a second simulation: with only the PMOS bodies changed (commit da1c4b2), `cmp_dc` on the schematic read a static current of 8.234 uA at tt against 8.233 uA from the sizing study's own run and analysis (its pin currents less its share of the bias), and `cmp_ac` a turn-on delay of 3.26 ns and a settled turn-off of -0.48 ns against the study's 3.33 and -0.46 ns.
 
@@ -154,6 +156,7 @@ Each attempt was extracted and run in `cmp_ac` at tt (60 cycles up to attempt 4,
 | 6 (fb4d1ca) | the input pair back on two units a side, as the static current had doubled to 16.3 uA | 4.9 to 5.2 ns | +0.07 ns (range up to +0.45 ns over the corners) |
 | 7 (14d353a) | the late detector's latch nodes and legs weighted and isolated | 5.12 ns | -0.08 ns |
 | 8 (08ad891) | the sample clock, blanking latch, NOR gate, trip inverter and late detector widened (Changes to the circuit) | 4.85 ns | -1.55 ns |
+| 9 (beaaa40) | the inverters on `sense` and `ramp` and the clock NOR's leg on `ended` back at the study's sizes, for the control current | 4.78 ns | -1.53 ns |
 
 Between attempts 4 and 5 the netlist of attempt 4 was run with `T3` at half its length (+5.00 ns settled turn-off) and at four times its width (+5.37 ns), which showed that the timer's range alone could not bring the turn-off early while the switch turned on late.
 
@@ -180,6 +183,64 @@ With every wiring capacitor deleted from the extracted netlist of attempt 1, the
 These nets carry 15 to 40 fF of wiring in the drawn cell, against a few fF of device capacitance in the schematic, and the input stage runs on a few uA. The row and channel floorplan puts every net that joins a PMOS and an NMOS across the channel (about 20 um of columns and connector), so we estimate that `sense` cannot come much below 10 fF in this floorplan. Bringing the turn-on within 1 ns would take either a floorplan that keeps the input stage's nets short across the two wells, or an input stage sized for about 20 fF on `sense`.
 
 On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the rail crosses `vout` (2.93 ns on the schematic), four edits of the extracted netlist were run once each over 1.5 us: deleting the wiring of `sense` gained 1.01 ns, doubling the input pair and its two bias units a side 0.74 ns, doubling `IBn` 0.16 ns, and `RC` at four times its area 0.05 ns. The gate path from `sense` to the gate took 1.36 ns there, against 0.72 ns on the schematic at tt. No single change within the present floorplan closes the 1.3 ns that the row lacks, and doubling the input stage would add about 4 uA to each comparator's static current. In attempt 6 the late detector's latch nodes carried 63.8 fF (`early_n`) and 47.7 fF (`late_n`), coupled unevenly to switching nets (`blank`, `on`, `hold`). Weighted and isolated they carry 30.8 and 31.1 fF, and the latest settled turn-off over the corners came from +0.45 ns (ff_hot) to -0.03 ns.
+
+On the extracted netlist of attempt 8 at tt (tree of commit a6e0d61), with device widths edited in place and the same edit made in the schematic, each pair run once in `cmp_ac`, `IBn` at twice its width turned on at 4.69 ns against 2.91 ns (a shift of 1.78 ns, from 1.98 ns), the input stage's four bias units at twice their width at 4.64 ns against 2.98 ns (1.66 ns), and both at 4.48 ns against 2.99 ns (1.49 ns). Doubling the bias units also doubles the input stage's static current (8.2 uA to about 16 uA a comparator, drawn from `vout` and the rail). None of the three brings the shift within 1 ns, so none was drawn.
+
+### Control current while rectifying
+
+The specification's control-current row also holds while the block rectifies at 13.56 MHz (`control_current_rf`, the mean current into the `vctl` pin over the `ac` window, 40 uA). There the comparators' clocked parts switch every RF cycle, so their current is mostly charge, and each picofarad switched through 3.3 V costs 45 uA. The `ac` bench's `.meas` figure was counted a second time from the raw file at tt (trapezoids over the same window, tree of commit a6e0d61): 39.1158 uA against 39.116 uA.
+
+With a 0 V source in series with each comparator's `vctl` pin (tree of commit a6e0d61, schematic, `signoff sim` on a study copy), the `ac` bench splits the pin's current as follows.
+
+| Corner | Pin | Comparator A | Comparator B | Rest (bias, ready detector) | Comparator alone in `cmp_ac` |
+|---|---|---|---|---|---|
+| tt | 39.12 uA | 18.53 uA | 18.70 uA | 1.89 uA | 19.10 uA |
+| ss_cold | 35.23 uA | 16.71 uA | 16.86 uA | 1.66 uA | 16.57 uA |
+| ff_hot | 44.73 uA | 21.24 uA | 21.30 uA | 2.19 uA | 22.44 uA |
+
+`cmp_ac` now prints the comparator's own mean `vctl` current over its last 20 whole cycles (`control_ua`), and the row `cmp_control_rf` holds the drawn cell to 18 uA. The limit leaves the block's row met with both comparators. The rest takes at most 2.19 uA, and the comparator's own bench reads at least 0.983 times its current inside the rectifier (ss_cold), so (40 - 2.19) / 2 x 0.983 = 18.6 uA, rounded down to 18 uA. A comparator within 18 uA on its own bench draws at most 18.3 uA in the rectifier, and two of them with the rest stay under 38.9 uA.
+
+#### Where the charge goes
+
+One `cmp_ac` run of the schematic and one of the extracted cell at tt (tree of commit a6e0d61, the circuit of attempt 8) were made with every drain or source on `vctl` behind its own 0 V source and every net written out. `python3 -m irilay.measure.switched` then sums, over the nets pulled up from `vctl`, the net's capacitance (wiring from the extracted netlist, devices from one operating point) times its rising swing in each cycle, times 13.56 MHz. The per-device sources add up exactly to the bench's pin current.
+
+| Figure at tt | Schematic | Drawn |
+|---|---|---|
+| `vctl` current, simulated | 18.9 uA | 58.3 uA |
+| switched-charge sum, wiring | 0 | 32.3 uA |
+| switched-charge sum, devices | 11.1 uA | 11.7 uA |
+| remainder, against the summed crowbar estimates | 7.8 / 7.8 uA | 14.3 / 14.2 uA |
+
+The sum reads 44.0 uA against 58.3 uA simulated as drawn, and the remainder is the crowbar current of gates whose inputs pass slowly through mid-level, estimated gate by gate from each gate's current while its input lies between 0.8 and 2.5 V. Only the schematic's device charge can be compared there, since it has no wiring. Of the drawn cell's 58.3 uA, about 32 uA is wiring, 12 uA device charge and 14 uA crowbar.
+
+| Group | Schematic | Drawn | Largest part |
+|---|---|---|---|
+| sample clock | 7.9 uA | 19.4 uA | `K7p1` (the 8 um clock NOR), `K1p`, `K2p` |
+| late detector | 1.4 uA | 8.0 uA | precharge and latch nodes, about 32 fF of wiring each |
+| blanking latch | 2.4 uA | 7.8 uA | `BAp1`, `BBp1` |
+| input stage | 2.3 uA | 6.8 uA | `IBp`, crowbar while `sense` lies at mid-level 18 ns a cycle as drawn |
+| charge sharing | 0.4 uA | 5.0 uA | `share` (53 fF of wiring), `share_n` |
+| timer, gate logic, timeout, steps, watchdog, bodies | 4.5 uA | 11.4 uA | |
+
+The twelve nets with 28 to 53 fF of wiring (`share`, `blank`, `clk`, `clk_n`, `blank_n`, `share_n`, `up_n`, `late_n`, `early_n`, `late`, `on`, `early`) carry about 18 uA of wiring charge. The largest crowbar currents as drawn are the inverter on `sense` (5.0 uA), the clock NOR on `ended` (3.3 uA), the timeout's first inverter on `hold` (1.6 uA), which dips to 1.5 V every cycle without crossing, and the trip inverter on `ramp`.
+
+#### Attempts on the control current
+
+Each was built, extracted and run in `cmp_ac` at the three corners, schematic and drawn.
+
+| Attempt | Change | `control_ua` schematic, tt / ss_cold / ff_hot | drawn | Drawn turn-on, turn-off at tt |
+|---|---|---|---|---|
+| 8 (08ad891) | as before | 19.10 / 16.57 / 22.44 uA | 58.26 uA (tt) | 4.85 ns, -1.55 ns |
+| 9 (beaaa40) | `IBp`, `T5p`, `T5n` and `K7n2` back at the study's sizes | 16.45 / 14.76 / 18.63 uA | 53.78 / 48.83 / 60.63 uA | 4.78 ns, -1.53 ns |
+| 9b (dropped) | as 9, with the timeout's first inverter at L = 2 um | 16.09 / 14.59 / 18.02 uA | 56.36 / 52.65 / 62.05 uA | 4.93 ns, -2.06 ns |
+
+Attempt 9 cut the schematic's current by 14 to 17 % and the drawn cell's by 8 % at tt, with the turn-on and turn-off shifts as before. In the block's `ac` bench on the schematic (`signoff sim` at the three corners, tree of commit beaaa40) the `vctl` pin now reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot, against 39.12 / 35.23 / 44.73 uA before, so `control_current_rf` is met at schematic level at every corner, with PCE 84.95 / 86.15 / 84.04 % and `vout_ratio` 0.882 / 0.892 / 0.877. Attempt 9b changed a device's length, which changes the row placement. Its wiring rose from 1161 fF to 1284 fF, the drawn loop took 68 cycles to settle and settled 2.0 to 2.5 ns early, so it was dropped, although its schematic drew less.
+
+The drawn comparator still misses its row by a factor of three, and the rectifier with both comparators and the bias extracted inside its schematic top cell draws 92.1 / 85.8 / 101.6 uA at the `vctl` pin (a study on the tree of commit beaaa40 with `signoff sim --schematic` on a netlist holding the extracted cells; 98.3 / 90.4 / 109.7 uA with attempt 8). The same study reads PCE 79.93 / 81.36 / 78.29 %, `vout_ratio` 0.836 / 0.845 / 0.830 and reverse charge 0 / 0.034 / 0 % (the storage still rising by 6 to 8 % over the window). Meeting 18 uA needs both of the following. The schematic's own 18.6 uA at ff_hot leaves no room for wiring, so the clocked circuit must switch fewer nodes each cycle (the sample clock alone draws 7.9 uA on the schematic). The wiring must also come down by more than a factor of ten, which the row-and-channel floorplan cannot give, because every net crosses one channel for the whole 196 um row. The track pitch (0.7 to 1.0 um) and the isolated tracks of the input stage change the wiring by under 4 % (studies on the tree of commit a6e0d61), which points to the tracks' length and to the crossings of columns and connectors, though no run has separated the two.
+
+#### Solver
+
+ngspice's KLU solver was compared with its default Sparse solver on the `ac` and `burst` decks at tt on the schematic (`signoff sim` with `[spice] options = "klu"`, tree of commit a6e0d61). KLU stops both decks before time 0 ("KLU mode cannot create a new element"), because their `.ic` names nodes that touch only sources and inductors. On copies without those three `.ic` entries KLU ran `ac` 18 % faster, with PCE 84.664 against 84.669 % and `ground_mv` 37.84 against 37.73 mV, and stopped `burst` with a time step too small. Not every printed figure agrees, so KLU is not adopted.
 
 ### Size and run time
 
