@@ -177,58 +177,6 @@ def test_device_in_the_wrong_row_is_refused(kit):
         rows.draw_block("tiny", kit, ("out",), [[stray]], [[stray]])
 
 
-# SPLIT BLOCK
-
-def inverter(ref, net_in, out, fingers=(16, 16)):
-    """Many fingers a device, so that the rows leave metal4 slots for every connector and link."""
-    p_fingers, n_fingers = fingers
-    return ([[rows.unit(f"{ref}P", "p", out, net_in, "vctl", "vctl", p_fingers, 0.5, p_fingers)]],
-            [[rows.unit(f"{ref}N", "n", out, net_in, "gnd", "gnd", n_fingers, 0.5, n_fingers)]])
-
-
-def test_split_block_links_the_nets_of_both_halves(kit):
-    layout = rows.draw_split("tiny2", kit, ("in", "out"), inverter("A", "in", "mid"), inverter("B", "mid", "out"))
-    assert layout.links == ["gnd", "mid", "vctl"]
-    labels = [line.split()[1] for line in layout.script().splitlines() if line.strip().startswith("label ")]
-    assert labels == ["in", "out"]
-
-
-def test_split_block_links_an_upper_net_to_a_capacitor_below(kit):
-    part = rows.Capacitor("C1", "in", 2000, 2000)
-    layout = rows.draw_split("tiny2", kit, ("in", "out"), inverter("A", "in", "mid"), inverter("B", "mid", "out"),
-                             capacitors=[part])
-    assert "in" in layout.links
-
-
-def device_y(script, name):
-    lines = [line.strip() for line in script.splitlines()]
-    place = lines[lines.index(f"identify {name}") - 1]
-    return float(place.split()[-1].removesuffix("um"))
-
-
-@pytest.mark.parametrize("longer", ["A", "B"])
-def test_split_block_fills_the_longer_nmos_row_out_to_the_pmos_region(kit, longer):
-    fingers = {"A": (16, 4), "B": (16, 2)} if longer == "A" else {"A": (16, 2), "B": (16, 4)}
-    script = rows.draw_split("tiny2", kit, ("in", "out"), inverter("A", "in", "mid", fingers["A"]),
-                             inverter("B", "mid", "out", fingers["B"])).script()
-    other = "B" if longer == "A" else "A"
-    fill = device_y(script, "tiny2_fill")
-    assert abs(fill - device_y(script, f"{longer}N")) < 1 < abs(fill - device_y(script, f"{other}N"))
-
-
-def test_split_block_needs_no_fill_when_an_nmos_row_spans_the_region(kit):
-    script = rows.draw_split("tiny2", kit, ("in", "out"), inverter("A", "in", "mid", (16, 24)),
-                             inverter("B", "mid", "out", (16, 2))).script()
-    assert "identify tiny2_fill" not in script
-
-
-def test_split_block_refuses_a_half_without_pmos(kit):
-    _, n_groups = inverter("B", "mid", "out")
-    with pytest.raises(RowError, match="no p-type device"):
-        rows.draw_split("tiny2", kit, ("out",), inverter("A", "in", "mid"), ([], n_groups))
-
-
-# FLAT LAYOUT SCRIPT
 # FLAT LAYOUT SCRIPT
 
 LABEL = "label out FreeSans 0.1um 0 0 0 c metal3"
@@ -265,19 +213,23 @@ def test_block_is_drawn_flat(kit):
 # COMPARATOR RINGS, drawn by Magic at run time
 
 class LeftOut:
-    """Draws the `index`-th ring of one tap kind into a scratch sketch, keeping only its n-well, so the tap is left out."""
+    """Draws one row's ring of one tap kind into a scratch sketch, keeping only its n-well, so the tap is left out."""
 
-    def __init__(self, tap, index):
-        self.tap, self.index = tap, index
-        self.seen = 0
+    def __init__(self, row, tap):
+        self.row, self.tap = row, tap
+        self.current = None
         self.dropped = set()
-        self.draw_ring = rows.draw_ring
+        self.draw_row, self.draw_ring = rows.draw_row, rows.draw_ring
+
+    def row_wrapper(self, kit, kind, *args, **options):
+        self.current = kind
+        try:
+            return self.draw_row(kit, kind, *args, **options)
+        finally:
+            self.current = None
 
     def ring_wrapper(self, sketch, tap, inner, width):
-        if tap.kind != self.tap:
-            return self.draw_ring(sketch, tap, inner, width)
-        self.seen += 1
-        if self.seen - 1 != self.index:
+        if (self.current, tap.kind) != (self.row, self.tap):
             return self.draw_ring(sketch, tap, inner, width)
         scratch = rows.Sketch()
         ring = self.draw_ring(scratch, tap, inner, width)
@@ -293,11 +245,9 @@ def painted(script, layer):
     return sum(line.strip() == f"paint {layer}" for line in script.splitlines())
 
 
-# The comparator draws one n-well ring, round its PMOS region, and two substrate rings: the PMOS region's
-# outer ring first, then the ring round the whole block that holds the NMOS.
 RING_FAULTS = {
-    "nmos_substrate": ("substrate", 1, "NMOS: no closed substrate ring"),
-    "pmos_nwell": ("nwell", 0, "PMOS: no closed n-well ring"),
+    "nmos_substrate": ("n", "substrate", "NMOS: no closed substrate ring"),
+    "pmos_nwell": ("p", "nwell", "PMOS: no closed n-well ring"),
 }
 
 
@@ -311,9 +261,10 @@ def comparator(tmp_path_factory):
     drawn = {}
     layout = CmpAdc().layout()
     drawn["good"] = (layout.script(), magic.run(layout, root / "good", root / "runs"), None)
-    for name, (tap, index, _) in RING_FAULTS.items():
-        fault = LeftOut(tap, index)
+    for name, (row, tap, _) in RING_FAULTS.items():
+        fault = LeftOut(row, tap)
         with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(rows, "draw_row", fault.row_wrapper)
             patch.setattr(rows, "draw_ring", fault.ring_wrapper)
             layout = CmpAdc().layout()
         drawn[name] = (layout.script(), magic.run(layout, root / name, root / "runs"), fault.dropped)
@@ -340,7 +291,7 @@ def test_comparator_rings_pass(comparator, capsys):
 
 @pytest.mark.parametrize("name", RING_FAULTS)
 def test_comparator_without_a_ring_fails(comparator, capsys, name):
-    tap, _, message = RING_FAULTS[name]
+    _, tap, message = RING_FAULTS[name]
     script, gds, dropped = comparator[name]
     good = comparator["good"][0]
 

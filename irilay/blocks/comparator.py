@@ -198,11 +198,6 @@ ISOLATED = ("sense", "ref", "sink1", "sink2", "nbias", "hyst", "nobias", "ramp",
             "leg_vout")
 
 
-# HALVES: the path from the input stage to the timeout in the upper half, the sample clock, the late
-# detector, the pump and the watchdog from this device on in the lower one, each half with its own channel.
-LOWER_HALF_FROM = "K1p"
-
-
 class CmpAdc(Block):
     """The adaptive comparator and gate driver of one high-side PMOS switch."""
 
@@ -236,12 +231,9 @@ class CmpAdc(Block):
     def layout(self):
         table = {entry[1]: entry for entry in DEVICES}
         partners = set(MATCHED.values())
-        halves = [([], []), ([], [])]
-        capacitors = []
-        lower = False
+        p_units, n_units, capacitors = [], [], []
         for entry in DEVICES:
             kind, ref = entry[:2]
-            lower = lower or ref == LOWER_HALF_FROM
             if ref in partners:
                 continue
             if kind == "c":
@@ -250,7 +242,6 @@ class CmpAdc(Block):
                 continue
             drawn = self.unit(entry)
             group = rows.matched(drawn, self.unit(table[MATCHED[ref]])) if ref in MATCHED else [drawn]
-            p_groups, n_groups = halves[1 if lower else 0]
-            (p_groups if drawn.kind == "p" else n_groups).append(group)
-        return rows.draw_split(self.name, self.kit, self.port_names(), *halves, capacitors,
+            (p_units if drawn.kind == "p" else n_units).append(group)
+        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, capacitors,
                                weights=NET_WEIGHTS, isolated=ISOLATED)

@@ -199,8 +199,8 @@ class DrawnRow:
     ring_columns: list
 
 
-def draw_row(kit, kind, units, body, facing, x0=0, ringed=True):
-    """A row of devices in its rings (none when not `ringed`), the diffusion's channel edge on y = 0."""
+def draw_row(kit, kind, units, body, facing, x0=0):
+    """A row of devices in its rings, the diffusion's channel edge on y = 0."""
     mos = kit.mos(kind)
     sketch = Sketch()
     columns = []
@@ -222,8 +222,6 @@ def draw_row(kit, kind, units, body, facing, x0=0, ringed=True):
     inner = extent.union(diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
     rings = []
     ring_columns = []
-    if not ringed:
-        return DrawnRow(sketch, columns, diffusion, extent, rings, ring_columns)
     if kind == "p":
         well_ring = draw_ring(sketch, kit.taps["nwell"], inner, RING)
         space = max(kits.NTAP_PTAP_SPACE, kits.NWELL_TAP_ENCLOSURE + kits.NWELL_PTAP_SPACE)
@@ -367,112 +365,18 @@ def capacitor_width(part):
     return part.w + 2 * METAL3_SIDE
 
 
-def place(halves, capacitors, weights=None):
-    """The groups of every row and the capacitors below, ordered so that their nets run short.
-
-    halves: [(p_groups, n_groups)]; the rows of all halves are ordered together, so that a net of two
-    halves lines up across them.
-    """
-    rows = []
-    for p_groups, n_groups in halves:
-        for groups in (p_groups, n_groups):
-            rows.append(([group_width(group) for group in groups], DEVICE_GAP,
-                         [group_terminals(group) for group in groups]))
+def place(p_groups, n_groups, capacitors, weights=None):
+    """The groups of both rows and the capacitors below, ordered so that their nets run short."""
+    rows = [([group_width(group) for group in p_groups], DEVICE_GAP, [group_terminals(group) for group in p_groups]),
+            ([group_width(group) for group in n_groups], DEVICE_GAP, [group_terminals(group) for group in n_groups])]
     if capacitors:
         rows.append(([capacitor_width(part) for part in capacitors], PART_GAP,
                      [[(part.top, capacitor_width(part) // 2)] for part in capacitors]))
     orders = placement.arrange(rows, supplies=("gnd", "vctl"), weights=weights)
-    placed = [([p_groups[k] for k in orders[2 * index]], [n_groups[k] for k in orders[2 * index + 1]])
-              for index, (p_groups, n_groups) in enumerate(halves)]
-    return placed, [capacitors[index] for index in orders[-1]] if capacitors else []
-
-
-def draw_parts(kit, below, capacitors, resistors, x):
-    """Capacitors and resistors left to right from `x`, below y = 0; their risers and right edge."""
-    risers = []
-    for part in capacitors:
-        half_w = part.w // 2 + METAL3_SIDE
-        centre = x + half_w + CAP_SHIFT
-        metal3, riser_x, plate_top = draw_capacitor(below, part, centre, -PART_GAP)
-        risers.append(Riser(part.top, riser_x, plate_top - 300))
-        strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
-        risers.append(Riser("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
-        x = metal3.x2 + PART_GAP
-    resistor_rings = []
-    for part in resistors:
-        extent, ends = draw_resistor(below, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
-                                     -PART_GAP - RING)
-        for net, square in zip((part.p, part.n), ends):
-            risers.append(Riser(net, square.centre[0], square.y1))
-        resistor_rings.append(extent)
-        x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
-
-    # RESISTOR RINGS, tied to gnd through a stack on their top side
-    for extent in resistor_rings:
-        ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
-        square = stack(below, (ring.inner.centre[0] // 5 * 5, ring.inner.y2 + RING // 2))
-        risers.append(Riser("gnd", square.centre[0], square.y1))
-    return risers, x
-
-
-def spans(side_columns, extra):
-    """(net, x1, x2) along the channel of each net's columns and extra landings, at least a track's minimum."""
-    found = {}
-    for column in side_columns:
-        found.setdefault(column.net, []).append(column.x)
-    for net, x in extra:
-        found.setdefault(net, []).append(x)
-    result = []
-    for net, xs in found.items():
-        x1, x2 = min(xs), max(xs)
-        if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
-            x2 = x1 + TRACK_MIN - 2 * TRACK_END
-        result.append((net, x1, x2))
-    return result
-
-
-def paint_columns(layout, columns):
-    """Each (net, x, y, track) column on metal2 down to its track, with a via2 where it lands."""
-    landings = {}
-    for net, x, y, track in columns:
-        layout.paint("metal2", Rect(x - COLUMN_HALF, min(y, track), x + COLUMN_HALF, max(y, track)))
-        landings.setdefault((net, track), []).append(x)
-
-    # VIA2 where a column meets its track; columns closer than a via pitch share one pad and one via
-    for (_, track), xs in landings.items():
-        xs = sorted(set(xs))
-        groups = [[xs[0]]]
-        for x in xs[1:]:
-            if x - groups[-1][-1] < VIA2_PITCH:
-                groups[-1].append(x)
-            else:
-                groups.append([x])
-        for group in groups:
-            layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
-            x = group[0]
-            layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
-
-
-def paint_tracks(layout, side_spans, where, labelled):
-    for net, x1, x2 in side_spans:
-        y = where(net)
-        rect = Rect(x1 - TRACK_END, y - TRACK_HALF, x2 + TRACK_END, y + TRACK_HALF)
-        layout.paint("metal3", rect)
-        labelled.setdefault(net, rect)
-
-
-def paint_metal4(layout, x, y_low, y_high, vias):
-    """A metal4 connector or link from y_low to y_high, with a via3 at each of `vias`."""
-    layout.paint("metal4", Rect(x - METAL4_HALF, y_low - METAL4_END, x + METAL4_HALF, y_high + METAL4_END))
-    for y in vias:
-        layout.paint("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
-
-
-def label_ports(layout, name, ports, labelled):
-    for port in ports:
-        if port not in labelled:
-            raise RowError(f"port {port} of {name} joins no device")
-        layout.port(port, "metal3", labelled[port])
+    p_order, n_order = orders[0], orders[1]
+    c_order = orders[2] if capacitors else []
+    return ([p_groups[index] for index in p_order], [n_groups[index] for index in n_order],
+            [capacitors[index] for index in c_order])
 
 
 def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=()):
@@ -484,7 +388,7 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
     """
     layout = Layout(name, kit, flat=True)
     isolated = frozenset(isolated)
-    [(p_groups, n_groups)], capacitors = place([(list(p_groups), list(n_groups))], list(capacitors), weights)
+    p_groups, n_groups, capacitors = place(list(p_groups), list(n_groups), list(capacitors), weights)
     p_units = [unit for group in p_groups for unit in group]
     n_units = [unit for group in n_groups for unit in group]
     top = draw_row(kit, "p", p_units, BODY["p"], facing=-1)
@@ -501,8 +405,32 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
 
     # PARTS BELOW, placed left to right in a local frame whose y = 0 is the NMOS ring's outer bottom
     below = Sketch()
-    risers, x = draw_parts(kit, below, capacitors, resistors, low)
-    high = max(high, x)
+    risers = []
+    x = low
+    for part in capacitors:
+        half_w = part.w // 2 + METAL3_SIDE
+        centre = x + half_w + CAP_SHIFT
+        metal3, riser_x, plate_top = draw_capacitor(below, part, centre, -PART_GAP)
+        risers.append(Riser(part.top, riser_x, plate_top - 300))
+        strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
+        risers.append(Riser("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
+        x = metal3.x2 + PART_GAP
+    resistor_rings = []
+    for part in resistors:
+        extent, ends = draw_resistor(below, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
+                                     -PART_GAP - RING)
+        for net, square in zip((part.p, part.n), ends):
+            risers.append(Riser(net, square.centre[0], square.y1))
+        resistor_rings.append(extent)
+        x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
+    if x > high:
+        high = x
+
+    # RESISTOR RINGS, tied to gnd through a stack on their top side
+    for extent in resistor_rings:
+        ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
+        square = stack(below, (ring.inner.centre[0] // 5 * 5, ring.inner.y2 + RING // 2))
+        risers.append(Riser("gnd", square.centre[0], square.y1))
 
     # TRACKS: spans by side, with a connector slot for every net on both sides
     nets_upper = {column.net for column in columns}
@@ -513,6 +441,20 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         xs = [c.x for c in columns + lower if c.net == net] + [r.x for r in risers if r.net == net]
         connectors[net] = free_slot((min(xs) + max(xs)) // 2 // 5 * 5, taken, low, high)
         taken.append(connectors[net])
+
+    def spans(side_columns, extra):
+        found = {}
+        for column in side_columns:
+            found.setdefault(column.net, []).append(column.x)
+        for net, x in extra:
+            found.setdefault(net, []).append(x)
+        result = []
+        for net, xs in found.items():
+            x1, x2 = min(xs), max(xs)
+            if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
+                x2 = x1 + TRACK_MIN - 2 * TRACK_END
+            result.append((net, x1, x2))
+        return result
 
     upper_spans = spans(columns, [(net, x) for net, x in connectors.items() if net in nets_upper])
     lower_spans = spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
@@ -533,212 +475,63 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
     bottom.sketch.write(layout, dy)
     below_dy = dy + bottom.rings[-1][0].outer.y1 + RING
     below.write(layout, below_dy)
+    for column in lower:
+        column.y += dy
     for riser in risers:
         riser.y += below_dy
 
     # COLUMNS down to their track
-    paint_columns(layout, [(c.net, c.x, c.y, upper_y(c.net)) for c in columns]
-                  + [(c.net, c.x, c.y + dy, lower_y(c.net)) for c in lower])
+    landings = {}
+    for column in columns + lower:
+        track = upper_y(column.net) if column.side == "upper" else lower_y(column.net)
+        layout.paint("metal2", Rect(column.x - COLUMN_HALF, min(column.y, track),
+                                    column.x + COLUMN_HALF, max(column.y, track)))
+        landings.setdefault((column.side, column.net, track), []).append(column.x)
+
+    # VIA2 where a column meets its track; columns closer than a via pitch share one pad and one via
+    for (_, _, track), xs in landings.items():
+        xs = sorted(set(xs))
+        groups = [[xs[0]]]
+        for x in xs[1:]:
+            if x - groups[-1][-1] < VIA2_PITCH:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
+            x = group[0]
+            layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
 
     # TRACKS
     labelled = {}
-    paint_tracks(layout, upper_spans, upper_y, labelled)
-    paint_tracks(layout, lower_spans, lower_y, labelled)
+    for side, side_spans, where in (("upper", upper_spans, upper_y), ("lower", lower_spans, lower_y)):
+        for net, x1, x2 in side_spans:
+            y = where(net)
+            rect = Rect(x1 - TRACK_END, y - TRACK_HALF, x2 + TRACK_END, y + TRACK_HALF)
+            layout.paint("metal3", rect)
+            labelled.setdefault(net, rect)
 
     # CONNECTORS AND RISERS on metal4, with a via3 on each track they join
+    def via3(x, y):
+        layout.paint("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
+
     for net, x in connectors.items():
-        vias = [lower_y(net), upper_y(net)] if net in nets_upper else [lower_y(net)]
-        paint_metal4(layout, x, lower_y(net), vias[-1], vias)
+        y_low = lower_y(net)
+        y_high = upper_y(net) if net in nets_upper else y_low
+        layout.paint("metal4", Rect(x - METAL4_HALF, y_low - METAL4_END, x + METAL4_HALF, y_high + METAL4_END))
+        via3(x, y_low)
+        if net in nets_upper:
+            via3(x, y_high)
     for riser in risers:
         y = lower_y(riser.net)
         layout.paint("metal4", Rect(riser.x - METAL4_HALF, riser.y, riser.x + METAL4_HALF, y + METAL4_END))
-        layout.paint("via3", Rect(riser.x - VIA3_HALF, y - VIA3_HALF, riser.x + VIA3_HALF, y + VIA3_HALF))
+        via3(riser.x, y)
 
     # PORTS on their tracks
-    label_ports(layout, name, ports, labelled)
-    return layout
-
-
-# SPLIT BLOCK: two halves, each with its own channel, round one PMOS region
-
-PTAP_SPACE = 500            # the PMOS region's outer ring to the ring round the block
-PMOS_GAP = 800              # between the two PMOS rows' drawn extents, inside their one n-well
-RING_REACH = 1200           # NMOS diffusion short of the PMOS region's edge that still keeps the block's ring within 2 um
-
-
-def shifted(sketch, dy):
-    moved = Sketch()
-    moved.devices = [(name, generator, x, y + dy, parameters) for name, generator, x, y, parameters in sketch.devices]
-    moved.shapes = [(layer, rect.shift(0, dy)) for layer, rect in sketch.shapes]
-    return moved
-
-
-def filler(ref, width):
-    """A dummy NMOS of minimum fingers, every terminal on gnd, at least `width` long."""
-    fingers = max(1, -(-(width - 2 * 145) // pitch(kits.MIN_L)))
-    return Unit(ref, "n", "gnd", "gnd", "gnd", kits.MIN_W, kits.MIN_L, fingers)
-
-
-def ringed_box(row):
-    """What a row's own ring would have to clear."""
-    return row.extent.union(row.diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
-
-
-@dataclass
-class Half:
-    upper: list                                  # columns into the upper tracks
-    lower: list                                  # columns into the lower tracks
-    above: list = field(default_factory=list)    # links from the upper half, on the upper tracks
-    below: list = field(default_factory=list)    # links and risers, on the lower tracks
-
-
-def draw_split(name, kit, ports, upper, lower, capacitors=(), weights=None, isolated=()):
-    """Magic Tcl of a block in two halves that share one PMOS region.
-
-    From the top: the upper half's NMOS row, its channel, the PMOS region (the upper half's PMOS facing up,
-    the lower half's facing down, in one n-well ring inside one substrate ring), the lower half's channel
-    and its NMOS row, all inside one substrate ring, with the capacitors below. `upper` and `lower` are
-    (p_groups, n_groups). A net of both halves is carried between the channels on a metal4 link over the
-    PMOS region; the returned layout's `links` names them.
-    """
-    layout = Layout(name, kit, flat=True)
-    isolated = frozenset(isolated)
-    placed, capacitors = place([(list(p), list(n)) for p, n in (upper, lower)], list(capacitors), weights)
-    (pa_groups, na_groups), (pb_groups, nb_groups) = placed
-
-    def flat(groups):
-        return [unit for group in groups for unit in group]
-
-    # PMOS REGION, in a frame whose y = 0 is the upper PMOS row's channel edge
-    pa = draw_row(kit, "p", flat(pa_groups), BODY["p"], facing=+1, ringed=False)
-    pb = draw_row(kit, "p", flat(pb_groups), BODY["p"], facing=-1, ringed=False)
-    pb_dy = pa.extent.y1 - PMOS_GAP - pb.extent.y2
-    region = Sketch()
-    region.devices = pa.sketch.devices + shifted(pb.sketch, pb_dy).devices
-    region.shapes = pa.sketch.shapes + shifted(pb.sketch, pb_dy).shapes
-    core = (pa.extent.union(pa.diffusion.grow(kits.TAP_DIFF_SPACE)).union(pb.extent.shift(0, pb_dy))
-            .union(pb.diffusion.shift(0, pb_dy).grow(kits.TAP_DIFF_SPACE)))
-    well_ring = draw_ring(region, kit.taps["nwell"], core.grow(RING_GAP), RING)
-    space = max(kits.NTAP_PTAP_SPACE, kits.NWELL_TAP_ENCLOSURE + kits.NWELL_PTAP_SPACE)
-    outer_ring = draw_ring(region, kit.taps["substrate"], well_ring.outer.grow(space + OUTER_GAP), RING)
-    region_up = [Column(net, x, y, "lower") for net, x, y in pa.columns]
-    region_down = [Column(net, x, y + pb_dy, "upper") for net, x, y in pb.columns]
-    for ring, net in ((well_ring, BODY["p"]), (outer_ring, "gnd")):
-        x = ring.inner.x1 + RING_VIA_INSET
-        for edge, side, label in ((ring.inner.y2 + RING // 2, region_up, "lower"),
-                                  (ring.inner.y1 - RING // 2, region_down, "upper")):
-            tile = Rect(x - GATE_VIA_HALF, edge - GATE_VIA_HALF, x + GATE_VIA_HALF, edge + GATE_VIA_HALF)
-            region.rect("metal1", tile.grow(PAD_GROWTH))
-            region.rect("metal2", tile.grow(PAD_GROWTH))
-            region.rect("via1", tile)
-            side.append(Column(net, x, edge, label))
-    box = outer_ring.outer
-
-    # NMOS ROWS from the region's left edge; where both fall short of its right edge, the longer one gets a
-    # dummy out to it, so that the ring round the block stays within reach of the NMOS diffusion
-    na_units, nb_units = flat(na_groups), flat(nb_groups)
-    na = draw_row(kit, "n", na_units, BODY["n"], facing=-1, x0=box.x1, ringed=False)
-    nb = draw_row(kit, "n", nb_units, BODY["n"], facing=+1, x0=box.x1, ringed=False)
-    reach = max(na.diffusion.x2, nb.diffusion.x2)
-    if reach < box.x2 - RING_REACH:
-        longer = na_units if na.diffusion.x2 >= nb.diffusion.x2 else nb_units
-        longer.append(filler(f"{name}_fill", box.x2 - reach))
-        na = draw_row(kit, "n", na_units, BODY["n"], facing=-1, x0=box.x1, ringed=False)
-        nb = draw_row(kit, "n", nb_units, BODY["n"], facing=+1, x0=box.x1, ringed=False)
-    halves = [Half([Column(net, x, y, "upper") for net, x, y in na.columns], region_up),
-              Half(region_down, [Column(net, x, y, "lower") for net, x, y in nb.columns])]
-    low = min(box.x1, na.extent.x1, nb.extent.x1)
-    high = max(box.x2, na.extent.x2, nb.extent.x2)
-    ring_inner = Rect(min(box.x1 - PTAP_SPACE, ringed_box(na).x1, ringed_box(nb).x1), 0,
-                      max(box.x2 + PTAP_SPACE, ringed_box(na).x2, ringed_box(nb).x2), ringed_box(na).y2)
-    tie_x = ring_inner.x1 - RING // 2
-
-    # PARTS BELOW, in a local frame whose y = 0 is the outer bottom of the ring round the block
-    below = Sketch()
-    risers, _ = draw_parts(kit, below, capacitors, (), low)
-    halves[1].below += [(riser.net, riser.x) for riser in risers]
-    taken = [riser.x for riser in risers]
-
-    # LINKS over the PMOS region
-    def nets_of(half):
-        return {column.net for column in half.upper + half.lower}
-
-    links = []
-    for net in sorted(nets_of(halves[0]) & (nets_of(halves[1]) | {riser.net for riser in risers})):
-        xs = [c.x for half in halves for c in half.upper + half.lower if c.net == net]
-        x = free_slot((min(xs) + max(xs)) // 2 // 5 * 5, taken, low, high)
-        taken.append(x)
-        links.append((net, x))
-        halves[0].below.append((net, x))
-        halves[1].above.append((net, x))
-
-    # TRACKS of each half, with a connector for every net on both sides; the upper half's gnd track runs
-    # out to the ring round the block, which it ties
-    for index, half in enumerate(halves):
-        extra = [("gnd", tie_x)] if index == 0 else []
-        half.nets_upper = {c.net for c in half.upper} | {net for net, _ in half.above + extra}
-        nets_lower = {c.net for c in half.lower} | {net for net, _ in half.below}
-        half.connectors = {}
-        for net in sorted(half.nets_upper & nets_lower):
-            xs = [c.x for c in half.upper + half.lower if c.net == net] + [x for n, x in half.above + half.below
-                                                                          if n == net]
-            half.connectors[net] = free_slot((min(xs) + max(xs)) // 2 // 5 * 5, taken, low, high)
-            taken.append(half.connectors[net])
-        half.upper_spans = spans(half.upper, [(n, x) for n, x in half.connectors.items() if n in half.nets_upper]
-                                 + half.above + extra)
-        half.lower_spans = spans(half.lower, list(half.connectors.items()) + half.below)
-        half.upper_track, upper_count = left_edge(half.upper_spans, isolated)
-        half.lower_track, lower_count = left_edge(half.lower_spans, isolated)
-        half.height = (upper_count + lower_count) * TRACK_PITCH
-
-    # STACKING from the top: upper NMOS row, channel, PMOS region, channel, lower NMOS row
-    halves[0].top = na.extent.y1 - CHANNEL_MARGIN
-    region_dy = halves[0].top - halves[0].height - CHANNEL_MARGIN - box.y2
-    halves[1].top = region_dy + box.y1 - CHANNEL_MARGIN
-    nb_dy = halves[1].top - halves[1].height - CHANNEL_MARGIN - nb.extent.y2
-
-    def upper_y(half):
-        return lambda net: half.top - TRACK_PITCH // 2 - half.upper_track[net] * TRACK_PITCH
-
-    def lower_y(half):
-        return lambda net: half.top - half.height + TRACK_PITCH // 2 + half.lower_track[net] * TRACK_PITCH
-
-    na.sketch.write(layout, 0)
-    region.write(layout, region_dy)
-    nb.sketch.write(layout, nb_dy)
-    ring_inner = Rect(ring_inner.x1, ringed_box(nb).y1 + nb_dy, ring_inner.x2, ring_inner.y2)
-    block_ring = draw_ring(layout, kit.taps["substrate"], ring_inner, RING)
-    tie = upper_y(halves[0])("gnd")
-    square = Rect(tie_x - STACK_HALF, tie - STACK_HALF, tie_x + STACK_HALF, tie + STACK_HALF)
-    for layer in ("metal1", "metal2", "metal3"):
-        layout.paint(layer, square)
-    layout.paint("via1", Rect(tie_x - GATE_VIA_HALF, tie - GATE_VIA_HALF, tie_x + GATE_VIA_HALF, tie + GATE_VIA_HALF))
-    layout.paint("via2", Rect(tie_x - VIA2_HALF, tie - VIA2_HALF, tie_x + VIA2_HALF, tie + VIA2_HALF))
-    below.write(layout, block_ring.outer.y1)
-    for riser in risers:
-        riser.y += block_ring.outer.y1
-
-    # COLUMNS, TRACKS, CONNECTORS, LINKS AND RISERS
-    shift = {(0, "upper"): 0, (0, "lower"): region_dy, (1, "upper"): region_dy, (1, "lower"): nb_dy}
-    labelled = {}
-    for index, half in enumerate(halves):
-        up, down = upper_y(half), lower_y(half)
-        paint_columns(layout, [(c.net, c.x, c.y + shift[(index, c.side)], (up if c.side == "upper" else down)(c.net))
-                               for c in half.upper + half.lower])
-        paint_tracks(layout, half.upper_spans, up, labelled)
-        paint_tracks(layout, half.lower_spans, down, labelled)
-        for net, x in half.connectors.items():
-            paint_metal4(layout, x, down(net), up(net), [down(net), up(net)])
-    for net, x in links:
-        y_high, y_low = lower_y(halves[0])(net), upper_y(halves[1])(net)
-        paint_metal4(layout, x, y_low, y_high, [y_high, y_low])
-    for riser in risers:
-        y = lower_y(halves[1])(riser.net)
-        layout.paint("metal4", Rect(riser.x - METAL4_HALF, riser.y, riser.x + METAL4_HALF, y + METAL4_END))
-        layout.paint("via3", Rect(riser.x - VIA3_HALF, y - VIA3_HALF, riser.x + VIA3_HALF, y + VIA3_HALF))
-
-    label_ports(layout, name, ports, labelled)
-    layout.links = [net for net, _ in sorted(links)]
+    for port in ports:
+        if port not in labelled:
+            raise RowError(f"port {port} of {name} joins no device")
+        layout.port(port, "metal3", labelled[port])
     return layout
 
 
