@@ -157,6 +157,8 @@ Each attempt was extracted and run in `cmp_ac` at tt (60 cycles up to attempt 4,
 | 7 (14d353a) | the late detector's latch nodes and legs weighted and isolated | 5.12 ns | -0.08 ns |
 | 8 (08ad891) | the sample clock, blanking latch, NOR gate, trip inverter and late detector widened (Changes to the circuit) | 4.85 ns | -1.55 ns |
 | 9 (beaaa40) | the inverters on `sense` and `ramp` and the clock NOR's leg on `ended` back at the study's sizes, for the control current | 4.78 ns | -1.53 ns |
+| 10 (dropped) | the cell drawn as two row pairs stacked one above the other, each with its own channel (below) | 4.54 ns | -0.89 ns |
+| 11 (426f27b, reverted) | two halves, each with its own channel, round one PMOS region and inside one substrate ring (below) | 4.46 ns | -0.39 ns |
 
 Between attempts 4 and 5 the netlist of attempt 4 was run with `T3` at half its length (+5.00 ns settled turn-off) and at four times its width (+5.37 ns), which showed that the timer's range alone could not bring the turn-off early while the switch turned on late.
 
@@ -185,6 +187,10 @@ These nets carry 15 to 40 fF of wiring in the drawn cell, against a few fF of de
 On the netlist of attempt 7 at ff_hot, where the gate falls 5.23 ns after the rail crosses `vout` (2.93 ns on the schematic), four edits of the extracted netlist were run once each over 1.5 us: deleting the wiring of `sense` gained 1.01 ns, doubling the input pair and its two bias units a side 0.74 ns, doubling `IBn` 0.16 ns, and `RC` at four times its area 0.05 ns. The gate path from `sense` to the gate took 1.36 ns there, against 0.72 ns on the schematic at tt. No single change within the present floorplan closes the 1.3 ns that the row lacks, and doubling the input stage would add about 4 uA to each comparator's static current. In attempt 6 the late detector's latch nodes carried 63.8 fF (`early_n`) and 47.7 fF (`late_n`), coupled unevenly to switching nets (`blank`, `on`, `hold`). Weighted and isolated they carry 30.8 and 31.1 fF, and the latest settled turn-off over the corners came from +0.45 ns (ff_hot) to -0.03 ns.
 
 On the extracted netlist of attempt 8 at tt (tree of commit a6e0d61), with device widths edited in place and the same edit made in the schematic, each pair run once in `cmp_ac`, `IBn` at twice its width turned on at 4.69 ns against 2.91 ns (a shift of 1.78 ns, from 1.98 ns), the input stage's four bias units at twice their width at 4.64 ns against 2.98 ns (1.66 ns), and both at 4.48 ns against 2.99 ns (1.49 ns). Doubling the bias units also doubles the input stage's static current (8.2 uA to about 16 uA a comparator, drawn from `vout` and the rail). None of the three brings the shift within 1 ns, so none was drawn.
+
+Attempt 10 drew the comparator as two row pairs, one above the other, each with its own channel: the path from the input stage through the gate logic, driver, timer, blanking latch and timeout in the upper pair, and the sample clock, late detector, pump and watchdog in the lower one. A net in both pairs is carried between the two channels on a metal4 link over the rows between them, and the rows of both pairs are placed together. The cell came to 116.4 um by 126.1 um (14,679 um2 against 16,216 um2), with 1094 fF of wiring on its signal nets against 1161 fF. It passed DRC, LVS and extraction in `signoff run --only drc,lvs,pex`, and in `cmp_ac` and `cmp_dc` at the three corners it read turn-on shifts of 1.75 / 1.66 / 1.78 ns and turn-off shifts of -0.15 / -0.14 / -0.25 ns at tt / ss_cold / ff_hot, with the offset and static current held and the `vctl` current unchanged (53.4 / 48.5 / 60.1 uA). The guard-ring check fails it, though. The check takes all of a cell's NMOS as one group and all of its PMOS as another, each within 2 um of one ring, and two row pairs put each group in two rings. The check's rules are not changed to suit a layout, so attempt 10 was dropped. Its figures come from runs on a local study branch, which is not part of the project's history.
+
+Attempt 11 (commit 426f27b) keeps the two halves but puts both PMOS rows back to back in one n-well between the two channels, and both NMOS rows inside one substrate ring round the whole cell, so the ring check passes it (NMOS 0.80 um and PMOS 0.85 um inside their rings). The cell came to 115.3 um by 121.2 um (13,971 um2), with 1079 fF of wiring, and passed DRC, LVS and extraction. On its own benches at tt / ss_cold / ff_hot it turned on at 4.46 / 4.25 / 4.54 ns (shifts 1.67 / 1.58 / 1.70 ns) and settled its turn-off at -0.39 / -0.37 / -0.39 ns (shifts +0.35 / +0.33 / +0.29 ns, latest -0.16 / -0.16 / -0.30 ns), with the offset and static current held and 53.2 / 48.5 / 59.6 uA from `vctl`. Inside the rectifier it turned off late at ss_cold. The `ac` bench with both comparators and the bias extracted inside the schematic top cell read reverse charge 0.005 / 2.85 / 0 % at tt / ss_cold / ff_hot (a study on the tree of commit 426f27b), where attempt 9 reads 0 / 0.034 / 0 %. At ss_cold each cycle of the window returned 5.6 to 7.8 pC against 150 to 320 pC forward, so the loop had settled late rather than not at all. The lag of the drawn late detector had kept attempt 9's loop about a nanosecond early, and that margin covers the rectifier's shorter conduction window, which the comparator's own bench does not show. Attempt 11 was reverted, and the comparator is drawn on one row pair as in attempt 9. A floorplan with shorter wiring therefore needs the turn-off loop's lock point checked in the rectifier at every corner, not on the comparator's own bench alone.
 
 ### Control current while rectifying
 
