@@ -38,10 +38,12 @@ views: env
 rings: env
 	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
-# RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs
+# RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs;
+# the reset's threshold budget from its device table
 sizing: env
 	$(PYTHON) -m irilay.sizing.rectifier
 	$(PYTHON) -m irilay.sizing.check
+	$(PYTHON) -m irilay.sizing.por
 
 signoff: layouts
 	@for config in $(CONFIGS); do \
