@@ -17,7 +17,7 @@ The threshold comes from a reference on the kit's vertical PNP `pnp_05v5_W3p40L3
 | divider, bottom leg | 4.46 MOhm, one instance of six segments |
 | estimated quiescent current | 0.66 uA at 2.6 V |
 
-Budget at each corner (`python3 -m irilay.sizing.por`, tree of the commit that adds it):
+Budget at each corner (`python3 -m irilay.sizing.por` at commit 04361a8):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
