@@ -3,7 +3,6 @@ import datetime
 import json
 import math
 import os
-import re
 import shutil
 import statistics
 import subprocess
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from ..measure import MeasureError, read_data
 from ..measure.ron import ngspice_version
+from .benches import parse_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "por.limits.toml"
@@ -50,7 +50,6 @@ SEED = 11
 
 CORNER_KEYS = ("process", "temp", "res", "cap")
 MOS_FIGURES = ("vgs_v", "vgs_2x_v", "id_slope_per_v", "pair_sigma_mv")
-FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class PorTableError(MeasureError):
@@ -182,23 +181,8 @@ def run(name, text, folder):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise PorTableError(f"ngspice failed on {name}, see {log}")
-    return parse(result.stdout, log)
-
-
-def parse(stdout, where):
-    figures = {}
-    for line in stdout.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise PorTableError(f"{where}: {match.group(1)} is {match.group(2)}")
-        figures[match.group(1)] = value
-    return figures
+    # a figure that is not a finite number is left out, and need() then refuses it as missing
+    return parse_figures(result.stdout)
 
 
 def need(figures, name, where):
