@@ -242,7 +242,7 @@ Each was built, extracted and run in `cmp_ac` at the three corners, schematic an
 
 Attempt 9 cut the schematic's current by 14 to 17 % and the drawn cell's by 8 % at tt, with the turn-on and turn-off shifts as before. In the block's `ac` bench on the schematic (`signoff sim` at the three corners, tree of commit beaaa40) the `vctl` pin now reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot, against 39.12 / 35.23 / 44.73 uA before, so `control_current_rf` is met at schematic level at every corner, with PCE 84.95 / 86.15 / 84.04 % and `vout_ratio` 0.882 / 0.892 / 0.877. Attempt 9b changed a device's length, which changes the row placement. Its wiring rose from 1161 fF to 1284 fF, the drawn loop took 68 cycles to settle and settled 2.0 to 2.5 ns early, so it was dropped, although its schematic drew less.
 
-The drawn comparator still misses its row by a factor of three, and the rectifier with both comparators and the bias extracted inside its schematic top cell draws 92.1 / 85.8 / 101.6 uA at the `vctl` pin (a study on the tree of commit beaaa40 with `signoff sim --schematic` on a netlist holding the extracted cells; 98.3 / 90.4 / 109.7 uA with attempt 8). The same study reads PCE 79.93 / 81.36 / 78.29 %, `vout_ratio` 0.836 / 0.845 / 0.830 and reverse charge 0 / 0.034 / 0 % (the storage still rising by 6 to 8 % over the window). Meeting 18 uA needs both of the following. The schematic's own 18.6 uA at ff_hot leaves no room for wiring, so the clocked circuit must switch fewer nodes each cycle (the sample clock alone draws 7.9 uA on the schematic). The wiring must also come down by more than a factor of ten, which the row-and-channel floorplan cannot give, because every net crosses one channel for the whole 196 um row. The track pitch (0.7 to 1.0 um) and the isolated tracks of the input stage change the wiring by under 4 % (studies on the tree of commit a6e0d61), which points to the tracks' length and to the crossings of columns and connectors, though no run has separated the two.
+The drawn comparator still misses its row by a factor of three, and the rectifier with both comparators and the bias extracted inside its schematic top cell draws 92.1 / 85.8 / 101.6 uA at the `vctl` pin (a study on the tree of commit beaaa40 with `signoff sim --schematic` on a netlist holding the extracted cells; 98.3 / 90.4 / 109.7 uA with attempt 8). The same study reads PCE 79.93 / 81.36 / 78.29 %, `vout_ratio` 0.836 / 0.845 / 0.830 and reverse charge 0 / 0.034 / 0 % (the storage still rising by 6 to 8 % over the window). The `burst` bench in the same study reads reverse charge 0 / 0.012 / 0 %, PCE 79.63 / 81.18 / 77.82 % and 94.7 / 88.3 / 104.4 uA at the `vctl` pin. Meeting 18 uA needs both of the following. The schematic's own 18.6 uA at ff_hot leaves no room for wiring, so the clocked circuit must switch fewer nodes each cycle (the sample clock alone draws 7.9 uA on the schematic). The wiring must also come down by more than a factor of ten, which the row-and-channel floorplan cannot give, because every net crosses one channel for the whole 196 um row. The track pitch (0.7 to 1.0 um) and the isolated tracks of the input stage change the wiring by under 4 % (studies on the tree of commit a6e0d61), which points to the tracks' length and to the crossings of columns and connectors, though no run has separated the two.
 
 #### Solver
 
