@@ -87,6 +87,18 @@ In `.ci/run` from a clean clone of commit b70815e on two cores (2026-12-22), `ma
 
 With the `data`, `burst`, `resume` and `start` benches and the bias fault, the run at commit d87f811 took 24 min 56 s of wall time on two cores: 824 s in the benches (41 runs) and 671 s in the three faults. On one core a `burst` run takes about 137 s, a `data` run 22 s, a `resume` run 31 s and the `start` run 46 s, and a faulted `burst` run 123 to 252 s, because the starved comparator keeps switching. That is past the 20 minutes that the rectifier's schematic sign-off was to stay well under, so the extracted runs will need the benches shortened, with a recorded check against the present lengths. With the comparator and the bias drawn and the comparator's own two benches added, CI at commit 9d29eaa spent about 2345 s of its 2673 s in the rectifier's sign-off (`doc/ci_time.md`).
 
+### Crossings
+
+The `dc` and `ac` benches were run once on the schematic at three crossings of the locked corners (`signoff sim --schematic` on study configurations that add the corners, tree of commit e498aa8): fast and hot at a low supply (ff, 85 C, 3.0 V across the rails in `dc`, res and cap low), slow and cold with fast passives (ss, -40 C, res and cap low), and fast and hot with slow passives (ff, 85 C, res and cap high). The `ac` bench's source is a fixed 3.8 V peak, so its supply does not change with the corner.
+
+| Crossing | `dc` efficiency, polarity 1 / -1 | `dc` control current | PCE | `vout_ratio` | reverse charge | `ac` control current |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | 97.10 / 97.10 % | 12.99 uA | 84.04 % | 0.877 | 0 % | 38.41 uA |
+| ss, -40 C, res and cap low | 97.68 / 97.68 % | 12.97 uA | 86.17 % | 0.895 | 0.002 % | 31.32 uA |
+| ff, 85 C, res and cap high | 96.97 / 96.97 % | 16.93 uA | 83.98 % | 0.873 | 0 % | 38.63 uA |
+
+Every row of these two benches is met at the three crossings. They have not been run on the extracted block, which does not exist yet.
+
 ## Layout of the comparator and the bias
 
 `cmp_adc` and `rectifier_bias` are drawn by `irilay/blocks/rows.py` from the same device tables that give their schematics, and `python3 -m irilay.build` writes them to `build/gds/` with the other cells. The top cell `rectifier` is not drawn yet.
