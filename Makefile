@@ -1,7 +1,7 @@
 # Irilay: draw every primitive and block, then judge them with signoff.
 
 SIGNOFF ?= signoff
-CONFIGS = signoff/primitives.toml signoff/rectifier.toml
+CONFIGS = signoff/primitives.toml signoff/rectifier.toml signoff/por.toml
 BUILD = build
 VENV ?= .venv
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
@@ -24,6 +24,7 @@ layouts: env
 decks: env
 	$(PYTHON) -m irilay.measure.ron --decks sw_n_w200_fw20_l0p5 sw_p_w300_fw25_l0p5
 	$(PYTHON) -m irilay.measure.rectifier_decks
+	$(PYTHON) -m irilay.measure.por_decks
 
 # COMMITTED VIEWS refreshed from the build
 views: env

@@ -91,3 +91,15 @@ def instance(ref, block, nets):
         raise ValueError(f"instance {ref} of {block.name} must join exactly the ports {' '.join(ports)}, "
                          f"not {' '.join(nets)}")
     return Device(ref, f"{block.name}.sym", {port: nets[port] for port in ports}, {})
+
+
+PNP_MODELS = ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40")   # the kit's vertical PNPs, emitter W by L
+
+
+def pnp(ref, collector, base, emitter, model="pnp_05v5_W3p40L3p40", kit="sky130A"):
+    """One unit of the kit's vertical PNP; a larger device is more instances, never m above 1."""
+    kits.load(kit)
+    if model not in PNP_MODELS:
+        raise ValueError(f"{ref}: {model!r} is not one of the kit's vertical PNPs ({', '.join(PNP_MODELS)})")
+    return Device(ref, "sky130_fd_pr/pnp_05v5.sym", {"collector": collector, "base": base, "emitter": emitter},
+                  {"model": model, "m": "1"})

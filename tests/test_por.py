@@ -1,0 +1,204 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from irilay import xschem
+from irilay.blocks import Por, blocks
+from irilay.blocks import cell as cell_module
+from irilay.blocks import por as por_module
+from irilay.measure import por_decks as decks
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "divider_short_fifth.patch"
+KIT_SYMBOLS = {"sky130_fd_pr/nfet_g5v0d10v5.sym", "sky130_fd_pr/pfet_g5v0d10v5.sym",
+               "sky130_fd_pr/res_xhigh_po_0p69.sym", "sky130_fd_pr/pnp_05v5.sym"}
+BOTTOM = re.compile(r"^RB(_\d+)?$")
+
+
+@pytest.fixture(scope="module")
+def block():
+    return Por()
+
+
+def bottom_leg(devices):
+    return [device for device in devices if BOTTOM.match(device.ref)]
+
+
+def chain(leg):
+    """Net path from one end of a series leg to the other, refusing a leg that branches."""
+    ends = {}
+    for device in leg:
+        for net in (device.nets["P"], device.nets["M"]):
+            ends[net] = ends.get(net, 0) + 1
+    return sorted(net for net, count in ends.items() if count == 1)
+
+
+# BLOCK
+
+def test_ports_and_registration(block):
+    assert [(pin.name, pin.direction) for pin in block.pins()] == [("vdd", "inout"), ("gnd", "inout"),
+                                                                  ("rst_n", "out")]
+    assert "por" in [entry.name for entry in blocks()]
+
+
+def test_every_device_is_a_kit_device(block):
+    for device in block.devices():
+        assert device.symbol in KIT_SYMBOLS, f"{device.ref} is a {device.symbol}"
+        assert device.params.get("mult", "1") == "1" and device.params.get("m", "1") == "1", device.ref
+    assert not block.subblocks()
+
+
+def test_bottom_leg_is_one_resistor_instance(block):
+    leg = bottom_leg(block.devices())
+    design = por_module.design()
+    assert len(leg) == len(design.bottom_um)
+    assert {device.params["L"] for device in leg} == {f"{design.bottom_um[0]:g}"}
+    assert chain(leg) == ["d", "gnd"]
+    # nothing else is drawn from the tap to ground beside it
+    others = [device for device in block.devices() if device.symbol.endswith("res_xhigh_po_0p69.sym")
+              and device not in leg and {device.nets["P"], device.nets["M"]} & {"d"} and
+              {device.nets["P"], device.nets["M"]} & {"gnd"}]
+    assert others == []
+
+
+def test_legs_follow_the_budget(block):
+    design = por_module.design()
+    lengths = {}
+    for device in block.devices():
+        if device.symbol.endswith("res_xhigh_po_0p69.sym"):
+            lengths.setdefault(device.ref.split("_")[0], []).append(float(device.params["L"]))
+    assert lengths == {"R1": list(design.r1_um), "R2": list(design.r2_um), "RT": list(design.top_um),
+                       "RH": list(design.hysteresis_um), "RB": list(design.bottom_um)}
+
+
+def test_pnp_units_are_separate_instances(block):
+    units = [device for device in block.devices() if device.symbol.endswith("pnp_05v5.sym")]
+    assert len([device for device in units if device.nets["emitter"] == "e2"]) == 8
+    assert {device.params["model"] for device in units} == {"pnp_05v5_W3p40L3p40"}
+
+
+def test_pnp_helper_refuses_a_bad_model_and_kit():
+    with pytest.raises(ValueError, match="not one of the kit's vertical PNPs"):
+        cell_module.pnp("Q9", "gnd", "gnd", "e", "pnp_05v5_W1L1")
+    with pytest.raises(ValueError, match="nokit"):
+        cell_module.pnp("Q9", "gnd", "gnd", "e", kit="nokit")
+
+
+def test_unequal_budget_segments_are_refused():
+    with pytest.raises(ValueError, match="not all one length"):
+        por_module.leg("RX", "a", "b", (100.0, 120.0), "sky130A")
+
+
+# DECKS
+
+@pytest.fixture
+def tools():
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+
+
+@pytest.mark.parametrize("bench", list(decks.TITLES))
+def test_decks_match_generator(tools, bench):
+    assert (decks.BENCH_DIR / f"{bench}.sp").read_text() == decks.deck(bench)
+
+
+@pytest.mark.parametrize("bench, parameter", [("ramp", "tramp"), ("droop", "vstart"), ("droop_low", "above_mv"),
+                                              ("quiescent", "vdd")])
+def test_deck_holds_the_instance_its_parameter_and_no_cell(bench, parameter):
+    lines = (decks.BENCH_DIR / f"{bench}.sp").read_text().splitlines()
+    assert lines[0].startswith(f"** {bench}: ")
+    assert decks.INSTANCE in lines
+    assert not [line for line in lines if line.lower().startswith((".subckt", ".include", ".lib"))]
+    assert any(f"{{{parameter}" in line for line in lines if not line.startswith("*"))
+
+
+def test_bad_bench_name_is_refused():
+    with pytest.raises(decks.DeckError, match="unknown bench 'rampp'"):
+        decks.deck("rampp")
+
+
+def test_symbol_with_other_pins_is_refused(tmp_path, monkeypatch, tools):
+    swapped = [decks.PORTS[1], decks.PORTS[0], decks.PORTS[2]]
+    symbol = xschem.write_symbol(tmp_path / "por.sym", "por", swapped, "tests")
+    monkeypatch.setattr(decks, "BLOCK_SYMBOL", symbol)
+    with pytest.raises(decks.DeckError, match="has the pins gnd vdd rst_n"):
+        decks.deck("ramp")
+
+
+# FIGURES OF THE DECKS on a stand-in block: an ideal threshold at 2.6 V, or none
+
+STAND_INS = {
+    "ideal": ".subckt por vdd gnd rst_n\nB1 rst_n gnd V = v(vdd) > 2.6 ? v(vdd) : 0\n.ends",
+    "never": ".subckt por vdd gnd rst_n\nR1 rst_n gnd 1k\nR2 vdd gnd 1Meg\n.ends",
+}
+
+
+def figures(tmp_path, bench, stand_in, **parameters):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text = (decks.BENCH_DIR / f"{bench}.sp").read_text()
+    for name, value in parameters.items():
+        text = re.sub(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", text)
+    deck = tmp_path / f"{bench}.sp"
+    deck.write_text(text.replace(decks.INSTANCE, STAND_INS[stand_in] + "\n" + decks.INSTANCE, 1))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_ramp_reads_an_ideal_threshold(tmp_path):
+    found = figures(tmp_path, "ramp", "ideal", tramp="100u")
+    assert found["release_v"] == pytest.approx(2.6, abs=0.01)
+    assert found["assert_v"] == pytest.approx(2.6, abs=0.01)
+    assert found["rst_early_v"] == pytest.approx(0, abs=1e-3)
+
+
+def test_ramp_without_a_release_fails_its_rows(tmp_path):
+    found = figures(tmp_path, "ramp", "never", tramp="100u")
+    assert found["release_v"] == 9 and found["hysteresis_mv"] < 100
+
+
+def test_droop_low_trips_a_threshold_without_hysteresis_or_filter(tmp_path):
+    found = figures(tmp_path, "droop_low", "ideal")
+    assert found["false_trips"] == 3
+    assert found["vset_v"] == pytest.approx(found["release_v"] + 0.02)
+
+
+def test_droop_low_without_a_release_counts_every_droop(tmp_path):
+    assert figures(tmp_path, "droop_low", "never")["false_trips"] == 3
+
+
+def test_droop_from_above_passes_an_ideal_threshold(tmp_path):
+    found = figures(tmp_path, "droop", "ideal", vstart="3.0")
+    assert found["false_trips"] == 0 and found["rst_min_v"] == pytest.approx(2.7, abs=0.01)
+
+
+# PLANTED FAULT
+
+def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):
+    first = PATCH.read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug")
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "irilay", copy / "irilay", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "por.limits.toml", copy / "signoff")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+
+    script = ("import json; from irilay.blocks.por import Por; "
+              "print(json.dumps([[d.ref, d.symbol, d.nets, d.params] for d in Por().devices()]))")
+    done = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, check=True,
+                          env=dict(os.environ, PYTHONPATH=str(copy)))
+    faulted = {ref: (symbol, nets, params) for ref, symbol, nets, params in json.loads(done.stdout)}
+    nominal = {device.ref: (device.symbol, device.nets, device.params) for device in Por().devices()}
+    changed = sorted(ref for ref in nominal if faulted[ref] != nominal[ref])
+    assert set(faulted) == set(nominal)
+    assert changed and all(BOTTOM.match(ref) for ref in changed)
+    assert len(changed) == len(por_module.design().bottom_um)
+    for ref in changed:
+        assert float(faulted[ref][2]["L"]) == pytest.approx(0.8 * float(nominal[ref][2]["L"]), abs=0.01)

@@ -1,6 +1,6 @@
 # Irilay
 
-Irilay draws the power path of a wearable sensor node on a two-wire conductive-yarn network, on SKY130's 5 V devices (`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`). It holds layout primitives, and will hold the node's rectifier and power-on reset built from them.
+Irilay draws the power path of a wearable sensor node on a two-wire conductive-yarn network, on SKY130's 5 V devices (`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`). It holds layout primitives, and the node's rectifier and power-on reset built from them.
 
 ## Build and test
 
@@ -39,12 +39,13 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign
 | `irilay/primitives/` | one module for each primitive |
 | `irilay/checks/rings.py` | the guard-ring check, the one layout check of our own |
 | `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
-| `irilay/blocks/` | the rectifier, its comparator and its bias as device lists of kit devices, written as xschem views and netlists by the build; the comparator and the bias are also drawn, as rows of devices with a routing channel (`rows.py`, placed by `placement.py`) (`doc/rectifier.md`) |
+| `irilay/blocks/` | the rectifier, its comparator and its bias, and the power-on reset (`doc/por.md`), as device lists of kit devices, written as xschem views and netlists by the build; the comparator and the bias are also drawn, as rows of devices with a routing channel (`rows.py`, placed by `placement.py`) (`doc/rectifier.md`) |
 | `irilay/sizing/` | device tables, the comparator candidates, the rectifier's schematic benches and its sizing (`doc/rectifier_sizing.md`), and the reset's threshold budget (`doc/por.md`) |
 | `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures, the rectifier's efficiency and reverse charge from its raw file, the drawn comparator against its schematic) and the rectifier's deck writers |
 | `irilay/views/` | CACE corner files and the report of a CACE run |
 | `benches/primitives/` | bench schematics, the decks netlisted from them, and their hand figures |
 | `benches/rectifier/` | the rectifier's testbenches and the decks netlisted from them, and the comparator's own two decks with their schematic reference |
+| `benches/por/` | the reset's testbenches and the decks netlisted from them |
 | `cace/` | CACE datasheets, their templates and post-processing scripts |
 | `xschem/`, `netlist/` | generated symbols, schematics and netlists, committed and compared with each build |
 | `signoff/` | sign-off configurations, locked limits and `pending`, the list of what is not met yet |
