@@ -123,9 +123,10 @@ every finding below, and no requirement was eased.
      - The bottom leg, drawn as one ``Resistor`` instance, is the one
        shortened. The ramp goes to 4 V. The threshold budget predicts the
        faulted release at each corner, and the design is centred.
-     - The ``divider_short_fifth`` fault entry, and the faulted release
-       predicted by the threshold budget against the simulated one. Not
-       built yet. Both come with the reset's sizing and faults.
+     - The ``divider_short_fifth`` fault entry, which fails the release
+       row at every corner on the schematic (3.051 / 3.063 / 3.029 V at tt /
+       ss_cold / ff_hot, commit 4fb2c06), against the threshold budget's
+       predicted 3.032 / 3.021 / 3.036 V.
    * - 8
      - Cold start had no binding check.
      - medium
@@ -198,9 +199,12 @@ each.
      - A ``droop_low`` bench settles 20 mV above the release voltage it has
        just measured, then droops three times, held to zero trips
        (``por:droop_near_release``).
-     - Not built yet. The bench comes with the reset, with a run of a reset
-       whose filter is removed, which must trip. The row stands in the
-       pending list until then.
+     - The ``droop_low`` bench at the three corners on the schematic: no
+       trip, with ``rst_n`` down to 2.34 V at tt (commit 4fb2c06). Missed:
+       a study copy with the droop filter removed does not trip either,
+       because the reference falls with the supply during the droop. A
+       stand-in with a fixed threshold trips in all three droops. Listed as
+       ``irilay:review:droop_filter``.
    * - 12
      - The return from the data phase was undefined.
      - high
@@ -242,8 +246,10 @@ each.
        for 1 uA could let ``rst_n`` follow ``vdd`` on the real ramp and still
        pass both tested ramps.
      - ``held_low`` also runs a 1 us ramp from 0 to 4 V.
-     - Not built yet. The ``ramp`` bench at 1 us comes with the reset, and
-       ``por:held_low`` stands in the pending list until then.
+     - The ``ramp`` bench at 1 us, 10 us and 1.2 ms at the three corners on
+       the schematic: ``rst_n`` stays under 0.016 V while ``vdd`` is below
+       2.3 V on every ramp (commit 4fb2c06). ``por:held_low`` stands in the
+       pending list until the extracted reset meets it.
 
 Third review
 ------------

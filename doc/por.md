@@ -1,6 +1,29 @@
 # Power-on reset
 
-The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis. Only its threshold budget exists so far. The block, its benches and its layout come next, and every reset row stands in `signoff/pending` until they do.
+The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis. It is built from kit devices only (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `res_xhigh_po_0p69` and the vertical PNP `pnp_05v5_W3p40L3p40`) and is held to its rows on its schematic at the three corners. Its layout comes next, and every reset row stands in `signoff/pending` until the extracted block meets it.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | the storage node |
+| `gnd` | supply | node ground |
+| `rst_n` | out | low holds the digital core in reset, in the `vdd` domain |
+
+## Circuit
+
+`irilay/blocks/por.py` lists the block's 65 devices, and `python3 -m irilay.build` writes its xschem views and netlist. The reference and divider sizes are imported from the budget below, so the two cannot drift apart.
+
+| Part | Devices (W / L in um) |
+|---|---|
+| reference loop | NMOS pair 20 / 10, PMOS mirror 20 / 20; PNPs Q1, Q2 (eight units), Q3; R1 and R2 |
+| start-up | a long PMOS pull-up (0.42 / 20) and a short one (0.42 / 0.5) charge `st`, which pulls the mirror on through 0.42 / 4; `st` falls once `ref` and the loop's drain are up (NMOS 1 / 2 and 1 / 0.5) |
+| divider | top leg of seven segments, the hysteresis segment, and the bottom leg as one resistor instance of six segments |
+| hysteresis switch | NMOS 1 / 0.5 across the hysteresis segment, gate `rst_n` |
+| droop filter | NMOS 10 / 8 as a capacitor on the divider's tap, against its 2.5 MOhm |
+| comparator | NMOS pair 10 / 4 on a 100 nA tail (four units of 2 / 10), PMOS mirror load 4 / 10, a 2 nA pull-up (0.42 / 20) on its output |
+| second stage and output | NMOS 1 / 1 against a PMOS copy 5 / 20, a hold on its output while `st` is high, gate capacitors of 4 / 4, and two inverters of 1 / 1 |
+
+While the supply is low the reference can rest starved, with `ref` under the loop's drain. `st` therefore also holds the second stage's output in reset, and the start-up pull-up turns off once reset is released, which adds 0.5 to 0.7 uA while the reset is held near 2.4 V. The 2 nA pull-up holds the comparator's output at reset while the pair settles after start-up. Without it the 10 us ramp at ff_hot released at 1.71 V. It costs about 20 mV of offset, which raises the release.
+
 
 ## Threshold budget
 
@@ -55,3 +78,38 @@ The rejected MOS-only reference, the VGS of an NMOS of 2 um by 10 um at a fixed 
 | release mismatch, 3 sigma over 40 seeds | 112.1 mV | 114.9 mV | -2.4 % |
 
 Every figure agrees within 2.5 %. The 40 simulated samples released between 2.496 and 2.632 V.
+
+## Results at schematic level
+
+The benches are described in `benches/por/README.md`. Figures from `signoff run signoff/por.toml` at commit 4fb2c06 on 2026-12-22, on the schematic:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `release` (1.2 ms ramp) | 2.35 to 2.85 V | 2.619 V | 2.624 V | 2.602 V |
+| `hysteresis` | >= 100 mV | 186.7 mV | 197.3 mV | 168.8 mV |
+| `held_low`, 1.2 ms / 10 us / 1 us ramp | -0.1 to 0.5 V | 0.005 / 0.011 / 0.013 V | 0.010 / 0.014 / 0.016 V | 0.002 / 0.008 / 0.011 V |
+| `droop`, from 3.0 and 3.3 V | 0 trips | 0, 0 (lowest `rst_n` 2.700, 3.000 V) | 0, 0 | 0, 0 |
+| `droop_near_release`, 20 mV above the release | 0 trips | 0 (settled at 2.639 V) | 0 (2.644 V) | 0 (2.623 V) |
+| `quiescent` (stretch) | <= 1 uA | 0.828 uA | 0.627 uA | 1.086 uA |
+
+Over the 40 mismatch samples at tt the release lies between 2.455 and 2.684 V (mean 2.614 V, sigma 43.3 mV), and the hysteresis between 174.9 and 191.2 mV. The stretch row on the quiescent current is missed at ff_hot, and stands in `signoff/pending` as a project row, since a stretch row gates nothing.
+
+On the 10 us and 1 us ramps the release comes late, as the budget's ramp estimate says: at 3.13 / 2.70 / 3.89 V on the 10 us ramp, and not within the 1 us ramp's 4 V at all (the bench prints 9 V). Those ramps are held only to `held_low`, which they meet.
+
+With the divider's bottom leg a fifth shorter (`tests/faults/divider_short_fifth.patch`) the release moves to 3.051 / 3.063 / 3.029 V, and the `divider_short_fifth` fault fails `spec:release` at every corner. The budget predicted 3.032 / 3.021 / 3.036 V.
+
+### Against the budget and a hand figure
+
+The block releases 29 / 36 / 15 mV above the budget's nominal release, and its hysteresis is 19 to 47 mV larger than the budget's 150 mV (within 20 % at tt). The budget leaves out the comparator's offset from its 2 nA pull-up and its delay on the ramp.
+
+At tt the reference read in the same run at the release is 1.14654 V (a study copy of the `ramp` deck that also prints the reference and the divider's tap). Divided by the budget's divider ratio of 0.445970, it gives a release of 2.5709 V by hand, 47.9 mV (1.9 %) below the bench's 2.6188 V. The tap sits 28.5 mV above the reference at the crossing, the comparator's offset and its delay on the ramp, which is 64 mV at `vdd`. The tap's ratio to `vdd` there is 0.44873, 0.62 % above the budget's, which takes back about 16 mV. The two account for the difference.
+
+### Droops
+
+The droop that matters starts just above the release voltage, when the core has just been released while a large storage is still charging and its first load burst pulls the supply down. The `droop_low` bench first finds the release on a slow rise, then settles 20 mV above it and applies three 300 mV droops of 50 ns. The lowest `rst_n` in that run is 2.34 V (tt), where it follows the supply without tripping.
+
+The design review asked for a run with the droop filter removed, which must trip. It does not: with the filter device deleted from a study copy of the netlist, `droop_low` still reads no trip at tt and ss_cold, and none with a comparator ten times faster, nor with the divider's impedance cut to a tenth. The reference falls with the supply during a fast droop (1.147 V to 1.086 V for 300 mV), so the tap stays about 2 mV above it throughout. The bench itself catches a reset with no filtering: a stand-in with a fixed threshold at 2.6 V trips in all three droops (a unit test in `tests/test_por.py`). The miss stands in `signoff/pending` as `irilay:review:droop_filter`, because the bench cannot show that the filter is needed.
+
+### Time
+
+`signoff run signoff/por.toml` took 181 s of wall time on two cores (`taskset -c 0,1`) and 98 s on four. A 1.2 ms `ramp` run takes 3.7 s on one core at tt, and `droop_low`, the longest bench, 28 to 33 s.
