@@ -15,6 +15,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | 9d29eaa: the same, with the comparator and the bias drawn (drc, lvs, pex), the comparator's `cmp_ac` and `cmp_dc` benches on its extracted netlist at three corners, and the ring check on the comparator | 2 | about 2675 s | 2673 s |
 | 4d8dafd: the same, notes only changed | 2 | about 2165 s | 2165 s |
 | 682344c: the same, with the comparator's `vctl` current printed by `cmp_ac` and two more rows (`control_current_rf` on the schematic, `cmp_control_rf` on the drawn cell), and the switched-charge measure's tests | 2 | about 2185 s | 2183 s |
+| 06081e5: the same, with the reset at schematic level (`ramp`, `droop`, `droop_low`, `quiescent` at three corners, 40 mismatch samples, one planted fault), its budget in `make sizing` and its tests | 2 | about 2385 s | 2381 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
@@ -33,3 +34,5 @@ The run of 9d29eaa was made on 2026-12-22 in the same way, with light work on th
 The run of 4d8dafd was made on 2026-12-22 in the same way, with the machine's other cores nearly idle. The rectifier's sign-off took about 1880 s of it: 1204 s in the benches and 667 s in its three faults. The design and benches were those of 9d29eaa, so we take the 500 s between the two runs to come from the heavier load on the other cores during the first; this was not measured.
 
 The run of 682344c was made on 2026-12-22 in the same way, from a clean clone with an empty HOME, with other simulations on the machine's other cores. The rectifier's sign-off took about 1900 s of it: 1228 s in the benches and 671 s in its three faults. The unit tests took 85 s. The new rows read figures that the benches already printed, so they add no run.
+
+The run of 06081e5 was made on 2026-12-22 in the same way. The reset's sign-off took about 200 s of it (187 s in the benches, 9 s in its fault), and the rectifier's about 1910 s (1255 s in the benches, 656 s in its three faults). That leaves about 20 minutes of the 60 for the rectifier's extracted top cell and the reset's layout, so their benches will need the shortening that the rectifier's runs already want.
