@@ -110,6 +110,18 @@ The droop that matters starts just above the release voltage, when the core has 
 
 The design review asked for a run with the droop filter removed, which must trip. It does not: with the filter device deleted from a study copy of the netlist, `droop_low` still reads no trip at tt and ss_cold, and none with a comparator ten times faster, nor with the divider's impedance cut to a tenth. The reference falls with the supply during a fast droop (1.147 V to 1.086 V for 300 mV), so the tap stays about 2 mV above it throughout. The bench itself catches a reset with no filtering: a stand-in with a fixed threshold at 2.6 V trips in all three droops (a unit test in `tests/test_por.py`). The miss stands in `signoff/pending` as `irilay:review:droop_filter`, because the bench cannot show that the filter is needed.
 
+### Crossings
+
+The four benches were run once on the schematic at three crossings of the locked corners (`signoff sim --schematic` on study configurations that add the corners, tree of commit 5752292): fast and hot at a low supply (ff, 85 C, 3.0 V for `quiescent`, res and cap low), slow and cold with fast passives (ss, -40 C, res and cap low), and fast and hot with slow passives (ff, 85 C, res and cap high).
+
+| Crossing | release (1.2 ms) | hysteresis | highest early `rst_n` | droop trips, from 3.0 / 3.3 V | `droop_low` trips | quiescent |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | 2.602 V | 168.8 mV | 0.011 V | 0 / 0 | 0 | 1.033 uA |
+| ss, -40 C, res and cap low | 2.608 V | 180.7 mV | 0.016 V | 0 / 0 | 0 | 0.841 uA |
+| ff, 85 C, res and cap high | 2.631 V | 182.7 mV | 0.010 V | 0 / 0 | 0 | 0.814 uA |
+
+Every binding row is met at the three crossings. The quiescent current, a stretch row, is over 1 uA at the low-supply crossing as at ff_hot.
+
 ### Time
 
 `signoff run signoff/por.toml` took 181 s of wall time on two cores (`taskset -c 0,1`) and 98 s on four. A 1.2 ms `ramp` run takes 3.7 s on one core at tt, and `droop_low`, the longest bench, 28 to 33 s.
