@@ -35,9 +35,9 @@ views: env
 	cp $(BUILD)/views/xschem/*.sch $(BUILD)/views/xschem/*.sym xschem/
 	cp $(BUILD)/views/netlist/*.spice netlist/
 
-# GUARD RINGS of every power switch and comparator
+# GUARD RINGS of every power switch and comparator, alone and in the rectifier's top cell
 rings: env
-	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
+	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds $(BUILD)/gds/rectifier.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
 # RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs;
 # the reset's threshold budget from its device table

@@ -40,4 +40,5 @@ class RectifierBias(Block):
                    [rows.unit("MO", "n", "nbias", "dis", "gnd", "gnd", 0.42, 0.5)]]
         resistor = rows.SeriesResistor("R1", "top", "nbias", to_nm(RESISTOR_WIDTH_UM), to_nm(RESISTOR_SEGMENT_UM),
                                        RESISTOR_SEGMENTS)
-        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, resistors=[resistor])
+        return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, resistors=[resistor],
+                               pins=True)

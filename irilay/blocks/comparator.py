@@ -244,4 +244,4 @@ class CmpAdc(Block):
             group = rows.matched(drawn, self.unit(table[MATCHED[ref]])) if ref in MATCHED else [drawn]
             (p_units if drawn.kind == "p" else n_units).append(group)
         return rows.draw_block(self.name, self.kit, self.port_names(), p_units, n_units, capacitors,
-                               weights=NET_WEIGHTS, isolated=ISOLATED)
+                               weights=NET_WEIGHTS, isolated=ISOLATED, pins=True)

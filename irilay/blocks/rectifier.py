@@ -1,3 +1,4 @@
+from ..geometry import to_nm
 from .bias import REFERENCE_L_UM, REFERENCE_W_UM, RectifierBias
 from .cell import Block, instance, mim, mos, resistor, switch
 from .comparator import CmpAdc
@@ -14,6 +15,7 @@ LOW_SIDE_FINGERS = 10
 # DECOUPLING AND VCTL FILTER
 MIM_UNIT_UM = 30.0
 DECAP_UNITS = 16                # about 29 pF from vout to gnd
+DECAP_ROWS = 2                  # drawn as 2 rows of 8 units beside the switches
 FILTER_UNITS = 2                # about 3.6 pF on the comparators' supply
 FILTER_WIDTH_UM = 1.41
 FILTER_LENGTH_UM = 2.0          # about 3 kOhm, so about 11 ns with the capacitor
@@ -51,7 +53,21 @@ class Rectifier(Block):
         self.length = LENGTH_UM if length is None else length
         self.comparator = CmpAdc(kit=kit)
         self.bias = RectifierBias(kit=kit)
+        self.ready_units = READY_UNITS
+        self.filter_units = FILTER_UNITS
+        self.filter_width = to_nm(FILTER_WIDTH_UM)
+        self.filter_length = to_nm(FILTER_LENGTH_UM)
+        self.mim_unit = to_nm(MIM_UNIT_UM)
+        self.decap_units = DECAP_UNITS
+        self.decap_rows = DECAP_ROWS
+        if DECAP_UNITS % DECAP_ROWS:
+            raise ValueError(f"{DECAP_UNITS} decoupling units do not fill {DECAP_ROWS} rows")
         self._devices = self.draw(kit)
+
+    def layout(self):
+        from .rectifier_layout import TopCell
+
+        return TopCell(self).draw()
 
     def subblocks(self):
         return [self.comparator, self.bias]

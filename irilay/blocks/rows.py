@@ -44,6 +44,9 @@ METAL4_HALF = 200
 METAL4_END = 260            # metal4 beyond a via3's centre, for the cut's enclosure
 METAL4_SLOT = 1000          # connector and riser pitch
 CHANNEL_MARGIN = 500        # ring to the nearest track
+PIN_REACH = 1000            # a port's metal4 pin beyond the PMOS row's outer ring
+PIN_LENGTH = 800            # the labelled end of a pin
+PIN_SLOT = 700              # a pin's metal4 to any other metal4 on the channel, centre to centre
 
 # BELOW THE NMOS RING (nm)
 PART_GAP = 1500             # ring to capacitors, capacitor to capacitor
@@ -268,11 +271,29 @@ def left_edge(spans, isolated=()):
     return found, max(found.values()) + 1 if found else 0
 
 
-def free_slot(centre, taken, low, high):
-    """The metal4 slot nearest `centre` at least one slot from every taken one, inside [low, high]."""
+def pin_slot(net, track, taken, spans, track_of, low, high):
+    """A metal4 slot for a net's pin on its own track, PIN_SLOT from every taken slot: along the track's span if
+    one is free there, else the nearest place within [low, high] to which the track can run on without
+    coming closer than a track space to another net's span on the same track. None when there is none."""
+    centre = (track.x1 + track.x2) // 2 // 5 * 5
+    x1, x2 = track.x1 + TRACK_END, track.x2 - TRACK_END
+    others = [(a, b) for other, a, b in spans if other != net and track_of[other] == track_of[net]]
     for step in range(0, (high - low) // 100 + 2):
         for x in (centre - 100 * step, centre + 100 * step):
-            if low <= x <= high and all(abs(x - other) >= METAL4_SLOT for other in taken):
+            if not low <= x <= high or any(abs(x - other) < PIN_SLOT for other in taken):
+                continue
+            a, b = min(x1, x), max(x2, x)
+            if all(a - TRACK_END >= b_o + TRACK_END + TRACK_SPACE or a_o - TRACK_END >= b + TRACK_END + TRACK_SPACE
+                   for a_o, b_o in others):
+                return x
+    return None
+
+
+def free_slot(centre, taken, low, high, slot=METAL4_SLOT):
+    """The metal4 slot nearest `centre` at least `slot` from every taken one, inside [low, high]."""
+    for step in range(0, (high - low) // 100 + 2):
+        for x in (centre - 100 * step, centre + 100 * step):
+            if low <= x <= high and all(abs(x - other) >= slot for other in taken):
                 return x
     raise RowError("no free metal4 slot in the channel")
 
@@ -339,10 +360,19 @@ def draw_resistor(sketch, part, x0, top_y):
         else:
             centre = (x, y - tail - STACK_HALF + RESISTOR_TAIL // 2)
             tail_rect = Rect(x - STACK_HALF, centre[1] - STACK_HALF, x + STACK_HALF, near.y1)
+            if part.segments % 2:
+                # With an odd count both ends lie at one x, and this end's riser would cross the other's
+                # stack; it steps one pitch aside on metal1, so that its riser passes beside the body.
+                aside = (x + pitch_x, centre[1])
+                sketch.rect("metal1", Rect(x - STACK_HALF, centre[1] - STACK_HALF, aside[0] + STACK_HALF,
+                                           centre[1] + STACK_HALF))
+                centre = aside
         sketch.rect("metal1", tail_rect)
         ends.append(stack(sketch, centre))
-    extent = Rect(x0 - part.width // 2, y - tail - 2 * STACK_HALF,
-                  x0 + (part.segments - 1) * pitch_x + part.width // 2, y + tail + 2 * STACK_HALF)
+    right = x0 + (part.segments - 1) * pitch_x + part.width // 2
+    if part.segments % 2:
+        right = max(right, x0 + pitch_x + STACK_HALF)
+    extent = Rect(x0 - part.width // 2, y - tail - 2 * STACK_HALF, right, y + tail + 2 * STACK_HALF)
     return extent, ends
 
 
@@ -379,20 +409,24 @@ def place(p_groups, n_groups, capacitors, weights=None):
             [capacitors[index] for index in c_order])
 
 
-def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=()):
+def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=(),
+               bodies=None, pins=False):
     """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks.
 
     Each group of units is drawn side by side in its row; the groups and capacitors are placed in the
     order that keeps the nets short, the nets of `weights` shorter still; the nets of `isolated` run with an
-    empty track either side.
+    empty track either side. `bodies` names the nets of the PMOS and NMOS rings where they are not vctl and
+    gnd. With `pins`, every port also rises on metal4 over the PMOS row to the cell's top edge, where it is
+    labelled, so that a cell above reaches it there; a net on both sides rises on its own connector.
     """
+    bodies = dict(BODY, **(bodies or {}))
     layout = Layout(name, kit, flat=True)
     isolated = frozenset(isolated)
     p_groups, n_groups, capacitors = place(list(p_groups), list(n_groups), list(capacitors), weights)
     p_units = [unit for group in p_groups for unit in group]
     n_units = [unit for group in n_groups for unit in group]
-    top = draw_row(kit, "p", p_units, BODY["p"], facing=-1)
-    bottom = draw_row(kit, "n", n_units, BODY["n"], facing=+1)
+    top = draw_row(kit, "p", p_units, bodies["p"], facing=-1)
+    bottom = draw_row(kit, "n", n_units, bodies["n"], facing=+1)
 
     # COLUMNS by side
     columns = [Column(net, x, y, "upper") for net, x, y in top.columns + top.ring_columns]
@@ -426,10 +460,12 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
     if x > high:
         high = x
 
-    # RESISTOR RINGS, tied to gnd through a stack on their top side
+    # RESISTOR RINGS, tied to gnd through a stack on their top side, a slot clear of the ends' risers
+    ends = [riser.x for riser in risers if riser.net != "gnd"]
     for extent in resistor_rings:
         ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
-        square = stack(below, (ring.inner.centre[0] // 5 * 5, ring.inner.y2 + RING // 2))
+        x = free_slot(ring.inner.centre[0] // 5 * 5, ends, ring.inner.x1 + STACK_HALF, ring.inner.x2 - STACK_HALF)
+        square = stack(below, (x, ring.inner.y2 + RING // 2))
         risers.append(Riser("gnd", square.centre[0], square.y1))
 
     # TRACKS: spans by side, with a connector slot for every net on both sides
@@ -527,11 +563,33 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         layout.paint("metal4", Rect(riser.x - METAL4_HALF, riser.y, riser.x + METAL4_HALF, y + METAL4_END))
         via3(riser.x, y)
 
-    # PORTS on their tracks
+    # PORTS on their tracks, or on metal4 pins at the top edge
     for port in ports:
         if port not in labelled:
             raise RowError(f"port {port} of {name} joins no device")
-        layout.port(port, "metal3", labelled[port])
+    if not pins:
+        for port in ports:
+            layout.port(port, "metal3", labelled[port])
+        return layout
+    top_edge = top.rings[-1][0].outer.y2 + PIN_REACH
+    taken = [x for x in connectors.values()] + [riser.x for riser in risers]
+    for port in ports:
+        if port in connectors:
+            x = connectors[port]
+            y = upper_y(port) if port in nets_upper else lower_y(port)
+        else:
+            track = labelled[port]
+            upper = port in nets_upper
+            y = upper_y(port) if upper else lower_y(port)
+            x = pin_slot(port, track, taken, upper_spans if upper else lower_spans,
+                         upper_track if upper else lower_track, low, high)
+            if x is None:
+                raise RowError(f"port {port} of {name} finds no free metal4 slot along its track for its pin")
+            taken.append(x)
+            layout.paint("metal3", Rect(min(track.x1, x - TRACK_END), track.y1, max(track.x2, x + TRACK_END), track.y2))
+            via3(x, y)
+        layout.paint("metal4", Rect(x - METAL4_HALF, y - METAL4_END, x + METAL4_HALF, top_edge))
+        layout.port(port, "metal4", Rect(x - METAL4_HALF, top_edge - PIN_LENGTH, x + METAL4_HALF, top_edge))
     return layout
 
 
@@ -540,10 +598,12 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
 BODY = {"p": "vctl", "n": "gnd"}
 
 
-def unit(ref, kind, drain, gate, source, body, w_um, l_um, fingers=1):
-    """A drawn device from one table row, refused where its body is not the net its row's ring carries."""
-    if body != BODY[kind]:
-        raise RowError(f"{ref}: body {body} is not {BODY[kind]}, the net of the {kind}-type ring")
+def unit(ref, kind, drain, gate, source, body, w_um, l_um, fingers=1, bodies=None):
+    """A drawn device from one table row, refused where its body is not the net its row's ring carries
+    (`bodies`, by default vctl for PMOS and gnd for NMOS)."""
+    ring = dict(BODY, **(bodies or {}))[kind]
+    if body != ring:
+        raise RowError(f"{ref}: body {body} is not {ring}, the net of the {kind}-type ring")
     try:
         fingers = count(f"{ref} fingers", fingers)
         w = dimension(f"{ref} W", w_um, kits.MIN_W)

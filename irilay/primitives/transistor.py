@@ -87,9 +87,13 @@ class Transistor(Primitive):
     def options(self):
         return options(strap=(self.strap, self.default_strap), ring=(self.ring, RING))
 
+    def reach(self, layout, core):
+        """What the ring must enclose beyond the diffusion: the core's straps, and anything a subclass adds."""
+        return core.extent
+
     def draw(self, layout):
         core = draw_core(layout, self.mos, self.finger_w, self.l, self.fingers, self.strap)
-        inner = core.extent.union(core.diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
+        inner = self.reach(layout, core).union(core.diffusion.grow(kits.TAP_DIFF_SPACE)).grow(RING_GAP)
         tap = self.kit.taps["nwell" if self.kind == "p" else "substrate"]
         body = draw_ring(layout, tap, inner, self.ring)
         layout.port("d", "metal2", core.drain)
