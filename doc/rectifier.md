@@ -2,7 +2,7 @@
 
 The rectifier charges the node's storage from the two rails of the yarn network, at DC in either polarity or from the patch at 13.56 MHz. A cross-coupled NMOS pair ties the lower rail to `gnd`, and two PMOS switches, each driven by its own adaptive comparator, connect the higher rail to `vout`. The comparators and their bias run from `vctl` behind an RC filter, and the gate drivers from `vout`. While `dis` is high (the data phase) the bias is off and both PMOS gates are held at `vout`.
 
-`irilay/blocks/` describes the block's three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to. The comparator and the bias are drawn and signed off as cells of their own (Layout of the comparator and the bias, below). The top cell is not drawn yet, so the rectifier's rows are still judged on its schematic.
+`irilay/blocks/` describes the block's three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to. The top cell is drawn from the project's primitives and from the comparator and bias cells (Layout of the top cell, below), and every row of the rectifier is judged on its extracted netlist. The comparator and the bias are also signed off as cells of their own (Layout of the comparator and the bias, below).
 
 ## Ports
 
@@ -40,7 +40,7 @@ The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in 
 
 ## Results at schematic level
 
-`signoff run signoff/rectifier.toml` holds each row to the schematic netlist (the items `ROW/schematic`) until the top cell is drawn, so every row below stands in `signoff/pending` with that reason. The benches are described in `benches/rectifier/README.md`. Figures from `signoff run signoff/rectifier.toml --only spec,faults` at commit 1876ef8 on 2026-12-22 (eight cores, with other runs on the machine), with the comparator as resized for its layout:
+Before the top cell was drawn, `signoff run signoff/rectifier.toml` held each row to the schematic netlist (the items `ROW/schematic`); the rows are now judged after extraction (Results after extraction, below). The benches are described in `benches/rectifier/README.md`. Figures from `signoff run signoff/rectifier.toml --only spec,faults` at commit 1876ef8 on 2026-12-22 (eight cores, with other runs on the machine), with the comparator as resized for its layout:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -97,7 +97,68 @@ The `dc` and `ac` benches were run once on the schematic at three crossings of t
 | ss, -40 C, res and cap low | 97.68 / 97.68 % | 12.97 uA | 86.17 % | 0.895 | 0.002 % | 31.32 uA |
 | ff, 85 C, res and cap high | 96.97 / 96.97 % | 16.93 uA | 83.98 % | 0.873 | 0 % | 38.63 uA |
 
-Every row of these two benches is met at the three crossings. They have not been run on the extracted block, which does not exist yet.
+Every row of these two benches is met at the three crossings. The runs on the extracted block are in Results after extraction, below.
+
+## Layout of the top cell
+
+`irilay/blocks/rectifier_layout.py` draws the top cell `rectifier` from the same block object that gives the schematic, so a patch that changes a size moves schematic and layout together. `python3 -m irilay.build` writes it to `build/gds/rectifier.gds` with its subcells. A plot of the top cell, made from the GDS at build time, is not committed.
+
+### Floorplan
+
+- **Row 1**, along the bottom: the two comparators (`cmp_adc`, one cell placed twice), the gate hold (`rectifier_hold`: the `dis` inverter, the NOR of `dis` and `nrdy`, the two hold switches and the `dis` keeper, PMOS bodies on `vout`), the bias-ready and start logic with the `vctl` filter's resistor and two MIM units below it (`rectifier_ready`, PMOS bodies on `vcf`), and the bias. Each is one PMOS row and one NMOS row with a channel between, drawn by `irilay/blocks/rows.py`, and each brings its ports up to its top edge on metal4 pins: a net on both sides of the channel rises on its own connector, another on a slot of its own along its track, where the track runs on to a free slot if its span has none.
+- **Band**: twelve metal3 buses above row 1, one per net, `ra`, `rb`, `vout` and `gnd` 2 um wide and the others 0.6 um. Row 1's pins rise on metal4 to their bus and meet it with a via3.
+- **Row 2**, above the band: the two PMOS switches, each the `PowerSwitch` primitive in its own n-well ring and outer substrate ring, inside one more substrate ring that they share; the cross-coupled NMOS pair in one substrate ring of its own (`sw_n_pair_w130_fw13_l0p5`); and the decoupling array, sixteen MIM units of 30 um in 2 rows of 8 (`MimArray`). The switches are drawn with their terminals on metal3 (the primitive's `upper` option): metal3 over the drain and source bars with via2 along them, and a via stack beyond each end of both gate bars.
+- **Risers**: each terminal of row 2 comes down on metal4 over its own device (3 um wide for drains and sources, 0.6 um for gates and ring taps), changes to metal2 through a via3 and via2 pad just above the band, and reaches its bus on metal2. Row 1's pins are metal4 and row 2's risers cross the band on metal2, so the two never meet. The n-well rings of the PMOS switches and the pair's ring are tapped where the source risers cross them; each substrate ring of the high side has a riser of its own to `gnd`.
+- The cross-coupling is made in the band: each NMOS gate's riser reaches the other rail's bus.
+- Every port is labelled on its bus in the top cell, and so are the nets `gpa`, `gpb` (the switch gates) and `vcf` (the filtered supply), which the `ac`, `burst` and `resume` benches probe after extraction. The subcells are written into the top cell's GDS without their own labels, because flattened they would name the top cell's nets: each comparator's `rail` port is `ra` at one instance and `rb` at the other.
+
+### Checks and size
+
+`signoff run signoff/rectifier.toml` on the tree of commit 8b2a91a (2026-12-23, eight cores) passed DRC (KLayout and Magic), LVS (321 devices and six ports) and extraction on the top cell, with 5089.5 fF of wiring in all. `make rings` finds three marked cells in the top cell and passes each: `cmp_adc` (NMOS 0.80 um and PMOS 0.85 um inside their rings), `sw_n_pair_w130_fw13_l0p5` (NMOS 1.69 um inside its ring) and `sw_p_w280_fw20_l0p5_m3` (PMOS 1.74 um inside its n-well ring, inside a substrate ring). The planted fault `ring_deleted` draws the pair's ring into a scratch cell that is never written; in the same run `make rings` then printed `FAIL sw_n_pair_w130_fw13_l0p5: NMOS: no closed substrate ring`, so the fault was caught.
+
+| Part | Size |
+|---|---|
+| top cell `rectifier` | 515.9 um by 164.5 um, 90,754 um2 (the stretch row `area` wants 40,000 um2) |
+| two comparators | 2 x 16,376 um2 |
+| decoupling, sixteen units and their wiring | about 270 um by 66 um |
+| extracted netlist | 405 devices, 1658 capacitors, about 1010 nets |
+
+The stretch row is missed by a factor of 2.3. The two comparators and the eighteen MIM units of 30 um (decoupling and filter) alone take about 49,000 um2, so the row cannot be met with these parts side by side; putting the decoupling over the comparators would need MIM units clear of the comparators' metal3 tracks and metal4 connectors, which this floorplan does not give. Row 2 also leaves about 175 um by 66 um empty above the small cells of row 1. One `ac` run of the extracted top cell at tt takes about 124 s on one core, against about 91 s for the schematic.
+
+### Results after extraction
+
+`signoff run signoff/rectifier.toml` on the tree of commit 8b2a91a (2026-12-23, eight cores; SIGNOFF OPEN on listed rows), against the schematic in `signoff sim --schematic` of each bench on the same tree and day:
+
+| Row | Limit | tt, schematic / extracted | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `pce` (`.meas`) | >= 70 % | 84.95 / 79.60 % | 86.15 / 80.92 % | 84.04 / 77.94 % |
+| `pce_numpy` | >= 70 % | 85.06 / 79.65 % | 86.24 / 80.99 % | 84.15 / 77.97 % |
+| `vout_ratio` | >= 0.82 | 0.882 / 0.836 | 0.892 / 0.841 | 0.877 / 0.830 |
+| `dc_efficiency`, polarity 1 / -1 | >= 93 % | 97.55 / 97.63 % | 97.99 / 98.00 % | 97.15 / 97.20 % |
+| `control_current`, polarity 1 / -1 | <= 40 uA | 12.40 / 11.55 uA | 9.81 / 9.69 uA | 15.04 / 14.50 uA |
+| `control_current_rf` | <= 40 uA | 34.07 / 91.89 uA | 31.36 / 85.24 uA | 38.41 / 101.66 uA |
+| `data_leakage`, worst of 30 / 35 / 40 pF | <= 1 uA | 0.14 / 0.14 nA | 0.11 / -0.0013 nA | 8.48 / 8.49 nA |
+| `reverse_charge` (`burst`) | <= 2 % | 0.002 / 0 % | 0.0014 / 0.0005 % | 0 / 0 % |
+| `reverse_charge_mismatch`, five samples at tt | <= 2 % | | 0 % in every sample, extracted | |
+| `dc_start`, polarity 1 / -1 | <= 20 us | 1.306 / 1.135 us | 1.216 / 1.119 us | 1.359 / 1.171 us |
+| `resume`, worst polarity | <= 30 mV | 6.20 / 9.16 mV | 6.86 / 10.50 mV | 5.58 / 8.03 mV |
+| `cold_start` (stretch, tt only) | <= 20 us | 2.118 / 2.159 us | | |
+
+Every binding row is met after extraction at the three corners except `control_current_rf`, which stands in `signoff/pending` with these figures. Its cause is the drawn comparator's own `vctl` current, 53.9 / 49.4 / 61.2 uA on its own bench against 16.5 / 14.8 / 18.6 uA on its schematic (Control current while rectifying, below): the top cell's own wiring adds little, since the same study with only the comparators and the bias extracted read 92.1 / 85.8 / 101.6 uA. The same current is most of the drop in PCE: about 60 uA more from `vctl` at about 3.3 V is about 0.2 mW of the 7 mW drawn at the input, and the drawn comparator turns its switch on about 2 ns later. `vout_ratio` is the mean of a storage that is still charging across the window (drift 6.1 to 8.6 % after extraction, 3.4 to 3.9 % on the schematic), and it holds the smallest margin, 0.010 at ff_hot.
+
+The `dc` bench's control current reads lower after extraction, by 0.1 to 0.9 uA. The extracted `data` bench reads a leakage of -1.3 to -1.5 pA at ss_cold, which is current into the storage at the level of the solver's tolerance, and 0.14 nA and 8.5 nA at tt and ff_hot as on the schematic; signoff judged the row met. The `resume` drop is 2.5 to 3.6 mV larger after extraction, and 10.5 mV at worst against 30 mV.
+
+The `dc` and `ac` benches were also run on the extracted block at the three crossings of Crossings, above (`signoff sim` without `--schematic` on study configurations that add the corners, tree of commit 8b2a91a, 2026-12-23):
+
+| Crossing | `dc` efficiency, polarity 1 / -1 | `dc` control current | PCE | `vout_ratio` | reverse charge | `ac` control current |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | 97.17 / 97.16 % | 12.28 uA | 77.94 % | 0.830 | 0 % | 101.66 uA |
+| ss, -40 C, res and cap low | 97.66 / 97.66 % | 13.22 uA | 80.61 % | 0.852 | 0 % | 89.22 uA |
+| ff, 85 C, res and cap high | 97.59 / 97.59 % | 10.51 uA | 78.36 % | **0.817** | 0.12 % | 95.22 uA |
+
+At ff, 85 C with res and cap high the extracted block misses `vout_ratio` (0.817 against 0.82; the schematic read 0.873 there), with the storage still rising by 8.1 % over the window. This crossing is no locked corner, so `signoff run` does not see it; the miss is listed in `signoff/pending` (`irilay:crossings:rectifier`). Its cause is the drawn comparator: wiring capacitance is high at this crossing, the comparator turns its switch on later and draws more from `vctl`, and less charge reaches the storage in each cycle. Mending it is the comparator's work (the turn-on and control-current rows below).
+
+Planted faults in the same run: `high_side_quarter_vout_ratio` caught (0.780 to 0.783 against 0.82), `bias_mirror_tenth` caught (reverse charge 100.7 to 103.0 %), `ring_deleted` caught by the ring check, and `high_side_quarter_pce` not caught: PCE 73.3 / 74.7 / 72.1 % at tt / ss_cold / ff_hot after extraction, against 70 %. The quarter-width switch leaves the extracted rectifier about 6 points under its full width, closer to the row than on the schematic, but not past it; the switch is not widened to catch it, and the fault stays in `signoff/pending`.
 
 ## Layout of the comparator and the bias
 
