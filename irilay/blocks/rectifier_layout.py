@@ -15,7 +15,7 @@ from ..magic import Layout
 from ..primitives.base import tag
 from ..primitives.mim import MimArray
 from ..primitives.ring import draw_ring
-from ..primitives.switch import STRAP, PowerSwitch, draw_upper
+from ..primitives.switch import STRAP, VIA1_HALF, PowerSwitch, draw_upper
 from ..primitives.transistor import RING, RING_GAP, draw_core
 from . import rows
 
@@ -153,9 +153,9 @@ class TopCell:
         self.block = block
         self.kit = block.kit
         self.layout = Layout(block.name, block.kit)
-        self.pins = {}             # net -> [x] of row 1's pins
+        self.pins = {}             # net -> row 1's pins on it, each a metal4 rectangle in the top cell's frame
         self.risers = []           # Riser from row 2
-        self.metal4 = []           # (net, rect) of every metal4 drawn in the band, to check spacing
+        self.metal4 = []           # (net, rect) of each pin's metal4 from row 1 up to its bus
 
     # ROW 1
 
@@ -291,7 +291,7 @@ class TopCell:
             self.layout.paint(layer, pad)
         if join is not None:
             self.layout.paint("metal3", Rect(pad.x1, pad.y1, pad.x2, join.y1 + VIA_INSET))
-        self.layout.paint("via1", square(x, y, 130))
+        self.layout.paint("via1", square(x, y, VIA1_HALF))
         self.layout.paint("via2", square(x, y, VIA2_HALF))
         self.layout.paint("via3", square(x, y, VIA3_HALF))
         if riser:
@@ -309,7 +309,7 @@ class TopCell:
             self.layout.paint("metal2", Rect(x1, y1, x2, turn_y + TURN))
             self.layout.paint("via2", Rect(x1, y1, x2, y2).grow(-VIA_INSET))
 
-    def draw_buses(self, low, high):
+    def draw_buses(self):
         self.bus = {}
         for net, _ in BUSES:
             xs = [(pin.x1, pin.x2) for pin in self.pins.get(net, [])]
@@ -322,14 +322,14 @@ class TopCell:
             self.bus[net] = rect
 
     def draw(self):
-        right1 = self.row1()
+        self.row1()
         band_top = self.band()
         self.draw_pins()
         bottom = band_top + ROW2_MARGIN
         self.row2(0, bottom)
         self.draw_risers(band_top + ROW2_MARGIN // 2)
-        self.draw_buses(0, right1)
-        for net in ("ra", "rb", "vout", "gnd", "vctl", "dis"):
+        self.draw_buses()
+        for net in self.block.port_names():
             self.layout.port(net, "metal3", self.bus[net])
         for net in ("gpa", "gpb", "vcf"):
             self.layout.label(net, "metal3", self.bus[net])
