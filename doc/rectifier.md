@@ -144,7 +144,7 @@ The stretch row is missed by a factor of 2.3. The two comparators and the eighte
 | `resume`, worst polarity | <= 30 mV | 6.20 / 9.16 mV | 6.86 / 10.50 mV | 5.58 / 8.03 mV |
 | `cold_start` (stretch, tt only) | <= 20 us | 2.118 / 2.159 us | | |
 
-Every binding row is met after extraction at the three corners except `control_current_rf`, which stands in `signoff/pending` with these figures. Its cause is the drawn comparator's own `vctl` current, 53.9 / 49.4 / 61.2 uA on its own bench against 16.5 / 14.8 / 18.6 uA on its schematic (Control current while rectifying, below): the top cell's own wiring adds little, since the same study with only the comparators and the bias extracted read 92.1 / 85.8 / 101.6 uA. The same current is most of the drop in PCE: about 60 uA more from `vctl` at about 3.3 V is about 0.2 mW of the 7 mW drawn at the input, and the drawn comparator turns its switch on about 2 ns later. `vout_ratio` is the mean of a storage that is still charging across the window (drift 6.1 to 8.6 % after extraction, 3.4 to 3.9 % on the schematic), and it holds the smallest margin, 0.010 at ff_hot.
+Every binding row is met after extraction at the three corners except `control_current_rf`, which stands in `signoff/pending` with these figures. Its cause is the drawn comparator's own `vctl` current, 53.9 / 49.4 / 61.2 uA on its own bench against 16.5 / 14.8 / 18.6 uA on its schematic (Control current while rectifying, below): the top cell's own wiring adds little, since the study with only the comparators and the bias extracted inside the schematic top cell (tree of commit beaaa40) read 92.1 / 85.8 / 101.6 uA, and PCE 79.93 / 81.36 / 78.29 % and `vout_ratio` 0.836 / 0.845 / 0.830 against 79.60 / 80.92 / 77.94 % and 0.836 / 0.841 / 0.830 here. The same current is most of the drop in PCE: about 60 uA more from `vctl` at about 3.3 V is about 0.2 mW of the 7 mW drawn at the input, and the drawn comparator turns its switch on about 2 ns later. `vout_ratio` is the mean of a storage that is still charging across the window (drift 6.1 to 8.6 % after extraction, 3.4 to 3.9 % on the schematic), and it holds the smallest margin, 0.010 at ff_hot.
 
 The `dc` bench's control current reads lower after extraction, by 0.1 to 0.9 uA. The extracted `data` bench reads a leakage of -1.3 to -1.5 pA at ss_cold, which is current into the storage at the level of the solver's tolerance, and 0.14 nA and 8.5 nA at tt and ff_hot as on the schematic; signoff judged the row met. The `resume` drop is 2.5 to 3.6 mV larger after extraction, and 10.5 mV at worst against 30 mV.
 
