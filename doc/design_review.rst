@@ -98,8 +98,11 @@ every finding below, and no requirement was eased.
        ``vout`` to ``gnd`` and a ``vctl`` filter of 3.0 kOhm and two 30 um
        MIM units. With the rails at 0 V at tt, a 2 mA load edge rings
        ``vout`` by 7.53 mV and the filtered ``vctl`` by 0.13 mV (*Rectifier*,
-       section "Load bursts"). The area row with the decoupling included is
-       not built yet and comes with the layout.
+       section "Load bursts"). After extraction of the whole top cell the
+       ``burst`` bench reads 0 / 0.0005 / 0 % at tt / ss_cold / ff_hot
+       (commit 8b2a91a). The stretch row ``area``, with the decoupling drawn
+       in the top cell, reads 90,754 um2 against 40,000 um2 (missed,
+       printed; *Rectifier*, section "Layout of the top cell").
    * - 6
      - ``dis`` and ``rst_n`` cannot talk to a 0.9 V core.
      - medium
@@ -286,5 +289,7 @@ settled over 60 cycles and measured over 20.
        same current from the raw file at tt read 39.1158 uA against the
        bench's 39.116 uA (commit a6e0d61). Not met as drawn: with the
        extracted comparators and bias inside the schematic top cell a study
-       reads 92.1 / 85.8 / 101.6 uA, and ``rectifier:spec:cmp_control_rf``
-       and ``rectifier:spec:control_current_rf`` stand in the pending list.
+       reads 92.1 / 85.8 / 101.6 uA, and the whole top cell after extraction
+       91.9 / 85.2 / 101.7 uA (commit 8b2a91a), so
+       ``rectifier:spec:cmp_control_rf`` and
+       ``rectifier:spec:control_current_rf`` stand in the pending list.

@@ -282,3 +282,13 @@ def test_top_cell_without_the_pair_ring_fails(drawn, capsys):
     out = capsys.readouterr().out
     assert "FAIL sw_n_pair_w130_fw13_l0p5: NMOS: no closed substrate ring" in out
     assert "PASS cmp_adc" in out and "PASS sw_p_w280" in out
+
+
+def test_power_ports_lie_at_the_switches_and_signal_ports_along_their_bus(top):
+    for net in ("ra", "rb", "vout", "gnd"):
+        port = top.port_rect(net)
+        xs = [x for riser in top.risers if riser.net == net for x in (riser.x - riser.half, riser.x + riser.half)]
+        assert (port.x1, port.x2) == (min(xs), max(xs))
+        assert top.bus[net].contains(port) and port.width < top.bus[net].width
+    for net in ("vctl", "dis"):
+        assert top.port_rect(net) == top.bus[net]

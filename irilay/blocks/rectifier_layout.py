@@ -321,6 +321,16 @@ class TopCell:
             self.layout.paint("metal3", rect)
             self.bus[net] = rect
 
+    def port_rect(self, net):
+        """Where a port is labelled: on the bus along the risers of row 2 that carry the switches' current (so
+        that with wire resistance extracted the port lies at the switches, not at a far end of the bus), or along
+        the whole bus for a net that row 2 does not reach."""
+        bus = self.bus[net]
+        spans = [(riser.x - riser.half, riser.x + riser.half) for riser in self.risers if riser.net == net]
+        if not spans:
+            return bus
+        return Rect(min(x for x, _ in spans), bus.y1, max(x for _, x in spans), bus.y2)
+
     def draw(self):
         self.row1()
         band_top = self.band()
@@ -330,7 +340,7 @@ class TopCell:
         self.draw_risers(band_top + ROW2_MARGIN // 2)
         self.draw_buses()
         for net in self.block.port_names():
-            self.layout.port(net, "metal3", self.bus[net])
+            self.layout.port(net, "metal3", self.port_rect(net))
         for net in ("gpa", "gpb", "vcf"):
             self.layout.label(net, "metal3", self.bus[net])
         return self.layout

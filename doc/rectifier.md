@@ -107,7 +107,7 @@ Every row of these two benches is met at the three crossings. The runs on the ex
 
 - **Row 1**, along the bottom: the two comparators (`cmp_adc`, one cell placed twice), the gate hold (`rectifier_hold`: the `dis` inverter, the NOR of `dis` and `nrdy`, the two hold switches and the `dis` keeper, PMOS bodies on `vout`), the bias-ready and start logic with the `vctl` filter's resistor and two MIM units below it (`rectifier_ready`, PMOS bodies on `vcf`), and the bias. Each is one PMOS row and one NMOS row with a channel between, drawn by `irilay/blocks/rows.py`, and each brings its ports up to its top edge on metal4 pins: a net on both sides of the channel rises on its own connector, another on a slot of its own along its track, where the track runs on to a free slot if its span has none.
 - **Band**: twelve metal3 buses above row 1, one per net, `ra`, `rb`, `vout` and `gnd` 2 um wide and the others 0.6 um. Row 1's pins rise on metal4 to their bus and meet it with a via3.
-- **Row 2**, above the band: the two PMOS switches, each the `PowerSwitch` primitive in its own n-well ring and outer substrate ring, inside one more substrate ring that they share; the cross-coupled NMOS pair in one substrate ring of its own (`sw_n_pair_w130_fw13_l0p5`); and the decoupling array, sixteen MIM units of 30 um in 2 rows of 8 (`MimArray`). The switches are drawn with their terminals on metal3 (the primitive's `upper` option): metal3 over the drain and source bars with via2 along them, and a via stack beyond each end of both gate bars.
+- **Row 2**, above the band: the two PMOS switches, each the `PowerSwitch` primitive in its own n-well ring and outer substrate ring, inside one more substrate ring that they share; the cross-coupled NMOS pair in one substrate ring of its own (`sw_n_pair_w130_fw13_l0p5`); and the decoupling array, sixteen MIM units of 30 um in 2 rows of 8 (`MimArray`). The array sits beside the switches, not over them as the plan allowed, because their terminals and risers take the metal3 and metal4 that the MIM plates need. The switches are drawn with their terminals on metal3 (the primitive's `upper` option): metal3 over the drain and source bars with via2 along them, and a via stack beyond each end of both gate bars.
 - **Risers**: each terminal of row 2 comes down on metal4 over its own device (3 um wide for drains and sources, 0.6 um for gates and ring taps), changes to metal2 through a via3 and via2 pad just above the band, and reaches its bus on metal2. Row 1's pins are metal4 and row 2's risers cross the band on metal2, so the two never meet. The n-well rings of the PMOS switches and the pair's ring are tapped where the source risers cross them; each substrate ring of the high side has a riser of its own to `gnd`.
 - The cross-coupling is made in the band: each NMOS gate's riser reaches the other rail's bus.
 - Every port is labelled on its bus in the top cell, and so are the nets `gpa`, `gpb` (the switch gates) and `vcf` (the filtered supply), which the `ac`, `burst` and `resume` benches probe after extraction. The subcells are written into the top cell's GDS without their own labels, because flattened they would name the top cell's nets: each comparator's `rail` port is `ra` at one instance and `rb` at the other.
@@ -162,7 +162,7 @@ Planted faults in the same run: `high_side_quarter_vout_ratio` caught (0.780 to 
 
 ## Layout of the comparator and the bias
 
-`cmp_adc` and `rectifier_bias` are drawn by `irilay/blocks/rows.py` from the same device tables that give their schematics, and `python3 -m irilay.build` writes them to `build/gds/` with the other cells. The top cell `rectifier` is not drawn yet.
+`cmp_adc` and `rectifier_bias` are drawn by `irilay/blocks/rows.py` from the same device tables that give their schematics, and `python3 -m irilay.build` writes them to `build/gds/` with the other cells. The top cell places both (Layout of the top cell, above).
 
 Each cell is one row of PMOS and one row of NMOS with a routing channel between them:
 
