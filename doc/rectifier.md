@@ -123,7 +123,7 @@ Every row of these two benches is met at the three crossings. The runs on the ex
 | decoupling, sixteen units and their wiring | about 270 um by 66 um |
 | extracted netlist | 405 devices, 1658 capacitors, about 1010 nets |
 
-The stretch row is missed by a factor of 2.3. The two comparators and the eighteen MIM units of 30 um (decoupling and filter) alone take about 49,000 um2, so the row cannot be met with these parts side by side; putting the decoupling over the comparators would need MIM units clear of the comparators' metal3 tracks and metal4 connectors, which this floorplan does not give. Row 2 also leaves about 175 um by 66 um empty above the small cells of row 1. One `ac` run of the extracted top cell at tt takes about 124 s on one core, against about 91 s for the schematic.
+The stretch row is missed by a factor of 2.3. The two comparators and the eighteen MIM units of 30 um (decoupling and filter) alone take about 49,000 um2, so the row cannot be met with these parts side by side; putting the decoupling over the comparators would need MIM units clear of the comparators' metal3 tracks and metal4 connectors, which this floorplan does not give. Row 2 also leaves about 175 um by 66 um empty above the small cells of row 1. One `ac` run at tt (the decks of the sign-off of commit 8b2a91a, run again by ngspice alone, each pinned to one core while CI ran on two others) took 110.0 s for the extracted top cell and 82.7 s for the schematic. In `.ci/run` on two cores at commit aa3248e the rectifier's sign-off took about 3325 s, past the 60 minutes of the whole CI with the rest (`doc/ci_time.md`); the benches are to be shortened.
 
 ### Results after extraction
 
@@ -159,6 +159,10 @@ The `dc` and `ac` benches were also run on the extracted block at the three cros
 At ff, 85 C with res and cap high the extracted block misses `vout_ratio` (0.817 against 0.82; the schematic read 0.873 there), with the storage still rising by 8.1 % over the window. This crossing is no locked corner, so `signoff run` does not see it; the miss is listed in `signoff/pending` (`irilay:crossings:rectifier`). Its cause is the drawn comparator: wiring capacitance is high at this crossing, the comparator turns its switch on later and draws more from `vctl`, and less charge reaches the storage in each cycle. Mending it is the comparator's work (the turn-on and control-current rows below).
 
 Planted faults in the same run: `high_side_quarter_vout_ratio` caught (0.780 to 0.783 against 0.82), `bias_mirror_tenth` caught (reverse charge 100.7 to 103.0 %), `ring_deleted` caught by the ring check, and `high_side_quarter_pce` not caught: PCE 73.3 / 74.7 / 72.1 % at tt / ss_cold / ff_hot after extraction, against 70 %. The quarter-width switch leaves the extracted rectifier about 6 points under its full width, closer to the row than on the schematic, but not past it; the switch is not widened to catch it, and the fault stays in `signoff/pending`.
+
+### Wire resistance
+
+The top cell was extracted once with `parasitics = "rc"` (a study copy of `signoff/rectifier.toml`, tree of commit 0796be9, 2026-12-23). The netlist then holds 14,370 resistors. Its `ac` run at tt did not finish within signoff's 30 minutes and gave no figure. Its `dc` run at tt read an efficiency of 97.15 / 97.17 % (polarity 1 / -1) and a control current of 11.44 / 11.45 uA, against 97.63 / 97.63 % and 11.55 uA with capacitance alone. `vout` lies about 16 mV lower at 1 mA: the wiring, vias and contacts on the path through one PMOS and one NMOS switch add about 16 Ohm to their on-resistance of about 45 Ohm. The row holds 4 points above 93 %. In a first `rc` run on the tree of commit aa3248e the power ports were labelled along their whole buses, up to 500 um from the switches, and `dc` read 96.97 / 96.99 % (22 mV). So the ports are now labelled on their buses along the switches' risers, where a pad's wiring would land. Where the remaining 16 Ohm lies was not split by any run. With capacitance alone the two placements of the labels give the same netlist.
 
 ## Layout of the comparator and the bias
 
