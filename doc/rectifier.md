@@ -123,7 +123,7 @@ Every row of these two benches is met at the three crossings. The runs on the ex
 | decoupling, sixteen units and their wiring | about 270 um by 66 um |
 | extracted netlist | 405 devices, 1658 capacitors, about 1010 nets |
 
-The stretch row is missed by a factor of 2.3. The two comparators and the eighteen MIM units of 30 um (decoupling and filter) alone take about 49,000 um2, so the row cannot be met with these parts side by side; putting the decoupling over the comparators would need MIM units clear of the comparators' metal3 tracks and metal4 connectors, which this floorplan does not give. Row 2 also leaves about 175 um by 66 um empty above the small cells of row 1. One `ac` run at tt (the decks of the sign-off of commit 8b2a91a, run again by ngspice alone, each pinned to one core while CI ran on two others) took 110.0 s for the extracted top cell and 82.7 s for the schematic. In `.ci/run` on two cores at commit aa3248e the rectifier's sign-off took about 3325 s, past the 60 minutes of the whole CI with the rest (`doc/ci_time.md`); the benches are to be shortened.
+The stretch row is missed by a factor of 2.3. The two comparators and the eighteen MIM units of 30 um (decoupling and filter) alone take about 49,000 um2, so the row cannot be met with these parts side by side; putting the decoupling over the comparators would need MIM units clear of the comparators' metal3 tracks and metal4 connectors, which this floorplan does not give. Row 2 also leaves about 175 um by 66 um empty above the small cells of row 1. One `ac` run at tt (the decks of the sign-off of commit 8b2a91a, run again by ngspice alone, each pinned to one core while CI ran on two others) took 110.0 s for the extracted top cell and 82.7 s for the schematic. In `.ci/run` on two cores at commit 4969d86, with nothing else on the machine, the rectifier's sign-off took about 2720 s (1665 s in the benches, 1055 s in the four faults) and the whole of `make test` 3297 s, inside the 60 minutes by about 5 (`doc/ci_time.md`); the benches still want shortening.
 
 ### Results after extraction
 
