@@ -157,6 +157,71 @@ def test_pin_slot_ignores_spans_on_other_tracks():
     assert rows.pin_slot("a", track, [10000, 10100, 10200, 10300], spans, tracks, 0, 40000) is not None
 
 
+# the pin's net or its neighbour isolated: the track must not run on beside the other
+@pytest.mark.parametrize("isolated, left", [(set(), False), ({"b"}, True), ({"a"}, True)])
+def test_pin_slot_keeps_clear_of_an_isolated_neighbour(isolated, left):
+    spans = [("a", 10000, 10300), ("b", 11200, 12000)]
+    tracks = {"a": 0, "b": 1}
+    track = Rect(10000 - rows.TRACK_END, 0, 10300 + rows.TRACK_END, 400)
+    x = rows.pin_slot("a", track, [9000, 10000, 10100, 10200, 10300], spans, tracks, 0, 40000, isolated)
+    assert x is not None and (x < 10000 if left else x > 10300)
+
+
+@pytest.mark.parametrize("isolated", [{"b", "c"}, {"a"}])
+def test_pin_slot_refuses_between_isolated_neighbours(isolated):
+    spans = [("a", 10000, 10300), ("b", 8000, 9200), ("c", 11100, 12000)]
+    tracks = {"a": 1, "b": 0, "c": 2}
+    track = Rect(10000 - rows.TRACK_END, 0, 10300 + rows.TRACK_END, 400)
+    assert rows.pin_slot("a", track, [10000, 10100, 10200, 10300], spans, tracks, 0, 40000, isolated) is None
+
+
+def test_pin_slot_ignores_an_isolated_net_two_tracks_away():
+    spans = [("a", 10000, 10300), ("b", 11200, 12000)]
+    tracks = {"a": 0, "b": 2}
+    track = Rect(10000 - rows.TRACK_END, 0, 10300 + rows.TRACK_END, 400)
+    x = rows.pin_slot("a", track, [9000, 10000, 10100, 10200, 10300], spans, tracks, 0, 40000, {"b"})
+    assert x is not None and x > 10300
+
+
+# the run-on track's end against an isolated neighbour's span: at the track space, then one grid step closer
+@pytest.mark.parametrize("step, allowed", [(0, True), (5, False)])
+def test_pin_slot_at_the_space_to_an_isolated_neighbour(step, allowed):
+    slot = 11050                # the first slot PIN_SLOT clear of the taken ones, right of the span
+    start = slot + 2 * rows.TRACK_END + rows.TRACK_SPACE - step
+    spans = [("a", 10000, 10300), ("b", start, start + 2000)]
+    tracks = {"a": 0, "b": 1}
+    track = Rect(10000 - rows.TRACK_END, 0, 10300 + rows.TRACK_END, 400)
+    x = rows.pin_slot("a", track, [10000, 10100, 10200, 10300], spans, tracks, 10300, slot + 100, {"b"})
+    assert (x == slot) if allowed else (x is None)
+
+
+# THE CHANNEL'S MIDDLE, where the last tracks of its two halves face each other
+def halves(upper_start, upper_index=1, lower_index=0):
+    upper = ([("u", upper_start, upper_start + 2000), ("w", 0, 500)], {"u": upper_index, "w": 1 - upper_index}, 2)
+    lower = ([("l", 10000, 12000)], {"l": lower_index}, 1)
+    return upper, lower
+
+
+@pytest.mark.parametrize("isolated", [{"u"}, {"l"}])
+def test_facing_spans_with_an_isolated_net(isolated):
+    assert rows.facing(*halves(11000), isolated)
+
+
+def test_facing_spans_without_isolation_are_allowed():
+    assert not rows.facing(*halves(11000), set())
+
+
+def test_facing_ignores_a_track_that_is_not_the_last():
+    assert not rows.facing(*halves(11000, upper_index=0), {"u"})
+
+
+# the upper span beyond the lower one's end: at the track space, then one grid step closer
+@pytest.mark.parametrize("step, apart", [(0, True), (5, False)])
+def test_facing_at_the_track_space(step, apart):
+    start = 12000 + 2 * rows.TRACK_END + rows.TRACK_SPACE - step
+    assert rows.facing(*halves(start), {"l"}) is not apart
+
+
 # A RESISTOR OF ONE SEGMENT
 
 def test_single_segment_resistor_ends_rise_apart():

@@ -271,13 +271,33 @@ def left_edge(spans, isolated=()):
     return found, max(found.values()) + 1 if found else 0
 
 
-def pin_slot(net, track, taken, spans, track_of, low, high):
+def facing(upper, lower, isolated):
+    """True when the last tracks of the channel's two halves, one pitch apart in its middle, hold spans that
+    overlap within a track space where either net is in `isolated`. Each half is (spans, {net: track}, count)."""
+    upper_spans, upper_track, upper_count = upper
+    lower_spans, lower_track, lower_count = lower
+    top = [(net, a, b) for net, a, b in upper_spans if upper_track[net] == upper_count - 1]
+    bottom = [(net, a, b) for net, a, b in lower_spans if lower_track[net] == lower_count - 1]
+    return any((n in isolated or m in isolated)
+               and not (a - TRACK_END >= d + TRACK_END + TRACK_SPACE or c - TRACK_END >= b + TRACK_END + TRACK_SPACE)
+               for n, a, b in top for m, c, d in bottom)
+
+
+def pin_slot(net, track, taken, spans, track_of, low, high, isolated=frozenset()):
     """A metal4 slot for a net's pin on its own track, PIN_SLOT from every taken slot: along the track's span if
     one is free there, else the nearest place within [low, high] to which the track can run on without
-    coming closer than a track space to another net's span on the same track. None when there is none."""
+    coming closer than a track space to another net's span on the same track, or on a track either side
+    where either net is in `isolated`. None when there is none."""
     centre = (track.x1 + track.x2) // 2 // 5 * 5
     x1, x2 = track.x1 + TRACK_END, track.x2 - TRACK_END
-    others = [(a, b) for other, a, b in spans if other != net and track_of[other] == track_of[net]]
+    own = track_of[net]
+
+    def blocks(other):
+        if track_of[other] == own:
+            return True
+        return abs(track_of[other] - own) == 1 and (net in isolated or other in isolated)
+
+    others = [(a, b) for other, a, b in spans if other != net and blocks(other)]
     for step in range(0, (high - low) // 100 + 2):
         for x in (centre - 100 * step, centre + 100 * step):
             if not low <= x <= high or any(abs(x - other) < PIN_SLOT for other in taken):
@@ -496,6 +516,8 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
     lower_spans = spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
     upper_track, upper_count = left_edge(upper_spans, isolated)
     lower_track, lower_count = left_edge(lower_spans, isolated)
+    if facing((upper_spans, upper_track, upper_count), (lower_spans, lower_track, lower_count), isolated):
+        lower_count += 1        # an empty track between the halves
 
     def upper_y(net):
         return channel_top - TRACK_PITCH // 2 - upper_track[net] * TRACK_PITCH
@@ -582,7 +604,7 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
             upper = port in nets_upper
             y = upper_y(port) if upper else lower_y(port)
             x = pin_slot(port, track, taken, upper_spans if upper else lower_spans,
-                         upper_track if upper else lower_track, low, high)
+                         upper_track if upper else lower_track, low, high, isolated)
             if x is None:
                 raise RowError(f"port {port} of {name} finds no free metal4 slot along its track for its pin")
             taken.append(x)
