@@ -293,3 +293,42 @@ settled over 60 cycles and measured over 20.
        91.9 / 85.2 / 101.7 uA (commit 8b2a91a), so
        ``rectifier:spec:cmp_control_rf`` and
        ``rectifier:spec:control_current_rf`` stand in the pending list.
+
+Fourth review
+-------------
+
+A review of the comparator's control current and of its drawn rows, after
+eleven floorplans (main at 03ed7cc), split the schematic's currents while
+rectifying and ran the drawn cell with its wiring scaled (rectifier note,
+*Current from the rails and vout* and *Wiring that the rows allow*).
+
+.. list-table:: Findings of the fourth review
+   :header-rows: 1
+   :widths: 3 14 7 30 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 16
+     - The chosen comparator draws more than the control-current row allows
+       while rectifying, on its schematic and at any wiring.
+     - high
+     - Counted as the ``dc`` bench counts it, with the input stage's branches
+       from the rail and ``vout``, the comparators and bias draw 42.7 / 38.8
+       / 48.6 uA on the schematic at tt / ss_cold / ff_hot, against 40 uA.
+       The row ``control_current_rf`` counts the ``vctl`` pin alone (34.05 /
+       31.33 / 38.38 uA). The drawn cell with every wiring capacitor deleted
+       draws 18.63 uA from ``vctl`` at ff_hot against the 18 uA of
+       ``cmp_control_rf``, and its turn-off shift needs the wiring cut to
+       about 15 % of today's, where eleven floorplans reached about 93 %.
+     - None yet. The comparator must switch far less charge each cycle
+       (sample clock, blanking latch, lateness detector) and draw less in its
+       input branches, which is a change of the sizing study's choice, not of
+       the layout. Until then the rows stay open with their best figures.
+     - The pending rows ``rectifier:spec:control_current_rf``,
+       ``rectifier:spec:cmp_control_rf``, ``cmp_turn_on_shift``,
+       ``cmp_turn_off_shift`` and ``irilay:measure:control_current_rf_branches``;
+       the studies' runs are named in the rectifier note.

@@ -172,7 +172,7 @@ Each cell is one row of PMOS and one row of NMOS with a routing channel between 
 
 - Every PMOS sits in one n-well, tied to `vctl` by an n+ ring, inside a substrate ring. Every NMOS sits in one substrate ring on `gnd`. The guard-ring check finds the NMOS 0.80 um inside their ring and the PMOS 0.85 um inside theirs (`make rings`, 2026-12-22).
 - Every source, drain and gate leaves its device on a metal2 column of its own. PMOS columns end on the upper metal3 tracks of the channel and NMOS columns on the lower ones, so no two columns cross. A net with devices in both rows is joined across the channel by one metal4 connector.
-- Tracks are shared along the channel where the nets' spans lie apart (left-edge packing). The input stage's nodes (`sense`, `ref`, `sink1`, `sink2`, `nbias`, `hyst`, `nobias`) and the timer's `ramp` run with an empty track either side.
+- Tracks are shared along the channel where the nets' spans lie apart (left-edge packing). The input stage's nodes (`sense`, `ref`, `sink1`, `sink2`, `nbias`, `hyst`, `nobias`) and the timer's `ramp` run with an empty track either side. That holds also where a port's track runs on to its pin, and across the middle of the channel, where the last tracks of its upper and lower halves face each other (neither case arises in `cmp_adc` as drawn, whose Magic script is unchanged by the rule).
 - The MIM capacitors, and the bias resistor in its own substrate ring, sit below the NMOS ring and reach their tracks on metal4 risers over the NMOS row. None is drawn over the devices yet: the two 22.6 um charge-sharing units are taller than either row, and the smaller ones were left beside them, so the capacitors add about 25 um to the cell's height.
 - The devices come from the kit's Magic generators, and the cell is flattened before it is written, because Magic writes the thick-oxide layer cell by cell and two generator cells closer than 0.7 um would break its spacing rule.
 
@@ -269,6 +269,22 @@ Attempt 10 drew the comparator as two row pairs, one above the other, each with 
 
 Attempt 11 (commit 426f27b) keeps the two halves but puts both PMOS rows back to back in one n-well between the two channels, and both NMOS rows inside one substrate ring round the whole cell, so the ring check passes it (NMOS 0.80 um and PMOS 0.85 um inside their rings). The cell came to 115.3 um by 121.2 um (13,971 um2), with 1079 fF of wiring, and passed DRC, LVS and extraction. On its own benches at tt / ss_cold / ff_hot it turned on at 4.46 / 4.25 / 4.54 ns (shifts 1.67 / 1.58 / 1.70 ns) and settled its turn-off at -0.39 / -0.37 / -0.39 ns (shifts +0.35 / +0.33 / +0.29 ns, latest -0.16 / -0.16 / -0.30 ns), with the offset and static current held and 53.2 / 48.5 / 59.6 uA from `vctl`. Inside the rectifier it turned off late at ss_cold. The `ac` bench with both comparators and the bias extracted inside the schematic top cell read reverse charge 0.005 / 2.85 / 0 % at tt / ss_cold / ff_hot (a study on the tree of commit 426f27b), where attempt 9 reads 0 / 0.034 / 0 %. At ss_cold each cycle of the window returned 5.6 to 7.8 pC against 150 to 320 pC forward, so the loop had settled late rather than not at all. The lag of the drawn late detector had kept attempt 9's loop about a nanosecond early, and that margin covers the rectifier's shorter conduction window, which the comparator's own bench does not show. Attempt 11 was reverted, and the comparator is drawn on one row pair as in attempt 9. A floorplan with shorter wiring therefore needs the turn-off loop's lock point checked in the rectifier at every corner, not on the comparator's own bench alone.
 
+### Wiring that the rows allow
+
+To find how far any floorplan would have to cut the wiring, the extracted netlist of the cell as drawn was run in `cmp_ac` with every wiring capacitor (the 786 `Cw` elements) scaled by one factor k, the devices and MIM capacitors unchanged. The decks are those of `signoff sim` at each corner on the tree of commit 03ed7cc (2026-12-23), run by ngspice alone on copies with the capacitors scaled and measured by the bench's own post script. k = 1 is the cell as drawn, from the same `signoff sim` runs.
+
+| k | Turn-on shift, tt / ss_cold / ff_hot | Turn-off shift | Latest settled turn-off | `vctl` current |
+|---|---|---|---|---|
+| 0 | 0.03 / 0.03 / 0.02 ns | +0.04 / +0.05 / +0.06 ns | +0.03 / +0.16 / +0.02 ns | 16.45 / 14.75 / 18.63 uA |
+| 0.25 | 0.57 / 0.55 / 0.58 ns | -0.41 / -0.47 / -0.42 ns | -0.70 / -0.69 / -0.70 ns | 25.59 / 22.99 / 28.84 uA |
+| 0.5 | 1.06 / 1.01 / 1.08 ns | -0.52 / -0.58 / -0.61 ns | -0.91 / -0.96 / -1.00 ns | 34.66 / 31.81 / 39.13 uA |
+| 1 | 1.96 / 1.86 / 2.01 ns | -0.74 / -0.79 / -0.91 ns | -1.40 / -1.27 / -1.48 ns | 53.94 / 49.39 / 61.20 uA |
+| row | within 1 ns | within 0.3 ns | at most 0 | at most 18 uA |
+
+With no wiring the drawn devices give the schematic's figures to 0.06 ns and 0.01 uA, so the shifts are all wiring, as the analysis above found on attempt 1. The turn-on shift needs k below about 0.47, and the turn-off shift below about 0.15. The `vctl` current grows by about 37 uA per unit of k at tt and 43 uA at ff_hot, so the row `cmp_control_rf` needs k below 0.04 at tt and cannot be met at ff_hot at all, where the schematic itself reads 18.63 uA. At k = 0 the latest settled turn-off is also 0.02 to 0.16 ns late, as the schematic's own limit cycle is, so the row on late turn-off wants some of the drawn detector's lag.
+
+The eleven floorplans of the attempts above brought the wiring from 1161 fF to at best 1079 fF (k of about 0.93). No row-based floorplan of this circuit reaches k = 0.15, and none can meet `cmp_control_rf` at ff_hot. Scaling every capacitor by one factor is a model, since a real floorplan would shorten some nets more than others. It does not change the conclusion at k = 0, which is exact. Meeting the three rows needs a comparator whose schematic switches much less charge each cycle, which is a change of the circuit chosen by the sizing study rather than of its layout (design review, finding 16).
+
 ### Control current while rectifying
 
 The specification's control-current row also holds while the block rectifies at 13.56 MHz (`control_current_rf`, the mean current into the `vctl` pin over the `ac` window, 40 uA). There the comparators' clocked parts switch every RF cycle, so their current is mostly charge, and each picofarad switched through 3.3 V costs 45 uA. The `ac` bench's `.meas` figure was counted a second time from the raw file at tt (trapezoids over the same window, tree of commit a6e0d61): 39.1158 uA against 39.116 uA.
@@ -320,6 +336,18 @@ Each was built, extracted and run in `cmp_ac` at the three corners, schematic an
 Attempt 9 cut the schematic's current by 14 to 17 % and the drawn cell's by 8 % at tt, with the turn-on and turn-off shifts as before. In the block's `ac` bench on the schematic (`signoff sim` at the three corners, tree of commit beaaa40) the `vctl` pin now reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot, against 39.12 / 35.23 / 44.73 uA before, so `control_current_rf` is met at schematic level at every corner, with PCE 84.95 / 86.15 / 84.04 % and `vout_ratio` 0.882 / 0.892 / 0.877. Attempt 9b changed a device's length, which changes the row placement. Its wiring rose from 1161 fF to 1284 fF, the drawn loop took 68 cycles to settle and settled 2.0 to 2.5 ns early, so it was dropped, although its schematic drew less.
 
 The drawn comparator still misses its row by a factor of three, and the rectifier with both comparators and the bias extracted inside its schematic top cell draws 92.1 / 85.8 / 101.6 uA at the `vctl` pin (a study on the tree of commit beaaa40 with `signoff sim --schematic` on a netlist holding the extracted cells; 98.3 / 90.4 / 109.7 uA with attempt 8). The same study reads PCE 79.93 / 81.36 / 78.29 %, `vout_ratio` 0.836 / 0.845 / 0.830 and reverse charge 0 / 0.034 / 0 % (the storage still rising by 6 to 8 % over the window). The `burst` bench in the same study reads reverse charge 0 / 0.012 / 0 %, PCE 79.63 / 81.18 / 77.82 % and 94.7 / 88.3 / 104.4 uA at the `vctl` pin. Meeting 18 uA needs both of the following. The schematic's own 18.6 uA at ff_hot leaves no room for wiring, so the clocked circuit must switch fewer nodes each cycle (the sample clock alone draws 7.9 uA on the schematic). The wiring must also come down by more than a factor of ten, which the row-and-channel floorplan cannot give, because every net crosses one channel for the whole 196 um row. The track pitch (0.7 to 1.0 um) and the isolated tracks of the input stage change the wiring by under 4 % (studies on the tree of commit a6e0d61), which points to the tracks' length and to the crossings of columns and connectors, though no run has separated the two.
+
+#### Current from the rails and `vout`
+
+The row `control_current_rf` counts the `vctl` pin alone, while the `dc` bench counts every current into the block less the load, because the input stage's two branches are fed from the rail (`M1`) and from `vout` (`M2`), not from `vctl`. Those branches also conduct while the block rectifies. A study on the schematic split them out (tree of commit 03ed7cc, 2026-12-23): the `ac` and `dc` decks of `signoff sim --schematic` were run by ngspice on copies whose comparator subcircuit has a 0 V source in series with the sources of `M1` and `M2`, and another with the sources of the driver's PMOS (`D1p`, `D2p`, `D3p`).
+
+| Corner | `vctl` pin | `M1`, each comparator | `M2`, each comparator | In all, without the drivers | Drivers, each comparator |
+|---|---|---|---|---|---|
+| tt | 34.05 uA | 1.10 uA | 3.23 uA | 42.71 uA | 27.4 uA |
+| ss_cold | 31.33 uA | 1.01 uA | 2.75 uA | 38.83 uA | 26.5 uA |
+| ff_hot | 38.38 uA | 1.23 uA | 3.89 uA | 48.62 uA | 28.6 uA |
+
+Counted as the `dc` bench counts it, the comparators and bias therefore draw 42.7 / 38.8 / 48.6 uA while rectifying on the schematic, past the specification's 40 uA at tt and ff_hot. The drivers' current is the charge of the PMOS switch's gate, about 2.0 pC a cycle, which the sizing study books as switching loss, so it is left out. The split was checked on the `dc` deck at tt (polarity 1), where the bench's own `control_ua` reads 12.402 uA and the split sums to 12.393 uA (2.691 uA at `vctl`, 3.237 uA in the active comparator's `M1`, 3.232 and 3.233 uA in the two `M2`). The branches are bias currents set by the mirror, so wiring should move them little, but no run has split them on the extracted cell, whose flat netlist has no comparator pins. No row of `signoff` counts them while rectifying, and the pending row `irilay:measure:control_current_rf_branches` keeps the miss in view.
 
 #### Solver
 
