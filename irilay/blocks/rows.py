@@ -243,6 +243,11 @@ def draw_row(kit, kind, units, body, facing, x0=0):
     return DrawnRow(sketch, columns, diffusion, extent, rings, ring_columns)
 
 
+def apart(a1, b1, a2, b2):
+    """Spans [a1, b1] and [a2, b2] lie at least a track space apart beyond their tracks' ends."""
+    return a1 - TRACK_END >= b2 + TRACK_END + TRACK_SPACE or a2 - TRACK_END >= b1 + TRACK_END + TRACK_SPACE
+
+
 def left_edge(spans, isolated=()):
     """Tracks for (net, x1, x2) spans, sharing a track where spans lie apart: {net: track index}, track count.
 
@@ -253,8 +258,7 @@ def left_edge(spans, isolated=()):
     found = {}
 
     def clear(track, x1, x2, only=None):
-        return all(x1 - TRACK_END >= b + TRACK_END + TRACK_SPACE or a - TRACK_END >= x2 + TRACK_END + TRACK_SPACE
-                   for a, b, net in track if only is None or net in only)
+        return all(apart(x1, x2, a, b) for a, b, net in track if only is None or net in only)
 
     for net, x1, x2 in sorted(spans, key=lambda span: (span[1], span[0])):
         index = 0
@@ -278,9 +282,7 @@ def facing(upper, lower, isolated):
     lower_spans, lower_track, lower_count = lower
     top = [(net, a, b) for net, a, b in upper_spans if upper_track[net] == upper_count - 1]
     bottom = [(net, a, b) for net, a, b in lower_spans if lower_track[net] == lower_count - 1]
-    return any((n in isolated or m in isolated)
-               and not (a - TRACK_END >= d + TRACK_END + TRACK_SPACE or c - TRACK_END >= b + TRACK_END + TRACK_SPACE)
-               for n, a, b in top for m, c, d in bottom)
+    return any((n in isolated or m in isolated) and not apart(a, b, c, d) for n, a, b in top for m, c, d in bottom)
 
 
 def pin_slot(net, track, taken, spans, track_of, low, high, isolated=frozenset()):
@@ -303,8 +305,7 @@ def pin_slot(net, track, taken, spans, track_of, low, high, isolated=frozenset()
             if not low <= x <= high or any(abs(x - other) < PIN_SLOT for other in taken):
                 continue
             a, b = min(x1, x), max(x2, x)
-            if all(a - TRACK_END >= b_o + TRACK_END + TRACK_SPACE or a_o - TRACK_END >= b + TRACK_END + TRACK_SPACE
-                   for a_o, b_o in others):
+            if all(apart(a, b, a_o, b_o) for a_o, b_o in others):
                 return x
     return None
 
