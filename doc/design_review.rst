@@ -322,8 +322,8 @@ rectifying and ran the drawn cell with its wiring scaled (rectifier note,
        The row ``control_current_rf`` counts the ``vctl`` pin alone (34.05 /
        31.33 / 38.38 uA). The drawn cell with every wiring capacitor deleted
        draws 18.63 uA from ``vctl`` at ff_hot against the 18 uA of
-       ``cmp_control_rf``, and its turn-off shift needs the wiring cut to
-       about 15 % of today's, where eleven floorplans reached about 93 %.
+       ``cmp_control_rf``, and its turn-off shift needs the wiring cut below
+       a quarter of today's, where eleven floorplans reached about 93 %.
      - None yet. The comparator must switch far less charge each cycle
        (sample clock, blanking latch, lateness detector) and draw less in its
        input branches, which is a change of the sizing study's choice, not of
