@@ -281,7 +281,7 @@ To find how far any floorplan would have to cut the wiring, the extracted netlis
 | 1 | 1.96 / 1.86 / 2.01 ns | -0.74 / -0.79 / -0.91 ns | -1.40 / -1.27 / -1.48 ns | 53.94 / 49.39 / 61.20 uA |
 | row | within 1 ns | within 0.3 ns | at most 0 | at most 18 uA |
 
-With no wiring the drawn devices give the schematic's figures to 0.06 ns and 0.01 uA, so the shifts are all wiring, as the analysis above found on attempt 1. The turn-on shift needs k below about 0.46 to 0.49 over the corners. The turn-off shift needs k below 0.25, since all three corners miss there, and about 0.17 to 0.19 by straight-line interpolation from k = 0. The `vctl` current grows by about 37 uA per unit of k at tt and 43 uA at ff_hot, so the row `cmp_control_rf` needs k below 0.04 at tt and cannot be met at ff_hot at all, where the schematic itself reads 18.63 uA. At k = 0 the latest settled turn-off is also 0.02 to 0.16 ns late, as the schematic's own limit cycle is, so the row on late turn-off wants some of the drawn detector's lag.
+With no wiring the drawn devices give the schematic's turn-on, mean turn-off and current to 0.06 ns and 0.02 uA, so the shifts are all wiring, as the analysis above found on attempt 1. The turn-on shift needs k below about 0.46 to 0.49 over the corners. The turn-off shift needs k below 0.25, since all three corners miss there, and about 0.17 to 0.19 by straight-line interpolation from k = 0. The `vctl` current grows by about 37 uA per unit of k at tt and 43 uA at ff_hot, so the row `cmp_control_rf` needs k below 0.04 at tt and cannot be met at ff_hot at all, where the schematic itself reads 18.63 uA. At k = 0 the latest settled turn-off is also 0.02 to 0.16 ns late, within 0.08 ns of the schematic's own limit cycle (0.05 and 0.01 ns early at tt and ff_hot, 0.12 ns late at ss_cold), so the row on late turn-off wants some of the drawn detector's lag.
 
 The eleven floorplans of the attempts above brought the wiring from 1161 fF to at best 1079 fF (k of about 0.93). No row-based floorplan of this circuit is known to come near k = 0.2, and none can meet `cmp_control_rf` at ff_hot. Scaling every capacitor by one factor is a model, since a real floorplan would shorten some nets more than others. It does not change the conclusion at k = 0, which is exact. Meeting the three rows needs a comparator whose schematic switches much less charge each cycle, which is a change of the circuit chosen by the sizing study rather than of its layout (design review, finding 16).
 
