@@ -18,6 +18,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | 06081e5: the same, with the reset at schematic level (`ramp`, `droop`, `droop_low`, `quiescent` at three corners, 40 mismatch samples, one planted fault), its budget in `make sizing` and its tests | 2 | about 2385 s | 2381 s |
 | aa3248e: the same, with the rectifier's top cell drawn (drc, lvs, pex), every rectifier bench on the extracted top cell, the `ring_deleted` fault and the ring check on the top cell | 2 | about 3882 s | 3881 s |
 | 4969d86: the same design, labels and notes changed, with the machine's other cores idle | 2 | about 3298 s | 3297 s |
+| 9257a48: the same design, the row drawing's spacing rules and notes changed | 2 | about 3448 s | 3448 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
@@ -42,3 +43,5 @@ The run of 06081e5 was made on 2026-12-22 in the same way. The reset's sign-off 
 The run of aa3248e was made on 2026-12-23 in the same way, from a clean clone with an empty HOME, pinned to cores 0 and 1, with other simulations on the machine's other cores for most of it (two `dc` runs with wire resistance, one long `ac` run with wire resistance, DRC and the unit tests). It passed, and it took past the 60 minutes. The rectifier's sign-off took about 3325 s of it: 2162 s in the benches, now all on the extracted top cell, and 1162 s in its four faults, whose builds draw the top cell with Magic and whose runs simulate its extracted netlist. By bench, the rectifier's runs took about 1370 s of one core for `ac` (eight runs of 150 to 200 s), 800 s for `burst` (three), 620 s for `cmp_ac` (three of 100 cycles), 620 s for `resume` (six), 490 s for `data` (nine) and 100 s for `start`, read from the run folders' file times. The primitives' faults took 140 s against 75 s in a run of the day before, because each fault's build now draws the rectifier's top cell too (142 s again in the idle run below). The run was over the limit. The first candidate is `cmp_ac`, which still runs 100 cycles where the drawn loop now settles within 27: 60 cycles would save about 250 s of one core, with the figures at 60 and at 100 cycles to be compared at each corner before the change.
 
 The run of 4969d86 was made on 2026-12-23 in the same way, with nothing else running on the machine. It passed in 3297 s of `make test`, inside the 60 minutes by about 5 minutes and past the 45 that we plan for. The rectifier's sign-off took about 2720 s of it (1665 s in the benches, 1055 s in its four faults), so the load on the other cores had lengthened the run of aa3248e by about 600 s. The benches still want shortening, with `cmp_ac`'s 100 cycles first.
+
+The run of 9257a48 was made on 2026-12-23 in the same way, with only file edits on the machine besides it. It passed in 3448 s of `make test`, 151 s more than the run of 4969d86 on the same design and benches: the rectifier's benches took 1867 s against 1665 s, and its faults 1027 s against 1055 s. Two runs of the same work on two cores thus differ by about 5 %, and the margin to the 60 minutes was 2.5 minutes. `cmp_ac` now runs 70 cycles in place of 100 (rectifier note, The drawn comparator against its schematic).

@@ -200,7 +200,22 @@ A unit test holds the comparator to the sizing study's deck with exactly these c
 
 ### The drawn comparator against its schematic
 
-The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 100 cycles where the study ran 60, because the drawn cell of attempt 7 took about 65 cycles from `vc` at 0 V to settle (21 to 26 since attempt 8), and its figures are taken over the last 20. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
+The benches `cmp_ac` and `cmp_dc` are the sizing study's comparator benches (the comparator alone on a 300 um switch, 2 uA into a diode for its bias, the rail a rectified 3.8 V sine at 13.56 MHz or a slow DC sweep), written by `python3 -m irilay.measure.comparator --decks`. `cmp_ac` runs 70 cycles where the study ran 60, because the drawn cell settles 21 to 26 cycles from `vc` at 0 V, and its figures are taken over the last 20. It ran 100 cycles from attempt 5 to the tree of commit 90a7d09, since the drawn cell of attempt 7 took about 65 cycles to settle. A run whose settled turn-off still moves by more than 0.15 ns between the last 20 cycles and the 20 before fails. The schematic's figures at each corner are in `benches/rectifier/cmp_schematic.json`, written by `python3 -m irilay.measure.comparator --reference` from `signoff sim --schematic`, and five rows of our own in `signoff/rectifier.toml` hold the drawn cell to them.
+
+The shorter run was compared with the longer one at each corner. The drawn cell's figures come from `signoff sim` of `cmp_ac` at 100 cycles (tree of commit 03ed7cc) and at 70 cycles (the same tree with the new deck) on 2026-12-23, the schematic's from `cmp_schematic.json` as written at commit beaaa40 (100 cycles, the same schematic) and as written again by `--reference` with the new deck:
+
+| Figure, 100 / 70 cycles | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drawn turn-on | 4.757 / 4.758 ns | 4.524 / 4.525 ns | 4.845 / 4.844 ns |
+| drawn settled turn-off, mean | -1.492 / -1.495 ns | -1.491 / -1.485 ns | -1.585 / -1.582 ns |
+| drawn latest settled turn-off | -1.400 / -1.391 ns | -1.270 / -1.260 ns | -1.478 / -1.456 ns |
+| drawn `vctl` current | 53.94 / 54.14 uA | 49.39 / 49.38 uA | 61.20 / 61.04 uA |
+| drawn settled at cycle | 26 / 25 | 22 / 21 | 26 / 26 |
+| schematic turn-on | 2.792 / 2.792 ns | 2.668 / 2.667 ns | 2.837 / 2.837 ns |
+| schematic settled turn-off, mean | -0.747 / -0.690 ns | -0.704 / -0.661 ns | -0.677 / -0.676 ns |
+| schematic latest settled turn-off | -0.046 / +0.054 ns | +0.122 / +0.127 ns | -0.013 / +0.020 ns |
+
+The drawn cell's figures move by at most 0.022 ns and 0.20 uA. The schematic's mean turn-off moves by up to 0.057 ns and its latest by up to 0.10 ns, because its limit cycle of about four RF cycles falls differently into the window, as the drift limit allows. The shifts of the drawn cell's turn-off from the schematic therefore read -0.80 / -0.82 / -0.91 ns at 70 cycles against -0.74 / -0.79 / -0.91 ns at 100, and both miss the 0.3 ns row. The 30 cycles saved are about 90 s of one core at each corner.
 
 Figures from `signoff sim` of `cmp_ac` and `cmp_dc` at each corner on the tree of commit beaaa40 on 2026-12-22 (study configurations that include `signoff/rectifier.toml`), schematic (as in `cmp_schematic.json` of that commit) against drawn:
 
