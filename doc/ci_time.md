@@ -19,6 +19,7 @@ CI must finish within 60 minutes on a two-core machine, and we plan for 45. Each
 | aa3248e: the same, with the rectifier's top cell drawn (drc, lvs, pex), every rectifier bench on the extracted top cell, the `ring_deleted` fault and the ring check on the top cell | 2 | about 3882 s | 3881 s |
 | 4969d86: the same design, labels and notes changed, with the machine's other cores idle | 2 | about 3298 s | 3297 s |
 | 9257a48: the same design, the row drawing's spacing rules and notes changed | 2 | about 3448 s | 3448 s |
+| 98de936: the same, with `cmp_ac` at 70 cycles in place of 100 | 2 | about 2979 s | 2979 s |
 
 The run of 716bae0 was made on 2026-12-21 in the same way. Its unit tests took 70 s, of which the sizing study's ngspice runs are most, and its sign-off's planted faults 88 s.
 
@@ -45,3 +46,5 @@ The run of aa3248e was made on 2026-12-23 in the same way, from a clean clone wi
 The run of 4969d86 was made on 2026-12-23 in the same way, with nothing else running on the machine. It passed in 3297 s of `make test`, inside the 60 minutes by about 5 minutes and past the 45 that we plan for. The rectifier's sign-off took about 2720 s of it (1665 s in the benches, 1055 s in its four faults), so the load on the other cores had lengthened the run of aa3248e by about 600 s. The benches still want shortening, with `cmp_ac`'s 100 cycles first.
 
 The run of 9257a48 was made on 2026-12-23 in the same way, with only file edits on the machine besides it. It passed in 3448 s of `make test`, 151 s more than the run of 4969d86 on the same design and benches: the rectifier's benches took 1867 s against 1665 s, and its faults 1027 s against 1055 s. Two runs of the same work on two cores thus differ by about 5 %, and the margin to the 60 minutes was 2.5 minutes. `cmp_ac` now runs 70 cycles in place of 100 (rectifier note, The drawn comparator against its schematic).
+
+The run of 98de936 was made on 2026-12-23 in the same way, with nothing else running on the machine. It passed in 2979 s of `make test`, inside the 60 minutes by about 10 minutes. The rectifier's benches took 1526 s and its faults 944 s, against 1867 s and 1027 s at 9257a48. The faults run only `ac` or `burst` (read from their run folders), so their 83 s less is the spread between runs seen above. The 30 cycles cut from `cmp_ac` at three corners account for about 270 s of one core, so part of the benches' 341 s is that spread too. The run is still past the 45 minutes that we plan for.
