@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "python3 -m irilay.measure.comparator"
 
 # BENCH, as the sizing study's comparator bench, run longer: from vc at 0 V the drawn cell settles within
-# 22 to 26 cycles, and the drift check wants the 40 cycles before the end settled too
+# 21 to 26 cycles, and the drift check wants the 40 cycles before the end settled too
 AC_CYCLES = 70
 BIAS_UA = 2.0
 SWITCH_W = 300
