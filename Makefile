@@ -4,7 +4,11 @@ SIGNOFF ?= signoff
 CONFIGS = signoff/primitives.toml signoff/rectifier.toml signoff/por.toml
 BUILD = build
 VENV ?= .venv
-BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+# BASE PYTHON of the environment: the first python3.11, python3.12 or python3 on PATH that is 3.11 or newer and
+# has tkinter, because CACE imports it and Debian's own python3.11 comes without it
+PYTHON_PROBE = import sys, tkinter; sys.exit(sys.version_info < (3, 11))
+BASE_PYTHON ?= $(firstword $(foreach candidate,$(shell which -a python3.11 python3.12 python3 2>/dev/null),\
+	$(shell $(candidate) -c '$(PYTHON_PROBE)' >/dev/null 2>&1 && echo $(candidate))))
 VENV_BIN = $(abspath $(VENV))/bin
 PYTHON ?= $(VENV_BIN)/python
 CACE ?= $(VENV_BIN)/cace
@@ -66,6 +70,15 @@ cace: env
 env: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
+	@if [ -z "$(BASE_PYTHON)" ]; then \
+		echo "make env: no python3.11, python3.12 or python3 on PATH is Python 3.11 or newer with tkinter, which CACE imports." >&2; \
+		echo "make env: Debian's own python3.11 has no tkinter. Use a Python 3.11 built with Tk, and name it with BASE_PYTHON=PATH if it is not on PATH." >&2; \
+		exit 1; \
+	fi
+	@$(BASE_PYTHON) -c '$(PYTHON_PROBE)' >/dev/null 2>&1 || { \
+		echo "make env: BASE_PYTHON=$(BASE_PYTHON) is not Python 3.11 or newer with tkinter, which CACE imports." >&2; \
+		echo "make env: Debian's own python3.11 has no tkinter. Use a Python 3.11 built with Tk." >&2; \
+		exit 1; }
 	$(BASE_PYTHON) -m venv $(VENV)
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -e '.[test,characterise]'
 	$(VENV)/bin/cace --version

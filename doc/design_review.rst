@@ -332,3 +332,116 @@ rectifying and ran the drawn cell with its wiring scaled (rectifier note,
        ``rectifier:spec:cmp_control_rf``, ``cmp_turn_on_shift``,
        ``cmp_turn_off_shift`` and ``irilay:measure:control_current_rf_branches``;
        the studies' runs are named in the rectifier note.
+
+Fifth review
+------------
+
+The plan was changed to choose the comparator again under a charge budget,
+and the changed plan was read once by a reviewer who had no part in it, with
+one small ngspice deck of a gate driver at the three corners. Two findings
+came from runs of the extracted block at main 7491381: the ``ac`` waveforms
+of its CI run, and ``ac`` decks of the same run started at 3.27 and 3.33 V
+and run for 80 cycles, measured over the last 20.
+
+.. list-table:: Findings of the fifth review
+   :header-rows: 1
+   :widths: 3 14 7 30 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - The ``ac`` window was not the specification's operating point.
+     - high
+     - Started at 0.80 of the peak, the 10 nF storage still charged through
+       the window (drift 6.95 %), so the block delivered about 2.5 mA. The
+       extracted block read PCE 79.6 %, ``vout_ratio`` 0.836 and 91.9 uA
+       there at tt, against 77.4 %, 0.883 and 98.5 uA settled at 1 mA.
+     - ``ac`` and ``burst`` start ``vout``, ``vctl`` and the storage just
+       under the settled storage, and the rows ``settled`` and
+       ``settled_burst`` hold the storage's drift over the window within 1 %
+       either way. A rectifier that delivers too little also fails them
+       (finding 10).
+     - The ``ac`` and ``burst`` benches at the three corners after extraction,
+       started at 3.34 V, just under the settled storage of 3.377 / 3.414 /
+       3.342 V at tt / ss_cold / ff_hot. Not met: the storage drifts 5.51 /
+       7.10 / 4.52 % over the ``ac`` window and 7.30 / 9.08 / 6.13 % over the
+       ``burst`` window, because the onset (finding 18) leaves it still
+       recovering, so ``settled`` and ``settled_burst`` stand in the pending
+       list. An 80-cycle run of the ``ac`` deck at tt reads PCE 79.81 %,
+       ``vout_ratio`` 0.846 and 93.3 uA over the bench's window, and 77.45 %,
+       0.883 and 98.5 uA over cycles 60 to 80 (drift 0.64 %). With both
+       switch gates tied to ``vout`` a study run at tt on the schematic
+       drifts -4.98 % (finding 10 stays covered). Figures in the rectifier's
+       design note, section "Steady state and RF onset".
+   * - 18
+     - The RF onset discharged the storage.
+     - high
+     - With the storage charged and the source appearing at full amplitude,
+       the drawn comparator's untrained loop conducted backwards for about
+       six cycles. The storage fell 416 / 489 / 355 mV at tt / ss_cold /
+       ff_hot, and 24 mV on the schematic at tt. A storage near the reset's
+       release would be pulled through its assert threshold.
+     - The first 20 cycles of ``ac`` are the onset. The bench prints
+       ``onset_drop_mv``, the storage's largest fall below its start over
+       those cycles, and the row ``rf_onset`` holds it to 30 mV, as for the
+       return from the data phase. A learning loop must start at its early
+       end.
+     - The ``ac`` bench's ``onset_drop_mv`` at the three corners after
+       extraction: 572 / 660 / 478 mV, counted again from the raw file by the
+       post script to the same figures. Not met, so ``rf_onset`` stands in the
+       pending list until the comparator is chosen again under the charge
+       budget. The schematic reads 93 / 134 / 73 mV from the same start.
+   * - 19
+     - The driver supply sat outside every control-current row.
+     - high
+     - No row read ``vdrv``. A design could move its sample clock, blanking
+       latch, timer and detector onto the driver supply (``vout`` in the top
+       cell), pass both rows and still draw about 100 uA. A three-stage
+       driver on a 280 um switch also draws 0.83 to 1.11 pC a cycle beyond
+       the gate's own 1.26 to 1.38 pC, 11 to 15 uA a side, which was neither
+       counted nor booked.
+     - ``vdrv`` feeds only the inverter chain from one named output net to
+       the switch gate, the schematic generator refuses any other device on
+       it, and the driver's whole current is booked as switching loss. The
+       comparator bench prints the ``vdrv`` charge beside the gate charge.
+     - Not built yet. The comparator chosen again under the charge budget
+       brings the generator's refusal with its test, and the bench's
+       ``vdrv`` and gate charges at the three corners.
+   * - 20
+     - The branch bound could read low at ff_hot.
+     - medium
+     - A comparator bench fed from an ideal bias does not follow the shared
+       reference, while the first comparator's current in the block rose
+       14 % from tt to ff_hot. With a branch bound B of 6 to 8 uA the block
+       could draw 1.7 to 2.2 uA above 40 uA with both rows met.
+     - The comparator's bench is biased by the block's own bias cell, bench
+       and block branches are compared at the three corners, and the largest
+       shortfall D is taken off the tightened ``control_current_rf`` limit
+       with 2B.
+     - Not built yet. The comparator chosen again under the charge budget
+       brings the comparison table at three corners and the tightened limit.
+   * - 21
+     - The switched-net screen was set at the design point.
+     - low
+     - 0.18 pF at 3.3 V is the 12 uA design point. At the 18.9 uA budget and
+       about 3.5 V of ``vctl`` the limit is about 0.31 pF, some 35 nets at
+       9 fF, so a 28-net candidate that meets the row would have been
+       refused.
+     - Twenty switched nets are the design target and about 35 the limit,
+       both at 3.5 V.
+     - Not built yet. The comparator chosen again under the charge budget
+       holds each candidate's switched-charge sum against the budget.
+   * - 22
+     - The comparator bench had no CI budget line.
+     - low
+     - The only timed extracted comparator run took 2 min 13 s to 2 min 40 s
+       at ss_cold, so three corners came to about 8 core-minutes.
+     - A budget line of 1.5 min a run on one core, with no more cycles than
+       the figures need, measured on two cores.
+     - Not built yet. The drawing of the chosen comparator measures its
+       ``cmp_ac`` run and CI on two cores. The first comparator's
+       ``cmp_ac`` already runs 70 cycles in place of 100 (``doc/ci_time.md``).

@@ -20,7 +20,7 @@ def tools():
 
 def initial(text):
     line = next(line for line in text.splitlines() if line.startswith(".ic "))
-    return {node: float(value) for node, value in re.findall(r"v\((\w+)\)=(\S+)", line)}
+    return {node: float(value) for node, value in re.findall(r"v\(([\w.]+)\)=(\S+)", line)}
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -40,9 +40,24 @@ def test_deck_holds_the_instance_and_no_cell(bench):
     assert "VMA sa ra 0" in lines and "VMB sb rb 0" in lines
 
 
+# just under the storage that the drawn block settles to at ff_hot, the lowest of the three corners
+SETTLED_START_V = 3.34
+
+
 def test_start_of_each_bench():
-    ac = initial((decks.BENCH_DIR / "ac.sp").read_text())
-    assert ac["vout"] == pytest.approx(0.80 * 3.8) and ac["vctl"] == pytest.approx(0.80 * 3.8)
+    for bench in ("ac", "burst"):
+        start = initial((decks.BENCH_DIR / f"{bench}.sp").read_text())
+        assert set(start.values()) == {SETTLED_START_V}
+        assert {"sp", "cs", "vout", "pv", "vctl", "pc", "pcs", "x1.vcf"} <= set(start)
+
+
+def test_ac_reads_the_onset_over_the_settling_cycles():
+    text = (decks.BENCH_DIR / "ac.sp").read_text()
+    settle = int(re.search(r"let settle_cycles = (\d+)", text)[1])
+    window = re.search(r"^meas tran v_onset_min min v\(sp\) from=0 to=(\S+)$", text, re.M)
+    assert window and float(window[1]) == pytest.approx(settle * RF_PERIOD, rel=1e-12)
+    assert "let v_first = v(sp)[0]" in text.splitlines()
+    assert re.search(r"^print .*\bonset_drop_mv\b", text, re.M)
     start = initial((decks.BENCH_DIR / "dcstart.sp").read_text())
     assert start["vout"] == 0 and start["vctl"] == 0 and start["cs"] == 0
 
@@ -158,8 +173,6 @@ def test_burst_load_on_the_block_pins():
     # no load at the storage, and the storage through the package as in ac
     assert "VMS sp cs 0" in lines and "CS cs 0 10n m=1" in lines
     assert not [line for line in lines if line.startswith("VML sp")]
-    start = initial(text)
-    assert start["vout"] == pytest.approx(0.80 * 3.8) and start["vctl"] == pytest.approx(0.80 * 3.8)
 
 
 def test_burst_load_is_prbs5_at_10_mbps():

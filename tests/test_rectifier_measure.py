@@ -594,3 +594,61 @@ def test_post_burst_garbled_log(tmp_path, capsys):
     folder = run_folder(tmp_path, data=block_waves(), measured="4.3e+01x")
     assert rectifier.main(["--post", "--bench", "burst", "--run-dir", str(folder)]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+# RF ONSET: the storage's largest fall below its start over the settling cycles
+
+def dips(*dips, cycles=4):
+    """supply_waves with the storage flat at V_START and a triangular dip (centre in periods, depth in V) for each."""
+    data = supply_waves(cycles=cycles)
+    time = data["time"]
+    storage = np.full_like(time, V_START)
+    for centre, depth in dips:
+        storage -= depth * np.clip(1 - np.abs(time / PERIOD - centre) / 0.25, 0, None)
+    data["storage"] = storage
+    return data
+
+
+@pytest.mark.parametrize("found, expected_mv", [
+    ([(0.5, 0.020), (1.5, 0.050)], 50.0),        # the deeper second
+    ([(0.5, 0.050), (1.5, 0.020)], 50.0),        # the deeper first
+    ([(1.0, 0.030), (3.0, 0.200)], 30.0),        # a fall after the onset cycles does not count
+    ([], 0.0),
+])
+def test_onset_drop(found, expected_mv):
+    assert rectifier.onset_drop(dips(*found), PERIOD, 2) == pytest.approx(expected_mv, abs=1e-9)
+
+
+@pytest.mark.parametrize("centre, expected_mv", [
+    (2.0 - 0.01, 40.0),                          # the dip's bottom inside the last onset cycle
+    (2.0 + 0.01, 40.0 * 0.96),                   # past it, only its near flank counts
+    (2.0 + 0.26, 0.0),                           # wholly past it
+])
+def test_onset_drop_at_the_window_end(centre, expected_mv):
+    assert rectifier.onset_drop(dips((centre, 0.040)), PERIOD, 2) == pytest.approx(expected_mv, rel=1e-6, abs=1e-9)
+
+
+def test_onset_drop_of_a_rising_storage_is_zero():
+    assert rectifier.onset_drop(supply_waves(cycles=4), PERIOD, 2) == 0.0
+
+
+def test_onset_drop_past_the_data():
+    with pytest.raises(rectifier.RectifierError, match="past the data"):
+        rectifier.onset_drop(dips((0.5, 0.02)), PERIOD, 5)
+
+
+def test_onset_drop_of_garbled_waves():
+    data = dips((0.5, 0.02))
+    data["storage"] = data["storage"][:-1]
+    with pytest.raises(rectifier.RectifierError, match="points against"):
+        rectifier.onset_drop(data, PERIOD, 2)
+
+
+def test_post_counts_the_onset_drop_for_ac_only(tmp_path, capsys):
+    ac = run_folder(tmp_path, data=dips((0.5, 0.025)))
+    assert rectifier.main(["--post", "--run-dir", str(ac)]) == 0
+    assert printed(capsys.readouterr().out)["onset_drop_numpy_mv"] == pytest.approx(25.0, abs=1e-9)
+    (tmp_path / "burst").mkdir()
+    burst = run_folder(tmp_path / "burst", data=block_waves())
+    assert rectifier.main(["--post", "--bench", "burst", "--run-dir", str(burst)]) == 0
+    assert "onset_drop_numpy_mv" not in printed(capsys.readouterr().out)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ac: rectifier at 13.56 MHz and 3.8 V peak, 1 mA, 10 nF through the package, vout and vctl started at 0.80 of the peak} -700 -260 0 0 0.3 0.3 {}
+T {ac: rectifier at 13.56 MHz and 3.8 V peak, 1 mA, 10 nF through the package, vout, vctl and the storage started at 3.34 V, just under the steady state} -700 -260 0 0 0.3 0.3 {}
 C {rectifier.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l1 lab=ra}
 C {devices/lab_pin.sym} -80 -10 0 0 {name=l2 lab=vout}
@@ -65,8 +65,10 @@ C {devices/lab_pin.sym} -280 610 0 0 {name=l37 lab=ld}
 C {devices/lab_pin.sym} -280 670 0 0 {name=l38 lab=0}
 C {devices/code_shown.sym} -700 800 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
-.ic v(sp)=3.04 v(ld)=3.04 v(cs)=3.04 v(vout)=3.04 v(pv)=3.04 v(vctl)=3.04 v(pc)=3.04 v(pcs)=3.04 v(x1.vcf)=3.04
+* start just under the settled storage of the three corners, so that the settling rises and no part of it
+* reads as a fall at the RF onset; the filter node starts at vctl too, so that the operating point cannot
+* settle it elsewhere
+.ic v(sp)=3.34 v(ld)=3.34 v(cs)=3.34 v(vout)=3.34 v(pv)=3.34 v(vctl)=3.34 v(pc)=3.34 v(pcs)=3.34 v(x1.vcf)=3.34
 .control
 set num_threads=1
 save v(ra) v(rb) v(vout) v(node_gnd) v(vctl) v(sp) v(x1.gpa) v(x1.gpb) i(vma) i(vmb) i(vmc) i(vml) i(vms)
@@ -83,11 +85,15 @@ meas tran v_start find v(sp) at=1.4749262536873e-06
 let v_end = v(sp)[length(v(sp)) - 1]
 let p_stored = 0.5 * 10e-9 * (v_end * v_end - v_start * v_start) / 1.4749262536873e-06
 let pce_pct = 100 * (p_load + p_stored) / p_in
+* RF onset: the storage's largest fall below its start while the source appears, over the settling cycles
+let v_first = v(sp)[0]
+meas tran v_onset_min min v(sp) from=0 to=1.4749262536873e-06
+let onset_drop_mv = 1e3 * (v_first - v_onset_min)
 meas tran control_mean avg i(vmc) from=1.4749262536873e-06 to=2.9498525073746e-06
 let control_ua = 1e6 * control_mean
 * the window, for the post script
 let rf_period_ns = 1e9 / 13.56e6
 let settle_cycles = 20
 let measured_cycles = 20
-print pce_pct control_ua rf_period_ns settle_cycles measured_cycles
+print pce_pct control_ua onset_drop_mv rf_period_ns settle_cycles measured_cycles
 .endc"}

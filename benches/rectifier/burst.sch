@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {burst: rectifier at 13.56 MHz and 3.8 V peak, 10 nF through the package, vout and vctl started at 0.80 of the peak, 2 mA PRBS5 bursts at 10 Mb/s across the block's vout and gnd} -700 -260 0 0 0.3 0.3 {}
+T {burst: rectifier at 13.56 MHz and 3.8 V peak, 10 nF through the package, vout, vctl and the storage started at 3.34 V, just under the steady state, 2 mA PRBS5 bursts at 10 Mb/s across the block's vout and gnd} -700 -260 0 0 0.3 0.3 {}
 C {rectifier.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l1 lab=ra}
 C {devices/lab_pin.sym} -80 -10 0 0 {name=l2 lab=vout}
@@ -66,8 +66,9 @@ C {devices/lab_pin.sym} -560 790 0 0 {name=l37 lab=ld}
 C {devices/lab_pin.sym} -560 850 0 0 {name=l38 lab=node_gnd}
 C {devices/code_shown.sym} -700 980 0 0 {name=measure only_toplevel=false value="* the package's GHz mode rings step to step under trapezoidal integration
 .option method=gear
-* the filter node starts at vctl too, so that the operating point cannot settle it elsewhere
-.ic v(sp)=3.04 v(cs)=3.04 v(vout)=3.04 v(ld)=3.04 v(pv)=3.04 v(vctl)=3.04 v(pc)=3.04 v(pcs)=3.04 v(x1.vcf)=3.04
+* start just under the settled storage of the three corners, as in ac; the filter node starts at vctl too,
+* so that the operating point cannot settle it elsewhere
+.ic v(sp)=3.34 v(cs)=3.34 v(vout)=3.34 v(ld)=3.34 v(pv)=3.34 v(vctl)=3.34 v(pc)=3.34 v(pcs)=3.34 v(x1.vcf)=3.34
 .control
 set num_threads=1
 save v(ra) v(rb) v(vout) v(node_gnd) v(vctl) v(sp) v(x1.gpa) v(x1.gpb) v(x1.vcf) i(vma) i(vmb) i(vmc) i(vml) i(vms)

@@ -239,6 +239,18 @@ def figures(waves, period, start, cycles, bench="ac"):
     }
 
 
+def onset_drop(waves, period, cycles):
+    """Largest fall of the storage below its first value over the first `cycles` periods, in mV.
+
+    The source appears at the run's first point, so this is the storage's loss at the RF onset.
+    """
+    check_waves(waves)
+    time = waves["time"]
+    start, stop = window(time, period, time[0], cycles)
+    storage = clip(waves, start, stop)["storage"]
+    return 1e3 * (storage[0] - np.min(storage))
+
+
 def measure(path, period, start, cycles, bench="ac"):
     return figures(read_raw(path), period, start, cycles, bench)
 
@@ -272,12 +284,17 @@ def post(run_dir, bench="ac"):
     if ground_mv < MIN_GROUND_MV:
         raise RectifierError(f"the block's gnd moves by {ground_mv:.3g} mV only, so it bypasses the package; "
                              "is no_auto_gnd set?")
-    return {
+    reported = {
         "pce_numpy_pct": results["pce_pct"],
         "pce_difference_pct": printed_pce - results["pce_pct"],
         **{name: value for name, value in results.items() if name != "pce_pct"},
         "ground_mv": ground_mv,
     }
+
+    # second count of the deck's onset_drop_mv, over the settling cycles
+    if bench == "ac":
+        reported["onset_drop_numpy_mv"] = onset_drop(waves, period, settle)
+    return reported
 
 
 # COMMAND LINE

@@ -11,16 +11,16 @@ CELL = "rectifier"
 PORTS = [Pin("ra", "inout"), Pin("rb", "inout"), Pin("vout", "inout"), Pin("gnd", "inout"), Pin("vctl", "inout"),
          Pin("dis", "in")]
 TITLES = {
-    "ac": "rectifier at 13.56 MHz and 3.8 V peak, 1 mA, 10 nF through the package, vout and vctl from 0.80 "
-          "of the peak",
+    "ac": "rectifier at 13.56 MHz and 3.8 V peak, 1 mA, 10 nF through the package, vout, vctl and the storage "
+          "from 3.34 V, just under the steady state",
     "dc": "rectifier from vdd across the rails, polarity 1 or -1, 1 mA",
     "dcstart": "rectifier from vdd across the rails, polarity 1 or -1, vout and vctl from 0 V into 10 nF and 1 mA",
     "data": "rectifier in the data phase, dis high, storage held at vdd, rails floating at mid-level with crail each, "
             "a 50 mV ternary pattern at 10 Mb/s",
     "resume": "rectifier leaving the data phase, storage 10 nF at 3.0 V and 1 mA, rails driven to vdd, dis falls",
     "start": "rectifier from 0 V at 13.56 MHz and 3.8 V peak into 10 nF through the package, no load",
-    "burst": "rectifier at 13.56 MHz and 3.8 V peak, 10 nF through the package, vout and vctl from 0.80 of the "
-             "peak, 2 mA PRBS5 bursts at 10 Mb/s across the block's vout and gnd",
+    "burst": "rectifier at 13.56 MHz and 3.8 V peak, 10 nF through the package, vout, vctl and the storage from "
+             "3.34 V, just under the steady state, 2 mA PRBS5 bursts at 10 Mb/s across the block's vout and gnd",
 }
 COMMAND = "python3 -m irilay.measure.rectifier_decks"
 ORIGIN = "irilay.measure.rectifier_decks"

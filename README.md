@@ -11,7 +11,7 @@ make          # draw every layout, netlist and bench deck, then run signoff on e
 make test     # the same build, one CACE parameter, the unit tests, and the same sign-off
 ```
 
-Both first make their own Python environment in `.venv` (the project with its test and characterisation extras, CACE among them) when it is missing or older than `pyproject.toml`, and run every Python step in it, so they need nothing installed by hand beyond the tools below. `make env` makes that environment alone. `make cace` runs the CACE parameter on its own and prints its report, which names the CACE version and the run.
+Both first make their own Python environment in `.venv` (the project with its test and characterisation extras, CACE among them) when it is missing or older than `pyproject.toml`, and run every Python step in it, so they need nothing installed by hand beyond the tools below. `make env` makes that environment alone. It is made from Python 3.11 with tkinter, which CACE imports: the first `python3.11`, `python3.12` or `python3` on PATH that is 3.11 or newer and has tkinter, or the one named by `BASE_PYTHON=PATH`. Debian's own `python3.11` has no tkinter, so a Python built with Tk is needed there, and `make env` stops with a message, before it makes anything, when it finds none. CI uses Python 3.11.7. `make cace` runs the CACE parameter on its own and prints its report, which names the CACE version and the run.
 
 `.ci/run` checks the tools and Debian packages, runs `make test`, then prints `signoff/pending`.
 
@@ -24,7 +24,7 @@ Both first make their own Python environment in `.venv` (the project with its te
 | xschem 3.4 | symbols, schematics and their netlists |
 | ngspice 45 | benches |
 | netgen, KLayout | used by `signoff` |
-| Python 3.11 with numpy, spicelib, klayout, pytest | the library, the guard-ring check and the tests |
+| Python 3.11 with tkinter, and numpy, spicelib, klayout, pytest | the library, the guard-ring check and the tests |
 | CACE 2.13 | characterisation datasheets in `cace/` (installed by `make test`) |
 
 The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign-off and nothing here repeats its checks. The last line of its run is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.

@@ -31,11 +31,13 @@ Every current is read at a pin of the block or at a bench element, never inside 
 |---|---|---|---|
 | Source | 3.8 V peak at 13.56 MHz | `polarity` times `vdd` (3.3 V), up from 0 V in 1 ns | the same |
 | Storage | 10 nF | none | 10 nF |
-| Start of `vout` and `vctl` | 3.04 V (0.80 of the peak), by `.ic` | 3.25 V, by `.ic` | 0 V, by `.ic` |
-| Length | 20 RF cycles to settle, 20 measured | 10 RF cycles to settle, 4 measured | until the storage passes 3 V, at most 40 us |
+| Start of `vout`, `vctl` and the storage | 3.34 V, by `.ic` | 3.25 V, by `.ic` | 0 V, by `.ic` |
+| Length | 20 RF cycles of onset, 20 measured | 10 RF cycles to settle, 4 measured | until the storage passes 3 V, at most 40 us |
 | Maximum step | 100 ps | 200 ps | 1 ns |
 
-Every bench uses gear integration, because the package's GHz mode rings from step to step under trapezoidal integration. The `ac` bench starts below the 0.82 row, so the window's mean output can pass it only if the switches deliver charge.
+Every bench uses gear integration, because the package's GHz mode rings from step to step under trapezoidal integration.
+
+The source appears at full amplitude at time 0, over a storage that is already charged. The `ac` and `burst` benches start `vout`, `vctl`, the filter node and the storage at 3.34 V, just under the storage that the drawn block settles to at its lowest corner. Three 80-cycle runs of the `ac` deck on the extracted block (rectifier note, Steady state and RF onset) put the settled storage at 3.377, 3.414 and 3.342 V at tt, ss_cold and ff_hot. A start under the steady state makes the settling a rise, so no part of it reads as a fall at the onset. The first 20 cycles are the RF onset, where `onset_drop_mv` is read, and the figures of the AC rows are read over the next 20 (43 in `burst`). The rows `settled` and `settled_burst` hold `drift_pct` within 1 % either way, so the window is a steady state at the load, and a rectifier that delivers too little fails them too. When the comparators change, the start is taken again from a settled run of the new block.
 
 The DC benches raise the source from 0 V rather than starting with the rails at 3.3 V. With the rails at 3.3 V at the operating point, three of twelve runs on the stand-in block (below) converged to a state that no circuit can reach: the comparators' filtered supply (`x1.vcf`) at 19 V (`dc`, ss_cold, polarity -1), 32 V (`dcstart`, tt, polarity -1) and -3.0 V (`dcstart`, ff_hot, polarity 1). Those runs read 2.7 % efficiency, never crossed 3 V, and crossed in 0.23 us, against 97.2 to 97.9 % and 1.5 to 1.7 us for the others.
 
@@ -46,6 +48,8 @@ The DC benches raise the source from 0 V rather than starting with the rails at 
 | `vout_ratio` | `ac` | post script | mean of `vout` less the block's ground over the source's peak |
 | `reverse_pct` | `ac` | post script | reverse charge over forward charge, both rails, as in the sizing study's benches |
 | `drift_pct` | `ac` | post script | change of the storage voltage over the window, relative to mean `vout` |
+| `onset_drop_mv` | `ac` | `.meas` | largest fall of the storage below its start over the first 20 cycles |
+| `onset_drop_numpy_mv` | `ac` | post script | the same fall counted again from the raw file |
 | `efficiency_pct` | `dc` | `.meas` | load power over input power |
 | `control_ua` | `dc` | `.meas` | mean current into the block at the high rail pin, less the mean load current |
 | `vctl_ua` | `dc` | `.meas` | mean current into the `vctl` pin |
@@ -74,7 +78,7 @@ The pattern is 3.1 us long, which is 42.04 RF cycles, so the window takes the fe
 
 ## Post script
 
-`python3 -m irilay.measure.rectifier --post` runs after each `ac` run. It reads the window from the deck's printed `rf_period_ns`, `settle_cycles` and `measured_cycles`, and `pce_pct`, in `$SIGNOFF_DIR/run.log`, and the waveforms from `$SIGNOFF_DIR/run.raw` (or `--run-dir DIR`). It prints `pce_numpy_pct`, `pce_difference_pct` (`pce_pct` less `pce_numpy_pct`), `vout_ratio`, `reverse_pct`, `drift_pct`, the charges per cycle, the powers, `vout_v`, `vpeak_v` and `ground_mv`.
+`python3 -m irilay.measure.rectifier --post` runs after each `ac` run. It reads the window from the deck's printed `rf_period_ns`, `settle_cycles` and `measured_cycles`, and `pce_pct`, in `$SIGNOFF_DIR/run.log`, and the waveforms from `$SIGNOFF_DIR/run.raw` (or `--run-dir DIR`). It prints `pce_numpy_pct`, `pce_difference_pct` (`pce_pct` less `pce_numpy_pct`), `vout_ratio`, `reverse_pct`, `drift_pct`, the charges per cycle, the powers, `vout_v`, `vpeak_v`, `ground_mv` and, for `ac`, `onset_drop_numpy_mv` over the settling cycles from the run's first point.
 
 The `burst` bench runs it with `--bench burst`, which takes the load's power at the block's pins rather than at the storage.
 
@@ -82,7 +86,7 @@ It exits with status 1 and a message on a missing run folder, a missing or garbl
 
 ## Step and length
 
-The runs below were made with `signoff sim` on 2026-12-21, on a stand-in for the block (`python3 -m irilay.sizing.schematic --cmp cmp_adc --wp 280 --wn 130` with the study's `cmp_adc.spice` and `bias.spice`), at tt and from commit ff53bf0 with these benches.
+The runs below were made with `signoff sim` on 2026-12-21, on a stand-in for the block (`python3 -m irilay.sizing.schematic --cmp cmp_adc --wp 280 --wn 130` with the study's `cmp_adc.spice` and `bias.spice`), at tt and from commit ff53bf0 with these benches as they were then, with `ac` started at 0.80 of the peak.
 
 - `ac`, one 80-cycle run at each maximum step, `pce_pct` over the bench's window (cycles 20 to 40): 85.015 % at 50 ps, 85.010 % at 100 ps and 85.002 % at 200 ps. The run at 200 ps took 137 s against 147 s at 100 ps, because the switching edges set the step, so the bench keeps 100 ps.
 - `ac`, the same 100 ps run over later windows: `pce_numpy_pct` 85.09, 85.25 and 85.04 % and `vout_ratio` 0.877, 0.895 and 0.902 over cycles 20 to 40, 40 to 60 and 60 to 80. Over cycles 0 to 10 the comparators are still adapting (31 % reverse charge), and over 10 to 20 they read 0.81 %.
