@@ -185,12 +185,18 @@ each.
        window's mean, about 2.2 us in, gives a ratio of about 0.84. A
        rectifier whose steady ratio is 0.78 would pass, and so could the
        quarter-width fault.
-     - The ``ac`` bench starts ``vout`` and ``vctl`` at 0.80 of the peak,
-       below the row, so only real charging lifts the mean above 0.82.
-     - The ``ac`` bench as built, which reads 0.871 to 0.885 at the three
-       corners, and a study run at tt with both PMOS gates tied to ``vout``,
-       which reads 0.742. The quarter-width fault now fails the row at tt and
-       ff_hot (0.815 and 0.812). Figures in the rectifier's design note.
+     - The ``ac`` bench started ``vout`` and ``vctl`` at 0.80 of the peak,
+       below the row, so only real charging lifted the mean above 0.82.
+       Since the fifth review (finding 17) it starts just under the steady
+       state, and the row ``settled`` fails a rectifier that delivers too
+       little.
+     - From the old start, the ``ac`` bench read 0.871 to 0.885 at the three
+       corners, and a study run at tt with both PMOS gates tied to ``vout``
+       read 0.742. From the new start at 3.34 V the same study run on the
+       schematic drifts -4.98 % against the 1 % of ``settled`` (commit
+       580f3a2), and the quarter-width fault fails ``vout_ratio`` at every
+       corner after extraction (0.811 / 0.813 / 0.818). Figures in the
+       rectifier's design note.
    * - 11
      - The reset's droop bench never crosses its threshold.
      - high

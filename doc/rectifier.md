@@ -55,7 +55,7 @@ Before the top cell was drawn, `signoff run signoff/rectifier.toml` held each ro
 | `resume`, polarity 1 / -1 | <= 30 mV | 6.21 / 6.21 mV | 6.87 / 6.87 mV | 5.59 / 5.60 mV |
 | `cold_start` (stretch, tt only) | <= 20 us | 2.12 us | | |
 
-The row `control_current_rf`, added later, reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot on the schematic of commit beaaa40 (`signoff sim` of `ac` at each corner), against its 40 uA limit (Control current while rectifying, below). `reverse_charge_mismatch` read 0 to 0.014 % over its five samples at tt. The `ac` window starts at 0.80 of the peak and the storage is still charging through it, so `vout_ratio` is the mean of a rising output and reads below the settled 0.905 of the sizing study.
+The row `control_current_rf`, added later, reads 34.07 / 31.36 / 38.41 uA at tt / ss_cold / ff_hot on the schematic of commit beaaa40 (`signoff sim` of `ac` at each corner), against its 40 uA limit (Control current while rectifying, below). `reverse_charge_mismatch` read 0 to 0.014 % over its five samples at tt. The `ac` window then started at 0.80 of the peak and the storage was still charging through it, so `vout_ratio` was the mean of a rising output and read below the settled 0.905 of the sizing study (Steady state and RF onset, below).
 
 With the study's comparator (runs at 682a273 and d87f811, 2026-12-21 and 22) the same rows read PCE 84.05 to 85.96 %, `vout_ratio` 0.871 to 0.885, control current 9.77 to 14.02 uA, `dc_start` 1.47 to 1.61 us, `resume` 5.38 to 6.25 mV and `cold_start` 2.34 us. Moving the PMOS bodies to `vctl` alone (run at da1c4b2) read PCE 84.43 to 86.35 %, `dc_start` 1.21 to 1.36 us and `cold_start` 2.12 us, so the faster start came with the bodies. A likely path is the input device's source junction, through which the rail now also charges `vctl`, but no study run has shown it.
 
@@ -144,7 +144,7 @@ The stretch row is missed by a factor of 2.3. The two comparators and the eighte
 | `resume`, worst polarity | <= 30 mV | 6.20 / 9.16 mV | 6.86 / 10.50 mV | 5.58 / 8.03 mV |
 | `cold_start` (stretch, tt only) | <= 20 us | 2.118 / 2.159 us | | |
 
-Every binding row is met after extraction at the three corners except `control_current_rf`, which stands in `signoff/pending` with these figures. Its cause is the drawn comparator's own `vctl` current, 53.9 / 49.4 / 61.2 uA on its own bench against 16.5 / 14.8 / 18.6 uA on its schematic (Control current while rectifying, below): the top cell's own wiring adds little, since the study with only the comparators and the bias extracted inside the schematic top cell (tree of commit beaaa40) read 92.1 / 85.8 / 101.6 uA, and PCE 79.93 / 81.36 / 78.29 % and `vout_ratio` 0.836 / 0.845 / 0.830 against 79.60 / 80.92 / 77.94 % and 0.836 / 0.841 / 0.830 here. The same current is most of the drop in PCE: about 60 uA more from `vctl` at about 3.3 V is about 0.2 mW of the 7 mW drawn at the input, and the drawn comparator turns its switch on about 2 ns later. `vout_ratio` is the mean of a storage that is still charging across the window (drift 6.1 to 8.6 % after extraction, 3.4 to 3.9 % on the schematic), and it holds the smallest margin, 0.010 at ff_hot.
+Every binding row is met after extraction at the three corners except `control_current_rf`, which stands in `signoff/pending` with these figures. Its cause is the drawn comparator's own `vctl` current, 53.9 / 49.4 / 61.2 uA on its own bench against 16.5 / 14.8 / 18.6 uA on its schematic (Control current while rectifying, below): the top cell's own wiring adds little, since the study with only the comparators and the bias extracted inside the schematic top cell (tree of commit beaaa40) read 92.1 / 85.8 / 101.6 uA, and PCE 79.93 / 81.36 / 78.29 % and `vout_ratio` 0.836 / 0.845 / 0.830 against 79.60 / 80.92 / 77.94 % and 0.836 / 0.841 / 0.830 here. The same current is most of the drop in PCE: about 60 uA more from `vctl` at about 3.3 V is about 0.2 mW of the 7 mW drawn at the input, and the drawn comparator turns its switch on about 2 ns later. `vout_ratio` is the mean of a storage that is still charging across the window (drift 6.1 to 8.6 % after extraction, 3.4 to 3.9 % on the schematic), and it holds the smallest margin, 0.010 at ff_hot. The `ac` and `burst` figures of this table were read with the benches started at 0.80 of the peak. The benches now start just under the steady state, which the drawn block does not meet in its window, and the figures that replace them are in Steady state and RF onset, below.
 
 The `dc` bench's control current reads lower after extraction, by 0.1 to 0.9 uA. The extracted `data` bench reads a leakage of -1.3 to -1.5 pA at ss_cold, which is current into the storage at the level of the solver's tolerance, and 0.14 nA and 8.5 nA at tt and ff_hot as on the schematic; signoff judged the row met. The `resume` drop is 2.5 to 3.6 mV larger after extraction, and 10.5 mV at worst against 30 mV.
 
@@ -159,6 +159,55 @@ The `dc` and `ac` benches were also run on the extracted block at the three cros
 At ff, 85 C with res and cap high the extracted block misses `vout_ratio` (0.817 against 0.82; the schematic read 0.873 there), with the storage still rising by 8.1 % over the window. This crossing is no locked corner, so `signoff run` does not see it; the miss is listed in `signoff/pending` (`irilay:crossings:rectifier`). Its cause is the drawn comparator: wiring capacitance is high at this crossing, the comparator turns its switch on later and draws more from `vctl`, and less charge reaches the storage in each cycle. Mending it is the comparator's work (the turn-on and control-current rows below).
 
 Planted faults in the same run: `high_side_quarter_vout_ratio` caught (0.780 to 0.783 against 0.82), `bias_mirror_tenth` caught (reverse charge 100.7 to 103.0 %), `ring_deleted` caught by the ring check, and `high_side_quarter_pce` not caught: PCE 73.3 / 74.7 / 72.1 % at tt / ss_cold / ff_hot after extraction, against 70 %. The quarter-width switch leaves the extracted rectifier about 6 points under its full width, closer to the row than on the schematic, but not past it; the switch is not widened to catch it, and the fault stays in `signoff/pending`.
+
+### Steady state and RF onset
+
+The specification's AC rows hold at 1 mA in steady state, so the `ac` and `burst` benches start `vout`, `vctl`, the filter node and the storage at 3.34 V and the source appears at full amplitude at time 0. The first 20 cycles are the RF onset, which happens whenever the patch field appears over a storage charged at DC, and the next 20 are the window of the AC rows. The row `settled` holds the storage's drift over that window within 1 % either way, `settled_burst` does the same for the `burst` window, and `rf_onset` holds the storage's largest fall below its start over the onset to 30 mV.
+
+The start comes from 80-cycle runs of the `ac` deck on the extracted block, started at 3.33 V on the tree of commit 7491381 and at 3.34 V on the tree of commit 580f3a2 (`signoff sim` on a study configuration whose `ac` deck is the bench's with only its `tran` line lengthened, 2026-12-23). The storage over cycles 40, 60 and 80 approaches its final value geometrically (steps shrinking by 0.31 to 0.38 each 20 cycles), and the fit gives 3.377 / 3.414 / 3.342 V at tt / ss_cold / ff_hot, the same from both starts within 1 mV. The start lies just under the lowest of them, so the settling is a rise everywhere and none of it reads as a fall at the onset.
+
+On the drawn block the onset dominates. The comparators' loops start untrained, both switches conduct backwards for the first cycles, and the storage reaches its lowest point at cycle 5 to 6, well below the start. It is still recovering through the window, so the AC figures there are not yet those of the operating point.
+
+| Figure, after extraction | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `onset_drop_mv` (limit 30) | 572.0 | 660.2 | 477.6 |
+| lowest storage (V), and its cycle | 2.768, 6.2 | 2.680, 6.2 | 2.862, 5.2 |
+| `drift_pct` over the `ac` window (limit 1) | 5.51 | 7.10 | 4.52 |
+| `drift_pct` over the `burst` window (limit 1) | 7.30 | 9.09 | 6.13 |
+| settled storage, fitted (V) | 3.377 | 3.414 | 3.342 |
+
+The `ac` figures in the bench's window (cycles 20 to 40, from 3.34 V), beside those of the old charging window that they replace (from 3.04 V, commit 8b2a91a) and those over cycles 60 to 80 of the 80-cycle run from 3.34 V:
+
+| Row | Limit | tt: old / window / settled | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `pce` (`.meas`) | >= 70 % | 79.60 / 79.75 / 77.45 % | 80.92 / 81.22 / 79.13 % | 77.94 / 78.22 / 75.38 % |
+| `pce_numpy` | >= 70 % | 79.65 / 79.81 / 77.45 % | 80.99 / 81.29 / 79.13 % | 77.97 / 78.26 / 75.38 % |
+| `vout_ratio` | >= 0.82 | 0.836 / 0.846 / 0.883 | 0.841 / 0.850 / 0.894 | 0.830 / 0.843 / 0.875 |
+| `control_current_rf` | <= 40 uA | 91.9 / 93.3 / 98.5 uA | 85.2 / 86.3 / 91.7 uA | 101.7 / 103.5 / 108.8 uA |
+| drift, window / settled | -1 to 1 % | 5.51 / 0.64 % | 7.10 / 0.60 % | 4.52 / 0.56 % |
+
+From the old start the drift over the window was 6.1 to 8.6 % at the three corners. The settled column is figured by the post script's own functions on the 80-cycle raw file (numpy PCE, `vout_ratio` and drift), and the `vctl` pin's mean from the same file, so its PCE is the numpy figure in both rows. At tt the 80-cycle run's cycles 20 to 40 read PCE 79.81 %, `vout_ratio` 0.8457 and 93.28 uA, the bench's own figures to the digits printed, so the bench's window is the same run cut shorter. The settled figures agree with the review's 77.4 %, 0.883 and 98.5 uA at 7491381. Settled, PCE is 2.2 to 2.9 points lower and the control current 5.2 to 5.4 uA higher than in the window: the storage sits 0.12 to 0.17 V higher, the block delivers 1 mA in place of the window's rising charge, and the comparators draw their switched charge from a higher `vctl`. `vout_ratio` rises to 0.875 to 0.894. Every other row of the block is met from the new start (run below), and `settled`, `settled_burst` and `rf_onset` stand in `signoff/pending` with these figures until the comparator is chosen again under the charge budget, with a loop that starts at its early end.
+
+The onset drop is counted twice in every run, by the deck's `.meas` (`onset_drop_mv`) and by the post script from the raw file (`onset_drop_numpy_mv`). They read 572.016 / 660.196 / 477.606 mV alike at the three corners, and 156.167 against 156.174 mV in the study run with the gates held off (below).
+
+On the schematic, from the same start (`signoff sim --schematic` of `ac` and `burst` at the three corners on the tree of commit 580f3a2), the onset drop is 92.7 / 133.7 / 72.6 mV and the drift 1.84 / 2.38 / 1.52 % in `ac` and 2.65 / 3.24 / 2.30 % in `burst`, so the schematic misses the three rows too. Its PCE is 84.97 / 86.20 / 83.88 %, `vout_ratio` 0.898 / 0.903 / 0.894 and `control_current_rf` 34.8 / 31.7 / 39.3 uA. Its storage settles higher than the drawn block's (its window's mean `vout` is 3.41 V at tt against 3.21 V), so part of its drift is the rise from a start chosen for the drawn block. A new comparator takes its start again from a settled run of its own block.
+
+#### A rectifier that delivers nothing
+
+With both PMOS gates tied to `vout` in a copy of the schematic netlist, so that only the body diodes can conduct (a study configuration, `ac` at tt with `--schematic`, tree of commit 580f3a2), the storage drifts -4.98 % over the window from 3.34 V and `vout_ratio` reads 0.8175. The row `settled` fails it. The deck's `.meas` reads a PCE of -567 %, because the storage gives up more energy than the rails deliver, and the post script refuses a PCE that is not positive, so in sign-off this run gives no figure and every `ac` row fails as not measured; the figures above come from the post script's own functions on the run's raw file.
+
+#### Faults on the new start
+
+`signoff run signoff/rectifier.toml -j 8` on the tree of commit 580f3a2 (2026-12-23, eight cores, SIGNOFF FAIL only because the new rows were not yet listed; drc, lvs and pex passed on all three cells):
+
+| Fault | Row | tt | ss_cold | ff_hot | Caught |
+|---|---|---|---|---|---|
+| `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.811 | 0.813 | 0.818 | yes, at every corner |
+| `high_side_quarter_pce` | `pce` >= 70 % | 72.99 % | 75.13 % | 70.92 % | no |
+| `bias_mirror_tenth` | `reverse_charge` <= 2 % | 101.8 % | 103.0 % | 100.7 % | yes, at every corner |
+| `ring_deleted` | ring check | | | | yes (`FAIL sw_n_pair_w130_fw13_l0p5`) |
+
+The quarter-width switch now fails `vout_ratio` at every corner where it failed at two from the old start: its onset drop is smaller (273 / 309 / 224 mV) and its window lies nearer its own settled level (drift 0.25 / 1.17 / -0.53 %). Its PCE stays above 70 % at every corner, 0.9 points at ff_hot, so `high_side_quarter_pce` stays a listed miss, and the switch is not narrowed or widened to catch it. Under `bias_mirror_tenth` the storage falls within the onset to about 2.2 V (`vout_ratio` 0.57 to 0.60) and then drifts by less than 1 % (-0.69 / -0.43 / -0.86 %), so `settled` alone would not catch that fault; `reverse_charge` does.
 
 ### Wire resistance
 
@@ -441,7 +490,7 @@ The `burst` bench runs the `ac` conditions with the 1 mA load replaced by 2 mA f
 | current into `vctl` (uA) | 23.4 | 22.0 | 25.9 |
 | run time on one core (s) | 136 | 139 | 139 |
 
-The figures are from `signoff sim signoff/rectifier.toml burst --corner CORNER --schematic --samples 0 -j 1`, run on 2026-12-22 at commit d87f811, two runs at a time. As in the `ac` bench, the storage is still rising from its start at 0.80 of the peak (4.6 to 4.9 % over the window). A copy of the deck with a 50 ps maximum step, run the same way at tt on 2026-12-22 from the tree that became d87f811, read 0 % reverse charge and 84.86 % PCE by both measures in 219 s, so the bench keeps 100 ps.
+The figures are from `signoff sim signoff/rectifier.toml burst --corner CORNER --schematic --samples 0 -j 1`, run on 2026-12-22 at commit d87f811, two runs at a time. As in the `ac` bench of that day, the storage was still rising from its start at 0.80 of the peak (4.6 to 4.9 % over the window); the bench now starts at 3.34 V (Steady state and RF onset, above). A copy of the deck with a 50 ps maximum step, run the same way at tt on 2026-12-22 from the tree that became d87f811, read 0 % reverse charge and 84.86 % PCE by both measures in 219 s, so the bench keeps 100 ps.
 
 ### Ring around a load edge
 
