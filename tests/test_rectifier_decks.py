@@ -49,6 +49,8 @@ def test_start_of_each_bench():
         start = initial((decks.BENCH_DIR / f"{bench}.sp").read_text())
         assert set(start.values()) == {SETTLED_START_V}
         assert {"sp", "cs", "vout", "pv", "vctl", "pc", "pcs", "x1.vcf"} <= set(start)
+    start = initial((decks.BENCH_DIR / "dcstart.sp").read_text())
+    assert start["vout"] == 0 and start["vctl"] == 0 and start["cs"] == 0
 
 
 def test_ac_reads_the_onset_over_the_settling_cycles():
@@ -58,8 +60,6 @@ def test_ac_reads_the_onset_over_the_settling_cycles():
     assert window and float(window[1]) == pytest.approx(settle * RF_PERIOD, rel=1e-12)
     assert "let v_first = v(sp)[0]" in text.splitlines()
     assert re.search(r"^print .*\bonset_drop_mv\b", text, re.M)
-    start = initial((decks.BENCH_DIR / "dcstart.sp").read_text())
-    assert start["vout"] == 0 and start["vctl"] == 0 and start["cs"] == 0
 
 
 def test_symbol_with_the_interface_gives_the_same_deck(tmp_path, monkeypatch):
