@@ -28,6 +28,7 @@ layouts: env
 decks: env
 	$(PYTHON) -m irilay.measure.ron --decks sw_n_w200_fw20_l0p5 sw_p_w300_fw25_l0p5
 	$(PYTHON) -m irilay.measure.rectifier_decks
+	$(PYTHON) -m irilay.measure.comparator --decks --candidate cmp_edge --out benches/rectifier
 	$(PYTHON) -m irilay.measure.por_decks
 
 # COMMITTED VIEWS refreshed from the build
@@ -44,11 +45,20 @@ rings: env
 	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds $(BUILD)/gds/rectifier.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
 # RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs;
-# the reset's threshold budget from its device table
-sizing: env
+# the comparator's charge budget, the wiring fit to the first comparator's extraction, and the comparator
+# chosen from the candidates' recorded runs; the reset's threshold budget from its device table
+sizing: env $(BUILD)/gds/cmp_adc.gds
 	$(PYTHON) -m irilay.sizing.rectifier
 	$(PYTHON) -m irilay.sizing.check
+	$(PYTHON) -m irilay.sizing.budget
+	$(SIGNOFF) extract signoff/rectifier.toml cmp_adc --out $(BUILD)/wiring/extract --to $(BUILD)/wiring/extracted
+	$(PYTHON) -m irilay.sizing.wiring --net ramp --net below
+	$(PYTHON) -m irilay.sizing.choice
 	$(PYTHON) -m irilay.sizing.por
+
+# the first comparator's drawing, which the wiring fit reads, unless the layouts are built already
+$(BUILD)/gds/cmp_adc.gds: | env
+	$(PYTHON) -m irilay.build --out $(BUILD)
 
 signoff: layouts
 	@for config in $(CONFIGS); do \

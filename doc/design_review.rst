@@ -414,9 +414,14 @@ and run for 80 cycles, measured over the last 20.
        the switch gate, the schematic generator refuses any other device on
        it, and the driver's whole current is booked as switching loss. The
        comparator bench prints the ``vdrv`` charge beside the gate charge.
-     - Not built yet. The comparator chosen again under the charge budget
-       brings the generator's refusal with its test, and the bench's
-       ``vdrv`` and gate charges at the three corners.
+     - ``irilay/blocks/driven.py`` refuses any device on ``vdrv`` outside
+       the chain, and any device that drives a net inside it, when a
+       candidate is built; ``tests/test_driven.py`` plants a logic stage, a
+       capacitor and a moved comparator stage on ``vdrv``, each refused.
+       The candidates' own ``cmp_ac`` bench prints the ``vdrv`` charge
+       beside the gate charge at the three corners (``cmp_edge``: 2.01 /
+       1.91 / 2.11 pC a cycle from ``vdrv``), recorded by the sizing study
+       on 2026-12-23 (sizing note, section "Comparator chosen again").
    * - 20
      - The branch bound could read low at ff_hot.
      - medium
@@ -428,8 +433,14 @@ and run for 80 cycles, measured over the last 20.
        and block branches are compared at the three corners, and the largest
        shortfall D is taken off the tightened ``control_current_rf`` limit
        with 2B.
-     - Not built yet. The comparator chosen again under the charge budget
-       brings the comparison table at three corners and the tightened limit.
+     - The chosen comparator's bench, biased from the block's bias cell,
+       against the same branches split in the block at schematic level:
+       4.81 / 4.07 / 5.80 uA against 4.84 / 4.15 / 5.81 uA at tt /
+       ss_cold / ff_hot, so D = 0.08 uA. With B = 7.5 uA the configuration
+       holds the ``vctl`` pin to 24.8 uA (``control_current_rf_pin``) and
+       the bench to B (``cmp_branch``); sizing note, section "Branch bound
+       and the tightened limit". Both rows stay pending until the chosen
+       comparator is drawn into the top cell.
    * - 21
      - The switched-net screen was set at the design point.
      - low
@@ -439,8 +450,12 @@ and run for 80 cycles, measured over the last 20.
        refused.
      - Twenty switched nets are the design target and about 35 the limit,
        both at 3.5 V.
-     - Not built yet. The comparator chosen again under the charge budget
-       holds each candidate's switched-charge sum against the budget.
+     - ``python3 -m irilay.sizing.budget`` prints the design point
+       (0.169 pF, about 19 nets) and the limit (0.314 pF, about 35 nets).
+       ``python3 -m irilay.sizing.candidates switched`` held each candidate
+       against it at tt on 2026-12-23: ``cmp_cgb`` 5.64 uA, ``cmp_edge``
+       15.04 uA (6.80 uA switched from ``vctl``, within the limit; 8.24 uA
+       static, twice the 4 uA planned, a listed miss).
    * - 22
      - The comparator bench had no CI budget line.
      - low

@@ -383,6 +383,12 @@ def test_committed_deck_is_the_generated_one(bench):
     assert committed == comparator.deck(bench), f"run {comparator.COMMAND} --decks"
 
 
+@pytest.mark.parametrize("bench", sorted(comparator.FIGURES))
+def test_the_chosen_candidate_decks_are_the_generated_ones(bench):
+    committed = (comparator.BENCHES / comparator.deck_name(bench, "cmp_edge")).read_text()
+    assert committed == comparator.deck(bench, "cmp_edge"), "run make decks"
+
+
 def test_unknown_bench_fails():
     with pytest.raises(ComparatorError, match="unknown bench"):
         comparator.deck("tran")
@@ -501,3 +507,48 @@ def test_gate_level_from_the_study_table():
 def test_gate_level_of_an_unknown_corner_fails():
     with pytest.raises(ComparatorError, match="nocorner"):
         comparator.gate_level("nocorner", VDD)
+
+
+# SIZING CANDIDATES
+
+def candidate_wave(cycles=20, step=10e-12):
+    t = np.arange(0, cycles * PERIOD + step / 2, step)
+    phase = (t % PERIOD) / PERIOD
+    # 1 mA into the gate for 1 ns of each cycle as it rises, back out for 1 ns as it falls
+    gate = np.where(phase < 1e-9 / PERIOD, 1e-3, np.where((phase > 0.5) & (phase < 0.5 + 1e-9 / PERIOD), -1e-3, 0.0))
+    return {"t": t, "i_vout": np.full_like(t, -2e-6), "i_rail": np.full_like(t, 1e-6),
+            "i_vdrv": np.full_like(t, -2e-12 * FREQUENCY), "i_gate": gate}, t[0], t[-1]
+
+
+def test_a_candidate_reads_its_branches_and_its_driver_charge_beside_the_gate():
+    wave, start, stop = candidate_wave()
+    figures = comparator.candidate_figures(wave, start, stop)
+    assert figures["branch_ua"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["vdrv_pc"] == pytest.approx(2.0, rel=1e-6)
+    # the gate's charge is what flows in, not the net of in and out
+    assert figures["gate_pc"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_a_candidate_wave_without_the_driver_current_is_refused():
+    wave, start, stop = candidate_wave()
+    del wave["i_vdrv"]
+    with pytest.raises(ComparatorError, match="no i_vdrv"):
+        comparator.candidate_figures(wave, start, stop)
+
+
+def test_a_candidate_window_outside_the_run_is_refused():
+    wave, start, stop = candidate_wave()
+    with pytest.raises(ComparatorError, match="outside the run"):
+        comparator.candidate_figures(wave, start, stop + PERIOD)
+
+
+def test_a_candidate_wave_with_the_first_comparator_columns_is_refused(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.ones((4, 2 * len(comparator.COLUMNS))))
+    with pytest.raises(ComparatorError, match="does not hold the columns"):
+        comparator.read_wave(path, comparator.CANDIDATE_COLUMNS)
+
+
+def test_a_candidate_deck_is_named_after_its_cell():
+    assert comparator.deck_name("ac", "cmp_x") == "cmp_x_ac.sp"
+    assert comparator.deck_name("dc") == "cmp_dc.sp"

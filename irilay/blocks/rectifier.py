@@ -44,14 +44,15 @@ class Rectifier(Block):
              ("dis", "in"))
 
     def __init__(self, high_side_w=None, low_side_w=None, high_side_fingers=None, low_side_fingers=None,
-                 length=None, kit="sky130A"):
+                 length=None, comparator=None, kit="sky130A"):
         super().__init__(kit)
         self.high_side_w = HIGH_SIDE_W_UM if high_side_w is None else high_side_w
         self.low_side_w = LOW_SIDE_W_UM if low_side_w is None else low_side_w
         self.high_side_fingers = HIGH_SIDE_FINGERS if high_side_fingers is None else high_side_fingers
         self.low_side_fingers = LOW_SIDE_FINGERS if low_side_fingers is None else low_side_fingers
         self.length = LENGTH_UM if length is None else length
-        self.comparator = CmpAdc(kit=kit)
+        # the first comparator unless the sizing study puts another in; a driver supply vdrv is joined to vout
+        self.comparator = CmpAdc(kit=kit) if comparator is None else comparator
         self.bias = RectifierBias(kit=kit)
         self.ready_units = READY_UNITS
         self.filter_units = FILTER_UNITS
@@ -72,6 +73,12 @@ class Rectifier(Block):
     def subblocks(self):
         return [self.comparator, self.bias]
 
+    def comparator_nets(self, rail, gate):
+        nets = {"rail": rail, "vout": "vout", "gp": gate, "vctl": "vcf", "gnd": "gnd", "nbias": "nbias"}
+        if "vdrv" in self.comparator.port_names():
+            nets["vdrv"] = "vout"
+        return nets
+
     def draw(self, kit):
         devices = [
             # LOW SIDE, cross-coupled
@@ -83,10 +90,8 @@ class Rectifier(Block):
             switch("MPB", "p", "rb", "gpb", "vout", "vout", self.high_side_w, self.high_side_fingers, self.length,
                    kit),
             # COMPARATORS from the filtered vctl
-            instance("XCA", self.comparator,
-                     {"rail": "ra", "vout": "vout", "gp": "gpa", "vctl": "vcf", "gnd": "gnd", "nbias": "nbias"}),
-            instance("XCB", self.comparator,
-                     {"rail": "rb", "vout": "vout", "gp": "gpb", "vctl": "vcf", "gnd": "gnd", "nbias": "nbias"}),
+            instance("XCA", self.comparator, self.comparator_nets("ra", "gpa")),
+            instance("XCB", self.comparator, self.comparator_nets("rb", "gpb")),
             instance("XBIAS", self.bias, {"vctl": "vcf", "gnd": "gnd", "nbias": "nbias", "dis": "dis"}),
 
             # GATE HOLD at vout until dis is low and the bias is ready: run = NOR(dis, nrdy)

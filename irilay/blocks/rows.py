@@ -105,6 +105,30 @@ class Riser:
 
 
 @dataclass
+class NetWiring:
+    """One net's drawn wiring: track length by layer in nm, via sites by cut layer, and the terminals it joins.
+
+    A via site is one via1 stripe or tile, one via2 on a track, or one via3, however many cuts Magic puts in it.
+    """
+
+    metal2: int = 0
+    metal3: int = 0
+    metal4: int = 0
+    via1: int = 0
+    via2: int = 0
+    via3: int = 0
+    terminals: int = 0
+
+    @property
+    def length_um(self):
+        return (self.metal2 + self.metal3 + self.metal4) / 1000
+
+    @property
+    def vias(self):
+        return self.via1 + self.via2 + self.via3
+
+
+@dataclass
 class Sketch:
     """Generator instances and paint, recorded so that a whole part can be moved before it is written."""
 
@@ -439,9 +463,15 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
     empty track either side. `bodies` names the nets of the PMOS and NMOS rings where they are not vctl and
     gnd. With `pins`, every port also rises on metal4 over the PMOS row to the cell's top edge, where it is
     labelled, so that a cell above reaches it there; a net on both sides rises on its own connector.
+    The layout's `wiring` maps each net to its NetWiring, for the wiring estimate; it changes nothing drawn.
     """
     bodies = dict(BODY, **(bodies or {}))
     layout = Layout(name, kit, flat=True)
+    layout.wiring = wiring = {}
+
+    def record(net):
+        return wiring.setdefault(net, NetWiring())
+
     isolated = frozenset(isolated)
     p_groups, n_groups, capacitors = place(list(p_groups), list(n_groups), list(capacitors), weights)
     p_units = [unit for group in p_groups for unit in group]
@@ -467,6 +497,8 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         centre = x + half_w + CAP_SHIFT
         metal3, riser_x, plate_top = draw_capacitor(below, part, centre, -PART_GAP)
         risers.append(Riser(part.top, riser_x, plate_top - 300))
+        record(part.top).terminals += 1
+        record("gnd").terminals += 1
         strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
         risers.append(Riser("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
         x = metal3.x2 + PART_GAP
@@ -476,6 +508,9 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
                                      -PART_GAP - RING)
         for net, square in zip((part.p, part.n), ends):
             risers.append(Riser(net, square.centre[0], square.y1))
+            stacked = record(net)
+            stacked.terminals += 1
+            stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
         resistor_rings.append(extent)
         x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
     if x > high:
@@ -488,6 +523,9 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         x = free_slot(ring.inner.centre[0] // 5 * 5, ends, ring.inner.x1 + STACK_HALF, ring.inner.x2 - STACK_HALF)
         square = stack(below, (x, ring.inner.y2 + RING // 2))
         risers.append(Riser("gnd", square.centre[0], square.y1))
+        stacked = record("gnd")
+        stacked.terminals += 1
+        stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
 
     # TRACKS: spans by side, with a connector slot for every net on both sides
     nets_upper = {column.net for column in columns}
@@ -546,9 +584,13 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         layout.paint("metal2", Rect(column.x - COLUMN_HALF, min(column.y, track),
                                     column.x + COLUMN_HALF, max(column.y, track)))
         landings.setdefault((column.side, column.net, track), []).append(column.x)
+        drawn = record(column.net)
+        drawn.metal2 += abs(column.y - track)
+        drawn.via1 += 1
+        drawn.terminals += 1
 
     # VIA2 where a column meets its track; columns closer than a via pitch share one pad and one via
-    for (_, _, track), xs in landings.items():
+    for (_, net, track), xs in landings.items():
         xs = sorted(set(xs))
         groups = [[xs[0]]]
         for x in xs[1:]:
@@ -560,6 +602,8 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
             layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
             x = group[0]
             layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
+            record(net).metal2 += group[-1] - group[0]
+            record(net).via2 += 1
 
     # TRACKS
     labelled = {}
@@ -568,23 +612,27 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
             y = where(net)
             rect = Rect(x1 - TRACK_END, y - TRACK_HALF, x2 + TRACK_END, y + TRACK_HALF)
             layout.paint("metal3", rect)
+            record(net).metal3 += rect.x2 - rect.x1
             labelled.setdefault(net, rect)
 
     # CONNECTORS AND RISERS on metal4, with a via3 on each track they join
-    def via3(x, y):
+    def via3(net, x, y):
         layout.paint("via3", Rect(x - VIA3_HALF, y - VIA3_HALF, x + VIA3_HALF, y + VIA3_HALF))
+        record(net).via3 += 1
 
     for net, x in connectors.items():
         y_low = lower_y(net)
         y_high = upper_y(net) if net in nets_upper else y_low
         layout.paint("metal4", Rect(x - METAL4_HALF, y_low - METAL4_END, x + METAL4_HALF, y_high + METAL4_END))
-        via3(x, y_low)
+        record(net).metal4 += y_high - y_low + 2 * METAL4_END
+        via3(net, x, y_low)
         if net in nets_upper:
-            via3(x, y_high)
+            via3(net, x, y_high)
     for riser in risers:
         y = lower_y(riser.net)
         layout.paint("metal4", Rect(riser.x - METAL4_HALF, riser.y, riser.x + METAL4_HALF, y + METAL4_END))
-        via3(riser.x, y)
+        record(riser.net).metal4 += y + METAL4_END - riser.y
+        via3(riser.net, riser.x, y)
 
     # PORTS on their tracks, or on metal4 pins at the top edge
     for port in ports:
@@ -600,6 +648,7 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         if port in connectors:
             x = connectors[port]
             y = upper_y(port) if port in nets_upper else lower_y(port)
+            record(port).metal4 -= 2 * METAL4_END      # the pin overlaps its connector's end
         else:
             track = labelled[port]
             upper = port in nets_upper
@@ -609,9 +658,12 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
             if x is None:
                 raise RowError(f"port {port} of {name} finds no free metal4 slot along its track for its pin")
             taken.append(x)
-            layout.paint("metal3", Rect(min(track.x1, x - TRACK_END), track.y1, max(track.x2, x + TRACK_END), track.y2))
-            via3(x, y)
+            run_on = Rect(min(track.x1, x - TRACK_END), track.y1, max(track.x2, x + TRACK_END), track.y2)
+            layout.paint("metal3", run_on)
+            record(port).metal3 += run_on.x2 - run_on.x1 - (track.x2 - track.x1)
+            via3(port, x, y)
         layout.paint("metal4", Rect(x - METAL4_HALF, y - METAL4_END, x + METAL4_HALF, top_edge))
+        record(port).metal4 += top_edge - (y - METAL4_END)
         layout.port(port, "metal4", Rect(x - METAL4_HALF, top_edge - PIN_LENGTH, x + METAL4_HALF, top_edge))
     return layout
 
