@@ -52,3 +52,5 @@ The run of 9257a48 was made on 2026-12-23 in the same way, with only file edits 
 The run of 98de936 was made on 2026-12-23 in the same way, with nothing else running on the machine. It passed in 2979 s of `make test`, inside the 60 minutes by about 10 minutes. The rectifier's benches took 1526 s and its faults 944 s, against 1867 s and 1027 s at 9257a48. The faults run only `ac` or `burst` (read from their run folders), so their 83 s less is the spread between runs seen above. The 30 cycles cut from `cmp_ac` at three corners account for about 270 s of one core, so part of the benches' 341 s is that spread too. The run is still past the 45 minutes that we plan for.
 
 The run of 580f3a2 was made on 2026-12-23 in the same way, with only file edits on the machine besides it. It passed in 3655 s of `make test`, past the 60 minutes by about a minute: the rectifier's benches took 1872 s and its faults 1198 s, against 1526 s and 944 s at 98de936. The change adds no run and no cycle, and the new start does not lengthen a run: the extracted `ac` deck of this CI run at tt took 120.2 s on one core, and the same deck started at 3.04 V took 123.1 s beside it on another core. Read from the run folders' file times, the runs took about as long as at aa3248e (eight `ac` runs of 136 to 188 s, three `burst` runs of 246 to 275 s, `resume` 47 to 126 s), so we take the 676 s over 98de936 to be the spread between runs on this machine, which had been 5 % between two runs of one design and is 23 % here. The run of 82f862d, the same design, was made the same way with nothing else on the machine and passed in 3137 s of `make test` (rectifier benches 1575 s, faults 1050 s), inside the 60 minutes by about 8 minutes, so the two runs of one design differ by 518 s and the row `irilay:ci:time` that the first had added was taken out again. The run is still past the 45 minutes that we plan for.
+
+The run of b44b838 was made on 2026-12-23 in the same way, from a clean clone with an empty HOME, pinned to cores 0 and 1, with other simulations on the machine's other cores for most of it (a `signoff run` of the rectifier on six cores, the sizing study's runs without wiring and under mismatch). It passed in 3334 s of `make test`, inside the 60 minutes by about 4.5 minutes and past the 45 that we plan for. The rectifier's benches took 1729 s and its faults 1016 s, against 1575 s and 1050 s at 82f862d. The change adds three runs of the chosen comparator's own bench `edge_ac` on its schematic, about 50 s of one core each, and `make sizing` now extracts the first comparator and fits its wiring (a few seconds). The unit tests took 142 s.

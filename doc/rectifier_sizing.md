@@ -144,7 +144,7 @@ The first comparator met every row of the block after extraction but the control
 
 `python3 -m irilay.sizing.budget` derives the budget from the locked `control_current_rf` limit. With 2.2 uA for the bias and the bias-ready detector, each comparator may draw 18.90 uA counted in full inside the rectifier at the worst corner after extraction. The design point is 12 uA, of which at most 4 uA are static branches, so about 0.169 pF may switch through 3.5 V each cycle (some 19 nets at 9 fF). The limit allows 0.314 pF (some 35 nets).
 
-`python3 -m irilay.sizing.candidates switched NAME --out DIR` runs the candidate's own `ac` bench at tt with every internal net saved over its last 20 cycles, and sums capacitance times rising swing from `vctl` (`irilay.measure.switched`), with the wiring estimate and the device capacitance of each net. The static branch current comes from the candidate's `dc` bench. Both were run on 2026-12-23 on the tree that became this note's commit.
+`python3 -m irilay.sizing.candidates switched NAME --out DIR` runs the candidate's own `ac` bench at tt with every internal net saved over its last 20 cycles, and sums capacitance times rising swing from `vctl` (`irilay.measure.switched`), with the wiring estimate and the device capacitance of each net. The static branch current comes from the candidate's `dc` bench. Both were run on 2026-12-23 on the tree that became commit b44b838.
 
 | Candidate | static branches | switched from `vctl` | total | design point (12 uA) | limit (18.9 uA) |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ The first comparator met every row of the block after extraction but the control
 1. the `ac` deck for 80 cycles, whose storage over the last 20 gives the settled level, and the start of `ac` and `burst` as the lowest corner's level rounded down to 10 mV, because a start below a block's own level reads as drift;
 2. every rectifier bench from that start, and the candidate's own benches.
 
-The figures go to `irilay/sizing/data/candidates.json` with the date and tree. `make sizing` (`python3 -m irilay.sizing.choice`) reads that table, judges every row of the locked limits at every corner (the area needs a layout and is left out), with `control_current_rf` counted in full (the `vctl` pin and both comparators' branches, `full_ua`) and the candidate's latest settled turn-off on its own bench held before the crossing. The candidate that meets every row with the lowest current is chosen, and the first comparator is never chosen. It writes the table below to `build/sizing/choice.md`. The first comparator has no `vdrv` port, so its own benches are not in the study and its `vout` branch holds its driver (its own figures are in `doc/comparator_adc.md`). The records were made on 2026-12-23 on the uncommitted tree on commit 77e3484 that became this note's commit: `cmp_adc` and `cmp_cgb` with `--jobs 3`, and `cmp_edge` with `--jobs 4` after its last change (5 min 39 s).
+The figures go to `irilay/sizing/data/candidates.json` with the date and tree. `make sizing` (`python3 -m irilay.sizing.choice`) reads that table, judges every row of the locked limits at every corner (the area needs a layout and is left out), with `control_current_rf` counted in full (the `vctl` pin and both comparators' branches, `full_ua`) and the candidate's latest settled turn-off on its own bench held before the crossing. The candidate that meets every row with the lowest current is chosen, and the first comparator is never chosen. It writes the table below to `build/sizing/choice.md`. The first comparator has no `vdrv` port, so its own benches are not in the study and its `vout` branch holds its driver (its own figures are in `doc/comparator_adc.md`). The records were made on 2026-12-23 on the uncommitted tree on commit 77e3484 that became commit b44b838: `cmp_adc` and `cmp_cgb` with `--jobs 3`, and `cmp_edge` with `--jobs 4` after its last change (5 min 39 s).
 
 | Figure (tt / ss_cold / ff_hot) | cmp_adc | cmp_cgb | cmp_edge |
 |---|---|---|---|
@@ -230,7 +230,10 @@ Every row of the two benches is met at the crossings. At ss, -40 C with res and 
 - `cmp_edge`'s static branches are 6.9 to 10.0 uA at DC (`cmp_dc`), against the 4 uA planned, and one comparator draws 13.6 to 17.6 uA counted in full on its own bench, against the 12 uA design point. It is under the 18.9 uA limit only at schematic level with the estimated wiring, so the drawing has about 1.3 uA of room at ff_hot.
 - `cmp_edge` turns on 3.9 to 4.0 ns after the rail crosses `vout`, about a nanosecond later than planned.
 - `cmp_edge`'s lock point rests on a deliberate imbalance of its latch (`LIb` 2.8 um against 2 um for `LIa`) and on matched wiring of the latch's two sides, which a few fF of difference move by nanoseconds. Mismatch is not yet run.
+- `cmp_edge`'s loop needs its wiring. With every estimated wiring capacitor taken out of the study's netlists (`build/study/nowire`, the same start of 3.39 V, `ac` and `burst` at the three corners on 2026-12-23), the loop stays at its early end. It turns its switch off about 7.7 ns before the crossing, and the storage falls through the window: drift -2.68 / -2.58 / -2.82 % in `ac` and -5.73 / -5.51 / -5.99 % in `burst`, onset drop 97 / 94 / 101 mV, with PCE 75.4 / 76.9 / 73.4 % and no reverse charge. `signoff/rectifier.toml`'s own `edge_ac` bench runs the bare schematic, and reads the same early turn-off (-7.68 / -7.90 / -7.65 ns, settled from the first cycle). The drawn cell's lock must therefore be run after extraction before the block is signed off again.
 - `cmp_cgb` misses PCE, reverse charge and its turn-off at every corner (`doc/comparator_cgb.md`, 14 attempts).
+
+Under mismatch (`ac` at tt, five samples with the sign-off's fixed seeds, study configuration of the recorded run, 2026-12-23) `cmp_edge` reads no reverse charge, drift 0.22 to 0.29 % and PCE 83.8 to 84.1 %, so `reverse_charge_mismatch` is met at schematic level.
 
 ## Misses
 
