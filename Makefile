@@ -45,14 +45,17 @@ rings: env
 	@set -e; for gds in $(BUILD)/gds/sw_*.gds $(BUILD)/gds/cmp_*.gds $(BUILD)/gds/rectifier.gds; do $(PYTHON) -m irilay.checks.rings $$gds; done
 
 # RECTIFIER SIZING from the device and comparator tables, and its predictions against the recorded runs;
-# the comparator's charge budget, the wiring fit to the first comparator's extraction, and the comparator
-# chosen from the candidates' recorded runs; the reset's threshold budget from its device table
+# the comparator's charge budget, the wiring fit to the first comparator's extraction, the chosen comparator's
+# drawn wiring net by net beside its estimate, and the comparator chosen from the candidates' recorded runs;
+# the reset's threshold budget from its device table
 sizing: env $(BUILD)/gds/cmp_adc.gds
 	$(PYTHON) -m irilay.sizing.rectifier
 	$(PYTHON) -m irilay.sizing.check
 	$(PYTHON) -m irilay.sizing.budget
-	$(SIGNOFF) extract signoff/rectifier.toml cmp_adc --out $(BUILD)/wiring/extract --to $(BUILD)/wiring/extracted
+	$(SIGNOFF) extract irilay/sizing/data/cmp_adc.toml cmp_adc --out $(BUILD)/wiring/extract --to $(BUILD)/wiring/extracted
 	$(PYTHON) -m irilay.sizing.wiring --net ramp --net below
+	$(SIGNOFF) extract signoff/rectifier.toml cmp_edge --out $(BUILD)/wiring/extract_edge --to $(BUILD)/wiring/extracted
+	$(PYTHON) -m irilay.sizing.wiring --compare cmp_edge --netlist $(BUILD)/wiring/extracted/cmp_edge.spice
 	$(PYTHON) -m irilay.sizing.choice
 	$(PYTHON) -m irilay.sizing.por
 

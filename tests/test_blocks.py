@@ -22,7 +22,7 @@ NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 KIT_MODEL = re.compile(rf"^({NFET}|{PFET}|{MIM}|sky130_fd_pr__res_xhigh_po_(0p35|0p69|1p41|2p85|5p73))$")
-OUR_CELLS = {"rectifier", "cmp_adc", "rectifier_bias"}
+OUR_CELLS = {"rectifier", "cmp_edge", "rectifier_bias"}
 
 
 @pytest.fixture(scope="module")
@@ -173,10 +173,10 @@ def test_netlist_holds_every_subcell(views):
     found = subckts(text)
     assert set(found) == OUR_CELLS
     elements = netlist_elements(views, "rectifier")
-    assert elements["XCA"][1] == "cmp_adc" and elements["XCB"][1] == "cmp_adc"
+    assert elements["XCA"][1] == "cmp_edge" and elements["XCB"][1] == "cmp_edge"
     assert elements["XBIAS"][1] == "rectifier_bias"
     assert str(views) not in text
-    for cell in ("cmp_adc", "rectifier_bias"):
+    for cell in ("cmp_edge", "rectifier_bias"):
         alone = subckts((views / "netlist" / f"{cell}.spice").read_text())
         assert list(alone) == [cell]
         assert alone[cell] == found[cell]
@@ -253,6 +253,10 @@ def test_rectifier_is_the_study_with_the_ready_hold(views):
         found_nets, found_model, found = elements[name]
         if model == "bias":
             assert found_model == "rectifier_bias" and found_nets == nets
+            continue
+        if model == "cmp_adc":
+            # the study's comparator is the first one; the block holds the chosen one, its driver on vout
+            assert found_model == "cmp_edge" and found_nets == [*nets, "vout"], name
             continue
         if name in ("XMHA", "XMHB"):
             # the hold is released by run = NOR(dis, nrdy) instead of by dis alone

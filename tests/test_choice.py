@@ -166,6 +166,25 @@ def test_a_missing_or_negative_branch_is_refused():
         choice.branch_bound(branches((3.0, -2.8, 3.3), (2.9, 2.7, 3.2), (2.9, 2.7, 3.2)))
 
 
+def test_the_drawn_bound_is_the_worst_corner_rounded_up_in_either_order():
+    assert choice.drawn_bound({"tt": 4.9, "ss_cold": 4.2, "ff_hot": 5.9}) == 6.0
+    assert choice.drawn_bound({"tt": 5.9, "ss_cold": 4.2, "ff_hot": 4.9}) == 6.0
+    # on a step it stays, just past it goes up a step
+    assert choice.drawn_bound({"tt": 5.5, "ss_cold": 4.2, "ff_hot": 4.9}) == 5.5
+    assert choice.drawn_bound({"tt": 5.501, "ss_cold": 4.2, "ff_hot": 4.9}) == 6.0
+
+
+@pytest.mark.parametrize("branches, message", [
+    ({"tt": 4.9, "ss_cold": 4.2}, "no drawn branch figure at ff_hot"),
+    ({"tt": 4.9, "ss_cold": -0.1, "ff_hot": 5.0}, "not a non-negative"),
+    ({"tt": "4.9", "ss_cold": 4.2, "ff_hot": 5.0}, "not a non-negative"),
+    ({"tt": float("nan"), "ss_cold": 4.2, "ff_hot": 5.0}, "not a non-negative"),
+], ids=["missing", "negative", "text", "nan"])
+def test_a_missing_or_garbled_drawn_branch_is_refused(branches, message):
+    with pytest.raises(ChoiceError, match=message):
+        choice.drawn_bound(branches)
+
+
 def test_the_tightened_limit_takes_twice_each():
     assert choice.tightened(40, 4.5, 0.3) == pytest.approx(30.4)
     with pytest.raises(ChoiceError, match="leaves nothing"):
@@ -202,15 +221,19 @@ def test_the_recorded_study_chooses_the_comparator_that_the_build_and_the_config
     from pathlib import Path
 
     from irilay.blocks import blocks
+    from irilay.build import ordered
     from irilay.measure import comparator as comparator_bench
 
     root = Path(__file__).resolve().parents[1]
     table = choice.load()
     chosen, verdicts = choice.choose(table, choice.rows())
-    assert chosen in {block.name for block in blocks()}
+    assert chosen in {block.name for block in ordered(blocks())}
+    assert chosen == choice.DRAWN
     config = tomllib.loads((root / "signoff" / "rectifier.toml").read_text())
     rows = {spec["name"]: spec for spec in config["spec"]}
-    bound, shortfall, _ = choice.branch_bound(table["candidates"][chosen]["corners"])
+    _, shortfall, _ = choice.branch_bound(table["candidates"][chosen]["corners"])
+    # drawn now, so B is the extracted cell's
+    bound = choice.drawn_bound()
     assert rows["cmp_branch"]["max"] == bound and rows["cmp_branch"]["cell"] == chosen
     limit = choice.tightened(choice.locked_limit("control_current_rf"), bound, shortfall)
     # written to a tenth of a microampere, never above the limit it is derived from

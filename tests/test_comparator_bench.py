@@ -552,3 +552,59 @@ def test_a_candidate_wave_with_the_first_comparator_columns_is_refused(tmp_path)
 def test_a_candidate_deck_is_named_after_its_cell():
     assert comparator.deck_name("ac", "cmp_x") == "cmp_x_ac.sp"
     assert comparator.deck_name("dc") == "cmp_dc.sp"
+
+
+# THE CHOSEN CANDIDATE'S DESIGN POINT, from the sizing study's record
+
+def candidate_record(tmp_path, figures, cell="cmp_edge", corner="tt"):
+    path = tmp_path / "candidates.json"
+    path.write_text(json.dumps({"candidates": {cell: {"corners": {corner: figures}}}}))
+    return path
+
+
+def test_candidate_reference_reads(tmp_path):
+    path = candidate_record(tmp_path, {"cmp_ac.t_on_ns": [4.0], "cmp_ac.t_off_ns": [-1.2],
+                                       "cmp_ac.t_off_min_ns": [-1.7], "cmp_ac.t_off_max_ns": [-0.7]})
+    found = comparator.load_candidate_reference("cmp_edge", "tt", "ac", path)
+    assert found == {"t_on_ns": 4.0, "t_off_ns": -1.2, "t_off_min_ns": -1.7, "t_off_max_ns": -0.7}
+
+
+def test_committed_candidate_reference_reads_at_every_corner():
+    for corner in comparator.CORNERS:
+        for bench in comparator.FIGURES:
+            found = comparator.load_candidate_reference("cmp_edge", corner, bench)
+            assert set(found) == set(comparator.FIGURES[bench])
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"cmp_dc.offset_mv": [-9.0]}, "records no dc figures"),
+    ({"cmp_dc.offset_mv": [-9.0, -8.0], "cmp_dc.static_ua": [8.0]}, "records no dc figures"),
+    ({"cmp_dc.offset_mv": [True], "cmp_dc.static_ua": [8.0]}, "records no dc figures"),
+    ({"cmp_dc.offset_mv": ["x"], "cmp_dc.static_ua": [8.0]}, "records no dc figures"),
+    ({"cmp_dc.offset_mv": [float("nan")], "cmp_dc.static_ua": [8.0]}, "not a finite number"),
+], ids=["missing", "two_values", "bool", "text", "nan"])
+def test_bad_candidate_reference_fails(tmp_path, figures, message):
+    with pytest.raises(ComparatorError, match=message):
+        comparator.load_candidate_reference("cmp_edge", "tt", "dc", candidate_record(tmp_path, figures))
+
+
+def test_candidate_reference_of_another_cell_or_corner_fails(tmp_path):
+    path = candidate_record(tmp_path, {"cmp_dc.offset_mv": [-9.0], "cmp_dc.static_ua": [8.0]})
+    with pytest.raises(ComparatorError, match="records no"):
+        comparator.load_candidate_reference("nokit_cell", "tt", "dc", path)
+    with pytest.raises(ComparatorError, match="records no"):
+        comparator.load_candidate_reference("cmp_edge", "ff_hot", "dc", path)
+
+
+def test_candidate_reference_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ComparatorError, match="missing"):
+        comparator.load_candidate_reference("cmp_edge", "tt", "dc", tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"candidates": ')
+    with pytest.raises(ComparatorError, match="not JSON"):
+        comparator.load_candidate_reference("cmp_edge", "tt", "dc", garbled)
+
+
+def test_shifts_need_a_candidate(signoff_env, capsys):
+    assert comparator.main(["--post", "ac", "--shifts"]) == 1
+    assert "--shifts is for a candidate" in capsys.readouterr().err

@@ -342,3 +342,50 @@ def test_exit_status_and_lines(tmp_path, capsys):
     assert rings.main([str(drawing.write(tmp_path)), "top"]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("PASS sw_n_a") and lines[1].startswith("FAIL sw_n_b")
+
+
+# A BLOCK IN TIERS: a ring round each tier's diffusion
+
+LOWER = db.Box(0, -10000, 4000, -8000)          # a second tier's device, 6 um below DEVICE
+
+
+def tiered(drawing, ringed=(True, True), kind="n", name="cmp_test"):
+    cell = drawing.cell(name)
+    for box, ring in zip((DEVICE, LOWER), ringed):
+        drawing.device(cell, kind, box)
+        if ring and kind == "n":
+            drawing.ring(cell, PSDM, box.enlarged(500, 500))
+        elif ring:
+            drawing.ring(cell, NSDM, box.enlarged(500, 500), well=True)
+            drawing.ring(cell, PSDM, box.enlarged(500 + WIDTH + 800, 500 + WIDTH + 800))
+    return cell
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_a_ring_round_each_tier_passes(tmp_path, kind):
+    drawing = Drawing()
+    tiered(drawing, kind=kind)
+    finding = findings(drawing.write(tmp_path))["cmp_test"]
+    assert finding.passed
+    assert ("2 substrate rings" if kind == "n" else "2 n-well rings") in finding.text
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("ringed", [(True, False), (False, True)], ids=["lower_bare", "upper_bare"])
+def test_a_tier_without_its_ring_fails_in_either_place(tmp_path, kind, ringed):
+    drawing = Drawing()
+    tiered(drawing, ringed=ringed, kind=kind)
+    finding = findings(drawing.write(tmp_path))["cmp_test"]
+    assert not finding.passed
+    bare = LOWER if ringed == (True, False) else DEVICE
+    assert f"{bare.bottom / 1000:.3f}" in finding.text
+
+
+def test_one_ring_round_both_tiers_is_judged_by_its_distance(tmp_path):
+    drawing = Drawing()
+    cell = drawing.cell("cmp_test")
+    for box in (DEVICE, LOWER):
+        drawing.device(cell, "n", box)
+    drawing.ring(cell, PSDM, (DEVICE + LOWER).enlarged(500, 500))
+    finding = findings(drawing.write(tmp_path))["cmp_test"]
+    assert finding.passed and "NMOS in a substrate ring 0.500 um out" in finding.text

@@ -338,7 +338,7 @@ def test_top_cell_holds_its_marked_cells_each_in_its_rings(drawn, capsys):
     assert [cell.name for cell in layout.top_cells()] == ["rectifier"]
     assert rings.main([str(good)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split()[1] for line in out] == ["cmp_adc:", "sw_n_pair_w130_fw13_l0p5:", "sw_p_w280_fw20_l0p5_m3:"]
+    assert [line.split()[1] for line in out] == ["cmp_edge:", "sw_n_pair_w130_fw13_l0p5:", "sw_p_w280_fw20_l0p5_m3:"]
 
 
 def test_top_cell_without_the_pair_ring_fails(drawn, capsys):
@@ -346,7 +346,7 @@ def test_top_cell_without_the_pair_ring_fails(drawn, capsys):
     assert rings.main([str(bare)]) == 1
     out = capsys.readouterr().out
     assert "FAIL sw_n_pair_w130_fw13_l0p5: NMOS: no closed substrate ring" in out
-    assert "PASS cmp_adc" in out and "PASS sw_p_w280" in out
+    assert "PASS cmp_edge" in out and "PASS sw_p_w280" in out
 
 
 def test_power_ports_lie_at_the_switches_and_signal_ports_along_their_bus(top):

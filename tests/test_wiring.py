@@ -378,3 +378,54 @@ def test_command_refuses_a_hand_net_outside_the_fit(tmp_path, comparator, capsys
     path = synthetic_extraction(tmp_path, comparator, wiring.PER_UM_F, wiring.PER_VIA_F)
     assert wiring.main(["--netlist", str(path), "--net", "vc"]) == 1
     assert "not among the fitted nets" in capsys.readouterr().err
+
+
+# DRAWN AGAINST PLANNED
+
+def test_compare_orders_by_ratio_in_both_orders():
+    estimated = {"a": 10e-15, "b": 10e-15}
+    for extracted in ({"a": 15e-15, "b": 25e-15}, {"a": 25e-15, "b": 15e-15}):
+        rows_found = wiring.compare(estimated, extracted)
+        assert rows_found[0].extracted == pytest.approx(25e-15)
+        assert [row.over for row in rows_found] == [True, False]
+
+
+def test_compare_flags_just_past_twice_and_not_at_twice():
+    found = {row.net: row for row in wiring.compare({"at": 10e-15, "past": 10e-15},
+                                                    {"at": 20e-15, "past": 20.01e-15})}
+    assert not found["at"].over
+    assert found["past"].over
+
+
+def test_compare_ignores_nets_that_were_not_estimated():
+    found = wiring.compare({"a": 1e-15}, {"a": 1e-15, "gnd": 300e-15})
+    assert [row.net for row in found] == ["a"]
+
+
+@pytest.mark.parametrize("estimated, extracted", [
+    ({}, {"a": 1e-15}),
+    ({"a": 1e-15}, {"b": 1e-15}),
+    ({"a": 0.0}, {"a": 1e-15}),
+    ({"a": 1e-15}, {"a": float("nan")}),
+    ({"a": "1f"}, {"a": 1e-15}),
+])
+def test_compare_refuses_missing_or_garbled_figures(estimated, extracted):
+    with pytest.raises(WiringError):
+        wiring.compare(estimated, extracted)
+
+
+def test_compare_command_fails_on_a_missing_netlist(tmp_path, capsys):
+    assert wiring.main(["--compare", "cmp_edge", "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_compare_command_fails_on_a_netlist_without_wiring(tmp_path, capsys):
+    netlist = tmp_path / "cmp_edge.spice"
+    netlist.write_text(".subckt cmp_edge a b\nR1 a b 1k\n.ends\n")
+    assert wiring.main(["--compare", "cmp_edge", "--netlist", str(netlist)]) == 1
+    assert "no Cw line" in capsys.readouterr().err
+
+
+def test_compare_command_refuses_an_unknown_cell(tmp_path, capsys):
+    assert wiring.main(["--compare", "nokit_cell", "--netlist", str(tmp_path / "x.spice")]) == 1
+    assert "no comparator candidate" in capsys.readouterr().err

@@ -8,6 +8,7 @@ from .rectifier import Rectifier
 def blocks():
     """The blocks that the build writes views for, each after the blocks it holds.
 
-    The comparator that the sizing study chose stands alone, as a schematic, until it is drawn into the rectifier.
+    The first comparator stands alone as the sizing study's reference design: its drawing is what the wiring
+    fit reads.
     """
-    return [Rectifier(), Por(), CmpEdge()]
+    return [Rectifier(), Por(), CmpAdc()]

@@ -1,4 +1,6 @@
+from . import rows
 from .driven import DrivenComparator
+from .tiers import Tier, draw_tiers
 
 # The device table, in the first comparator's format: ("p" or "n", name, drain, gate, source, body, W, L[,
 # fingers]), ("u", name, drain) for a bias unit on nbias, ("c", name, top, W, L) for a MIM capacitor to gnd.
@@ -104,9 +106,78 @@ DEVICES = [
 ]
 
 
+# LAYOUT: tiers from top to bottom, each a PMOS row over an NMOS row with their channel, one group of the nets
+# that switch every cycle to a tier: the late detector with its steps onto vc; the input stage; the gate logic,
+# the timer, the watchdog and the bias-loss devices; the driver in an n-well of its own on vdrv. Each list
+# gives (PMOS refs, NMOS refs); the order inside a row is chosen by the placement for short nets.
+TIERS = [
+    ("detector", ["LPa", "LRa", "LB", "PU", "PL"], ["LIa", "LNa", "LT", "PD", "PX"]),
+    ("input", ["M1", "RC", "IBp", "IAp", "H1"],
+     ["MC2", "U21", "U22", "MC1", "U11", "U12", "IBn", "IAn", "SD", "NB2", "NB3", "H2"]),
+    ("timer", ["NB0", "NB1", "ONp1", "ONp2", "TP", "TH", "BIp", "W1", "W3p", "WV"],
+     ["ONn1", "ONn2", "T3", "T2", "TW", "U31", "U32", "U33", "U34", "U35", "U36", "BIn", "W2", "W3n"]),
+    ("driver", ["D1p", "D2p", "D3p"], ["D1n", "D2n", "D3n"]),
+]
+DRIVER_TIER = "driver"
+
+# MATCHED PAIRS, each drawn as units of half width in the order A B B A between two dummies: the input pair and
+# the latch's cross-coupled NMOS and PMOS. The latch's input pair differs in width on purpose (its offset sets
+# the lock point), and its precharge devices are too narrow to halve, so each of those pairs is drawn side by
+# side as one group, which the tables list by its first device.
+MATCHED = {"M1": "M2", "LNa": "LNb", "LPa": "LPb"}
+SIDE_BY_SIDE = {"LIa": "LIb", "LRa": "LRb"}
+
+# NET WEIGHTS for the order inside each row: the latch's nodes and legs, the input stage's high-impedance
+# nodes, the gate path and the timer's ramp.
+NET_WEIGHTS = {"early_n": 20, "late_n": 20, "leg_rail": 10, "leg_vout": 10, "tail": 10, "sense": 40, "ref": 20,
+               "below": 10, "above": 10, "on": 10, "ramp": 20, "ramp1": 5, "ramp2": 5, "blank": 5, "drive1": 5,
+               "drive2": 5, "quiet": 5, "steady_n": 5, "vc": 2, "up": 2}
+# Nets with an empty track either side: the input stage's high-impedance nodes, the latch's outputs and legs
+# (a load or coupling on one side only skews its decision) and the ramp.
+ISOLATED = ("sense", "ref", "early_n", "late_n", "leg_rail", "leg_vout", "ramp")
+
+
 class CmpEdge(DrivenComparator):
     """The adaptive comparator whose lateness latch is clocked by the switch gate's own edge."""
 
     name = "cmp_edge"
     DEVICES = DEVICES
     DRIVER_INPUT = "on"
+
+    def unit(self, entry, bodies=None):
+        kind, ref = entry[:2]
+        if kind == "u":
+            return rows.unit(ref, "n", entry[2], "nbias", "gnd", "gnd", self.bias_unit_w, self.BIAS_UNIT_L_UM)
+        return rows.unit(ref, *entry[:1], *entry[2:], bodies=bodies)
+
+    def layout(self):
+        table = {entry[1]: entry for entry in self.DEVICES}
+        listed = [ref for _, p_refs, n_refs in TIERS for ref in p_refs + n_refs]
+        listed += list(MATCHED.values()) + list(SIDE_BY_SIDE.values())
+        capacitors = [entry for entry in self.DEVICES if entry[0] == "c"]
+        drawn = sorted(listed) + sorted(entry[1] for entry in capacitors)
+        if sorted(drawn) != sorted(table):
+            missing = sorted(set(table) - set(drawn))
+            extra = sorted(set(drawn) - set(table))
+            twice = sorted({ref for ref in drawn if drawn.count(ref) > 1})
+            raise rows.RowError(f"{self.name}: the tiers do not draw each device once (missing {missing}, "
+                                f"unknown {extra}, twice {twice})")
+        tiers = []
+        for name, p_refs, n_refs in TIERS:
+            bodies = {"p": "vdrv"} if name == DRIVER_TIER else None
+            groups = []
+            for refs in (p_refs, n_refs):
+                found = []
+                for ref in refs:
+                    first = self.unit(table[ref], bodies)
+                    if ref in MATCHED:
+                        found.append(rows.matched(first, self.unit(table[MATCHED[ref]], bodies)))
+                    elif ref in SIDE_BY_SIDE:
+                        found.append([first, self.unit(table[SIDE_BY_SIDE[ref]], bodies)])
+                    else:
+                        found.append([first])
+                groups.append(found)
+            p_groups, n_groups, _ = rows.place(groups[0], groups[1], [], NET_WEIGHTS)
+            tiers.append(Tier(name, p_groups, n_groups, p_body=(bodies or rows.BODY)["p"]))
+        parts = [rows.Capacitor(ref, top, round(w * 1000), round(l * 1000)) for _, ref, top, w, l in capacitors]
+        return draw_tiers(self.name, self.kit, self.port_names(), tiers, parts, isolated=ISOLATED)

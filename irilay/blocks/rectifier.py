@@ -1,7 +1,7 @@
 from ..geometry import to_nm
 from .bias import REFERENCE_L_UM, REFERENCE_W_UM, RectifierBias
 from .cell import Block, instance, mim, mos, resistor, switch
-from .comparator import CmpAdc
+from .cmp_edge import CmpEdge
 
 # SWITCHES, as the sizing chose them (PMOS 280 um, NMOS 130 um, L 0.5 um)
 HIGH_SIDE_W_UM = 280.0
@@ -51,8 +51,8 @@ class Rectifier(Block):
         self.high_side_fingers = HIGH_SIDE_FINGERS if high_side_fingers is None else high_side_fingers
         self.low_side_fingers = LOW_SIDE_FINGERS if low_side_fingers is None else low_side_fingers
         self.length = LENGTH_UM if length is None else length
-        # the first comparator unless the sizing study puts another in; a driver supply vdrv is joined to vout
-        self.comparator = CmpAdc(kit=kit) if comparator is None else comparator
+        # the comparator that the sizing study chose unless another is put in; a driver supply vdrv is joined to vout
+        self.comparator = CmpEdge(kit=kit) if comparator is None else comparator
         self.bias = RectifierBias(kit=kit)
         self.ready_units = READY_UNITS
         self.filter_units = FILTER_UNITS

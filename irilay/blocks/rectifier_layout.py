@@ -162,8 +162,8 @@ class TopCell:
     def row1(self):
         block = self.block
         comparator = block.comparator.layout()
-        cells = [("XCA", comparator, {"rail": "ra", "gp": "gpa", "vctl": "vcf"}),
-                 ("XCB", comparator, {"rail": "rb", "gp": "gpb", "vctl": "vcf"}),
+        cells = [("XCA", comparator, block.comparator_nets("ra", "gpa")),
+                 ("XCB", comparator, block.comparator_nets("rb", "gpb")),
                  ("XHOLD", hold_cell(block), {}),
                  ("XREADY", ready_cell(block, block.filter_width, block.filter_length, block.filter_units,
                                        block.mim_unit), {}),

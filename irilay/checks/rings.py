@@ -140,8 +140,31 @@ def fmt_box(cell, box):
     return f"({cell.um(box.left):.3f}, {cell.um(box.bottom):.3f}; {cell.um(box.right):.3f}, {cell.um(box.top):.3f})"
 
 
+def groups(cell, diffusion, implant):
+    """The diffusion's pieces grouped by the ring of `implant` whose hole holds each, as bounding boxes: one box
+    a ring, and one box for each piece that no such ring holds. A block drawn in tiers has a ring a tier."""
+    found, loose = {}, []
+    taps = ring_taps(cell, implant)
+    for polygon in diffusion.each():
+        box = polygon.bbox()
+        _, hole = enclosing_ring(cell, taps, box)
+        if hole is None:
+            loose.append(box)
+            continue
+        key = (hole.left, hole.bottom, hole.right, hole.top)
+        found[key] = box if key not in found else found[key] + box
+    return sorted(found.values(), key=lambda box: (-box.top, box.left)) + loose
+
+
+def rings_note(kind, name, gaps):
+    if len(gaps) == 1:
+        return f"{kind} in {'an' if name == 'n-well' else 'a'} {name} ring {gaps[0]:.3f} um out"
+    return f"{kind} in {len(gaps)} {name} rings, at most {max(gaps):.3f} um out"
+
+
 def check_cell(cell):
-    """Findings for one marked cell: NMOS in a substrate ring, PMOS in an n-well ring inside a substrate ring."""
+    """Findings for one marked cell: NMOS in a substrate ring, PMOS in an n-well ring inside a substrate ring,
+    each ring around the diffusion it holds (one ring, or one a tier)."""
     device = cell[DIFF]
     if device.is_empty():
         return Finding(cell.name, False, "marked cell holds no diffusion to ring")
@@ -152,21 +175,30 @@ def check_cell(cell):
 
     problems, notes = [], []
     if not nmos.is_empty():
-        _, found, gap = check_ring(cell, PSDM, nmos.bbox())
-        problems += [f"NMOS: {text}" for text in found]
-        if gap is not None:
-            notes.append(f"NMOS in a substrate ring {gap:.3f} um out")
+        gaps = []
+        for box in groups(cell, nmos, PSDM):
+            _, found, gap = check_ring(cell, PSDM, box)
+            problems += [f"NMOS: {text}" for text in found]
+            if gap is not None:
+                gaps.append(gap)
+        if gaps:
+            notes.append(rings_note("NMOS", "substrate", gaps))
     if not pmos.is_empty():
-        inner, found, gap = check_ring(cell, NSDM, pmos.bbox())
-        problems += [f"PMOS: {text}" for text in found]
-        if inner is not None:
-            notes.append(f"PMOS in an n-well ring {gap:.3f} um out")
-            outer_box = inner.bbox()
-            outer, found, _ = check_ring(cell, PSDM, outer_box)
+        gaps, outer_count, boxes = [], 0, groups(cell, pmos, NSDM)
+        for box in boxes:
+            inner, found, gap = check_ring(cell, NSDM, box)
+            problems += [f"PMOS: {text}" for text in found]
+            if inner is None:
+                continue
+            gaps.append(gap)
+            outer, found, _ = check_ring(cell, PSDM, inner.bbox())
             found = [text for text in found if "from the diffusion" not in text]
             problems += [f"PMOS outer ring: {text}" for text in found]
-            if outer is not None:
-                notes.append("inside a substrate ring")
+            outer_count += outer is not None
+        if gaps:
+            notes.append(rings_note("PMOS", "n-well", gaps))
+            if outer_count == len(boxes):
+                notes.append("inside a substrate ring" if outer_count == 1 else "each inside a substrate ring")
     if problems:
         return Finding(cell.name, False, "; ".join(problems))
     return Finding(cell.name, True, ", ".join(notes))

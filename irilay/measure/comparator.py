@@ -16,6 +16,9 @@ from ..sizing.adc_study import (DC_TIMES, FREQUENCY, PERIOD, STEP_PS, SWITCH_L, 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "rectifier"
 REFERENCE = BENCHES / "cmp_schematic.json"
+# A chosen candidate's design point: its schematic with the wiring estimate of its planned placement, at which
+# the sizing study ran every rectifier bench (python3 -m irilay.sizing.choice --write records it)
+CANDIDATE_REFERENCE = ROOT / "irilay" / "sizing" / "data" / "candidates.json"
 CONFIG = "signoff/rectifier.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COMMAND = "python3 -m irilay.measure.comparator"
@@ -260,6 +263,30 @@ def load_reference(corner, bench, path=REFERENCE):
     return values
 
 
+def load_candidate_reference(cell, corner, bench, path=CANDIDATE_REFERENCE):
+    """The figures of `bench` at `corner` that the sizing study recorded for candidate `cell`."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError:
+        raise ComparatorError(f"{path} is missing") from None
+    except ValueError:
+        raise ComparatorError(f"{path} is not JSON") from None
+    try:
+        figures = data["candidates"][cell]["corners"][corner]
+        values = {}
+        for name in FIGURES[bench]:
+            recorded = figures[f"cmp_{bench}.{name}"]
+            if len(recorded) != 1 or isinstance(recorded[0], bool):
+                raise TypeError
+            values[name] = float(recorded[0])
+    except (KeyError, TypeError, ValueError):
+        raise ComparatorError(f"{path} records no {bench} figures of {cell} at corner {corner!r}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ComparatorError(f"{path}: a {bench} figure of {cell} at {corner} is not a finite number")
+    return values
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -267,10 +294,13 @@ def environment(name):
     return value
 
 
-def post(bench, run_dir=None, reference=REFERENCE, with_shifts=True, candidate=False):
+def post(bench, run_dir=None, reference=REFERENCE, with_shifts=True, candidate=None,
+         candidate_reference=None):
     """Figures of one run, read from its wave.txt; the shifts against the schematic unless told otherwise.
 
-    A sizing candidate's run adds its branches, its current counted in full and its driver's charge.
+    A sizing candidate's run (`candidate`, its cell name) adds its branches, its current counted in full and
+    its driver's charge, and its shifts only against `candidate_reference`, the study's record of its design
+    point, when that is given.
     """
     run_dir = Path(run_dir or environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
@@ -291,6 +321,9 @@ def post(bench, run_dir=None, reference=REFERENCE, with_shifts=True, candidate=F
         figures = dc_figures(wave, vdd, level)
     if with_shifts and not candidate:
         figures.update(shifts(bench, figures, load_reference(corner, bench, reference)))
+    if candidate and candidate_reference:
+        figures.update(shifts(bench, figures, load_candidate_reference(candidate, corner, bench,
+                                                                       candidate_reference)))
     return figures
 
 
@@ -351,6 +384,9 @@ def main(argv=None):
                         help="with --decks, write this sizing candidate's decks into --out; with --post, read "
                              "a candidate's run")
     parser.add_argument("--out", help="folder for a candidate's decks")
+    parser.add_argument("--shifts", action="store_true",
+                        help="with --post and --candidate, the shifts against the candidate's design point as the "
+                             "sizing study recorded it")
     parser.add_argument("--reference", action="store_true",
                         help=f"run the schematic at every corner and write {REFERENCE.relative_to(ROOT)}")
     args = parser.parse_args(argv)
@@ -364,8 +400,10 @@ def main(argv=None):
         if args.post:
             # The reference run prints the plain figures only, so that it never reads a stale reference.
             with_shifts = not os.environ.get("IRILAY_SCHEMATIC_REFERENCE")
-            for name, value in post(args.post, args.run_dir, with_shifts=with_shifts,
-                                    candidate=bool(args.candidate)).items():
+            if args.shifts and not args.candidate:
+                raise ComparatorError("--shifts is for a candidate's run (--candidate)")
+            for name, value in post(args.post, args.run_dir, with_shifts=with_shifts, candidate=args.candidate,
+                                    candidate_reference=CANDIDATE_REFERENCE if args.shifts else None).items():
                 print(f"{name} = {value:.6g}")
         if args.reference:
             print(json.dumps(write_reference(), indent=1))

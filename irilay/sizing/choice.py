@@ -155,6 +155,28 @@ def branch_bound(record):
     return bound, shortfall, rows
 
 
+# B AFTER EXTRACTION: once the chosen comparator is drawn, B is its extracted cell's worst branch on its own bench,
+# rounded up to half a microampere; the quarter added for the drawing is dropped, because the drawing is now
+# measured. D stays the schematic study's, because the extracted block is flat and has no comparator pins at
+# which its branches could be split. Figures: edge_ac.branch_ua of the extracted cmp_edge, from signoff run
+# signoff/rectifier.toml --only drc,lvs,pex,spec -j 4 on 2026-12-24 (tree of 62b028c with the drawn cell, uncommitted).
+DRAWN = "cmp_edge"
+DRAWN_BRANCH_UA = {"tt": 4.9016, "ss_cold": 4.1702, "ff_hot": 5.8875}
+
+
+def drawn_bound(branches=None):
+    """B from the drawn cell's branches on its own bench at every corner: the worst, rounded up to half a uA."""
+    branches = DRAWN_BRANCH_UA if branches is None else branches
+    missing = [corner for corner in CORNERS if corner not in branches]
+    if missing:
+        raise ChoiceError(f"no drawn branch figure at {', '.join(missing)}")
+    values = [branches[corner] for corner in CORNERS]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               and value >= 0 for value in values):
+        raise ChoiceError("a drawn branch figure is not a non-negative number")
+    return math.ceil(max(values) / BRANCH_STEP_UA) * BRANCH_STEP_UA
+
+
 def tightened(limit, bound, shortfall):
     """The vctl pin's limit while rectifying, so that it and two comparators' branches hold `limit` together."""
     value = limit - 2 * bound - 2 * shortfall
@@ -311,10 +333,19 @@ def main(argv=None):
                         for corner, (bench, block, short) in branch_rows.items())
         text += (f"\nB = {bound:g} uA, D = {shortfall:.2f} uA, so the vctl pin is held to "
                  f"{limit:.1f} uA while rectifying.\n")
+        drawn = drawn_bound() if chosen == DRAWN else None
+        drawn_limit = tightened(locked_limit("control_current_rf"), drawn, shortfall) if drawn else None
+        if drawn:
+            text += (f"\nDrawn: `{DRAWN}` extracted reads " + " / ".join(f"{DRAWN_BRANCH_UA[corner]:.2f}"
+                                                                       for corner in CORNERS)
+                     + f" uA at {' / '.join(CORNERS)} on its own bench, so B = {drawn:g} uA and the vctl pin is held "
+                       f"to {drawn_limit:.1f} uA while rectifying.\n")
         OUT.mkdir(parents=True, exist_ok=True)
         (OUT / "choice.md").write_text(text)
         (OUT / "choice.json").write_text(json.dumps({"chosen": chosen, "misses": verdicts[chosen][0], "branch_bound_ua": bound,
-                                                     "shortfall_ua": shortfall, "vctl_limit_ua": limit}, indent=1) + "\n")
+                                                     "shortfall_ua": shortfall, "vctl_limit_ua": limit,
+                                                     "drawn_bound_ua": drawn, "drawn_vctl_limit_ua": drawn_limit},
+                                                    indent=1) + "\n")
         print(text)
         missed = sorted({row for row, _, _ in verdicts[chosen][0]})
         print(f"chosen: {chosen}" + (f", missing {', '.join(missed)}" if missed else ", every row met"))

@@ -369,6 +369,60 @@ def write_caps(path, caps, note):
     return Path(path)
 
 
+# DRAWN AGAINST PLANNED: each net's extracted wiring beside its estimate from the planned placement
+
+OVER = 2.0              # a net whose drawn wiring is more than this times its estimate is redrawn or explained
+
+
+@dataclass(frozen=True)
+class Compared:
+    net: str
+    estimated: float        # F
+    extracted: float        # F
+
+    @property
+    def ratio(self):
+        return self.extracted / self.estimated
+
+    @property
+    def over(self):
+        return self.ratio > OVER
+
+
+def compare(estimated, extracted):
+    """[Compared] for every net of the estimate, largest ratio first, ties by name.
+
+    Refuses an empty estimate, a net of the estimate that the extracted netlist lacks (it is another cell, or
+    the net was renamed), and a figure that is not a positive finite number."""
+    if not estimated:
+        raise WiringError("the estimate holds no net")
+    missing = sorted(set(estimated) - set(extracted))
+    if missing:
+        raise WiringError(f"the extracted netlist has no Cw on the estimated nets {', '.join(missing)}; "
+                          "is it the same cell?")
+    found = []
+    for net in estimated:
+        for name, figure in (("estimated", estimated[net]), ("extracted", extracted[net])):
+            if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not (math.isfinite(figure)
+                                                                                        and figure > 0):
+                raise WiringError(f"net {net}: the {name} {figure!r} F is not a positive number")
+        found.append(Compared(net, float(estimated[net]), float(extracted[net])))
+    return sorted(found, key=lambda row: (-row.ratio, row.net))
+
+
+def compare_lines(rows):
+    lines = [f"{'net':10} {'estimated fF':>12} {'extracted fF':>12} {'ratio':>6}"]
+    for row in rows:
+        flag = f"  over {OVER:g} times" if row.over else ""
+        lines.append(f"{row.net:10} {row.estimated * 1e15:12.2f} {row.extracted * 1e15:12.2f} {row.ratio:6.2f}{flag}")
+    estimated = sum(row.estimated for row in rows)
+    extracted = sum(row.extracted for row in rows)
+    lines.append(f"nets = {len(rows)}, over {OVER:g} times: {sum(row.over for row in rows)}")
+    lines.append(f"sum_estimated_ff = {estimated * 1e15:.1f}")
+    lines.append(f"sum_extracted_ff = {extracted * 1e15:.1f}")
+    return lines
+
+
 # REPORT
 
 def hand_lines(fit_found, wiring, net):
@@ -390,7 +444,12 @@ def main(argv=None):
                                                  "comparator's extracted netlist.")
     parser.add_argument("--netlist", default=str(EXTRACTED), help="the extracted cmp_adc netlist")
     parser.add_argument("--net", action="append", default=[], help="a net worked by hand from the fit")
+    parser.add_argument("--compare", metavar="CELL",
+                        help="instead of the fit, a chosen candidate's extracted wiring (--netlist) net by net beside "
+                             "the estimate from its planned placement")
     args = parser.parse_args(argv)
+    if args.compare:
+        return compare_main(args.compare, args.netlist)
     try:
         found, drawn = fit_cell(args.netlist)
         for net in args.net:
@@ -420,6 +479,26 @@ def main(argv=None):
     if stale:
         print(f"wiring: error: the stored coefficients are not this fit: {'; '.join(stale)}", file=sys.stderr)
         return 1
+    return 0
+
+
+def compare_main(name, netlist):
+    from .candidates import CANDIDATES, CandidateError, comparator, estimated_wiring
+    try:
+        if name not in CANDIDATES:
+            raise WiringError(f"{name} is no comparator candidate of the sizing study")
+        estimated = estimated_wiring(comparator(name))
+        try:
+            extracted = wire_caps(netlist)
+        except (SwitchedError, OSError) as error:
+            raise WiringError(str(error)) from None
+        if not extracted:
+            raise WiringError(f"{netlist} holds no Cw line, so it is no extracted netlist with wiring")
+        rows = compare(estimated, extracted)
+    except (WiringError, CandidateError) as error:
+        print(f"wiring: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(compare_lines(rows)))
     return 0
 
 

@@ -1,6 +1,6 @@
 # Edge-sampled adaptive comparator
 
-`irilay/blocks/cmp_edge.py` holds `cmp_edge`, the second candidate of the comparator study: the adaptive loop with few clocked nets. It has the ports of `DrivenComparator` and is built from the kit's 5 V devices and one MIM capacitor, 63 devices in all against the first comparator's 130. It is a schematic-level design. No layout has been drawn, and every figure below was run with the study's wiring estimate from the table's planned placement (`estimated_wiring` in `irilay/sizing/candidates.py`).
+`irilay/blocks/cmp_edge.py` holds `cmp_edge`, the second candidate of the comparator study: the adaptive loop with few clocked nets. It has the ports of `DrivenComparator` and is built from the kit's 5 V devices and one MIM capacitor, 63 devices in all against the first comparator's 130. It was chosen by the sizing study and is now drawn into the rectifier's top cell (rectifier note, The chosen comparator drawn). Every figure below is a schematic-level figure, run with the study's wiring estimate from the table's planned placement (`estimated_wiring` in `irilay/sizing/candidates.py`).
 
 ## Circuit
 

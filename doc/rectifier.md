@@ -1,8 +1,8 @@
 # Rectifier
 
-The rectifier charges the node's storage from the two rails of the yarn network, at DC in either polarity or from the patch at 13.56 MHz. A cross-coupled NMOS pair ties the lower rail to `gnd`, and two PMOS switches, each driven by its own adaptive comparator, connect the higher rail to `vout`. The comparators and their bias run from `vctl` behind an RC filter, and the gate drivers from `vout`. While `dis` is high (the data phase) the bias is off and both PMOS gates are held at `vout`.
+The rectifier charges the node's storage from the two rails of the yarn network, at DC in either polarity or from the patch at 13.56 MHz. A cross-coupled NMOS pair ties the lower rail to `gnd`, and two PMOS switches, each driven by its own adaptive comparator (`cmp_edge`, chosen by the sizing study), connect the higher rail to `vout`. The comparators and their bias run from `vctl` behind an RC filter, and the gate drivers from `vout`. While `dis` is high (the data phase) the bias is off and both PMOS gates are held at `vout`.
 
-`irilay/blocks/` describes the block's three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_adc` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to. The top cell is drawn from the project's primitives and from the comparator and bias cells (Layout of the top cell, below), and every row of the rectifier is judged on its extracted netlist. The comparator and the bias are also signed off as cells of their own (Layout of the comparator and the bias, below).
+`irilay/blocks/` describes the block's three cells as lists of kit devices, and `python3 -m irilay.build` writes each cell's xschem symbol and schematic to `build/xschem/` and the netlist that xschem makes from them to `build/netlist/`. `make views` copies them into the committed `xschem/` and `netlist/` folders. The netlist of `rectifier` is hierarchical and holds the subcircuits of `cmp_edge` and `rectifier_bias` after its own, so it is the netlist that LVS will hold the layout to. The top cell is drawn from the project's primitives and from the comparator and bias cells (Layout of the top cell, below), and every row of the rectifier is judged on its extracted netlist. The comparator and the bias are also signed off as cells of their own (The chosen comparator drawn, below, and Layout of the comparator and the bias for the bias).
 
 ## Ports
 
@@ -18,8 +18,8 @@ The switch gates are the nets `gpa` (switch on `ra`) and `gpb` (switch on `rb`) 
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `rectifier` | `ra rb vout gnd vctl dis` | switches, two `cmp_adc`, one `rectifier_bias`, gate hold, `dis` keeper, bias start and ready detector, filter, decoupling |
-| `cmp_adc` | `rail vout gp vctl gnd nbias` | the adaptive comparator and gate driver (`doc/comparator_adc.md`) |
+| `rectifier` | `ra rb vout gnd vctl dis` | switches, two `cmp_edge`, one `rectifier_bias`, gate hold, `dis` keeper, bias start and ready detector, filter, decoupling |
+| `cmp_edge` | `rail vout gp vctl gnd nbias vdrv` | the adaptive comparator whose latch is clocked by the switch gate, and its gate driver on `vdrv`, which the top cell joins to `vout` (`doc/comparator_edge.md`) |
 | `rectifier_bias` | `vctl gnd nbias dis` | resistor reference into a diode-connected NMOS, off while `dis` is high |
 
 ## Devices as drawn
@@ -40,7 +40,7 @@ The switch sizes are the sizing study's (`doc/rectifier_sizing.md`) and stay in 
 
 ## Results at schematic level
 
-Before the top cell was drawn, `signoff run signoff/rectifier.toml` held each row to the schematic netlist (the items `ROW/schematic`); the rows are now judged after extraction (Results after extraction, below). The benches are described in `benches/rectifier/README.md`. Figures from `signoff run signoff/rectifier.toml --only spec,faults` at commit 1876ef8 on 2026-12-22 (eight cores, with other runs on the machine), with the comparator as resized for its layout:
+This section and the top cell's results below are the first comparator's block; the block with the chosen comparator is in The chosen comparator drawn. Before the top cell was drawn, `signoff run signoff/rectifier.toml` held each row to the schematic netlist (the items `ROW/schematic`); the rows are now judged after extraction (Results after extraction, below). The benches are described in `benches/rectifier/README.md`. Figures from `signoff run signoff/rectifier.toml --only spec,faults` at commit 1876ef8 on 2026-12-22 (eight cores, with other runs on the machine), with the comparator as resized for its layout:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ Every row of these two benches is met at the three crossings. The runs on the ex
 
 ### Floorplan
 
-- **Row 1**, along the bottom: the two comparators (`cmp_adc`, one cell placed twice), the gate hold (`rectifier_hold`: the `dis` inverter, the NOR of `dis` and `nrdy`, the two hold switches and the `dis` keeper, PMOS bodies on `vout`), the bias-ready and start logic with the `vctl` filter's resistor and two MIM units below it (`rectifier_ready`, PMOS bodies on `vcf`), and the bias. Each is one PMOS row and one NMOS row with a channel between, drawn by `irilay/blocks/rows.py`, and each brings its ports up to its top edge on metal4 pins: a net on both sides of the channel rises on its own connector, another on a slot of its own along its track, where the track runs on to a free slot if its span has none.
+- **Row 1**, along the bottom: the two comparators (`cmp_edge` now, `cmp_adc` in the runs of this section; one cell placed twice, with its `vdrv` pin on the `vout` bus), the gate hold (`rectifier_hold`: the `dis` inverter, the NOR of `dis` and `nrdy`, the two hold switches and the `dis` keeper, PMOS bodies on `vout`), the bias-ready and start logic with the `vctl` filter's resistor and two MIM units below it (`rectifier_ready`, PMOS bodies on `vcf`), and the bias. Each is one PMOS row and one NMOS row with a channel between, drawn by `irilay/blocks/rows.py`, and each brings its ports up to its top edge on metal4 pins: a net on both sides of the channel rises on its own connector, another on a slot of its own along its track, where the track runs on to a free slot if its span has none.
 - **Band**: twelve metal3 buses above row 1, one per net, `ra`, `rb`, `vout` and `gnd` 2 um wide and the others 0.6 um. Row 1's pins rise on metal4 to their bus and meet it with a via3.
 - **Row 2**, above the band: the two PMOS switches, each the `PowerSwitch` primitive in its own n-well ring and outer substrate ring, inside one more substrate ring that they share; the cross-coupled NMOS pair in one substrate ring of its own (`sw_n_pair_w130_fw13_l0p5`); and the decoupling array, sixteen MIM units of 30 um in 2 rows of 8 (`MimArray`). The array sits beside the switches, not over them as the plan allowed, because their terminals and risers take the metal3 and metal4 that the MIM plates need. The switches are drawn with their terminals on metal3 (the primitive's `upper` option): metal3 over the drain and source bars with via2 along them, and a via stack beyond each end of both gate bars.
 - **Risers**: each terminal of row 2 comes down on metal4 over its own device (3 um wide for drains and sources, 0.6 um for gates and ring taps), changes to metal2 through a via3 and via2 pad just above the band, and reaches its bus on metal2. Row 1's pins are metal4 and row 2's risers cross the band on metal2, so the two never meet. The n-well rings of the PMOS switches and the pair's ring are tapped where the source risers cross them; each substrate ring of the high side has a riser of its own to `gnd`.
@@ -214,6 +214,8 @@ The quarter-width switch now fails `vout_ratio` at every corner where it failed 
 The top cell was extracted once with `parasitics = "rc"` (a study copy of `signoff/rectifier.toml`, tree of commit 0796be9, 2026-12-23). The netlist then holds 14,370 resistors. Its `ac` run at tt did not finish within signoff's 30 minutes and gave no figure. Its `dc` run at tt read an efficiency of 97.15 / 97.17 % (polarity 1 / -1) and a control current of 11.44 / 11.45 uA, against 97.63 / 97.63 % and 11.55 uA with capacitance alone. `vout` lies about 16 mV lower at 1 mA: the wiring, vias and contacts on the path through one PMOS and one NMOS switch add about 16 Ohm to their on-resistance of about 45 Ohm. The row holds 4 points above 93 %. In a first `rc` run on the tree of commit aa3248e the power ports were labelled along their whole buses, up to 500 um from the switches, and `dc` read 96.97 / 96.99 % (22 mV). So the ports are now labelled on their buses along the switches' risers, where a pad's wiring would land. Where the remaining 16 Ohm lies was not split by any run. With capacitance alone the two placements of the labels give the same netlist.
 
 ## Layout of the comparator and the bias
+
+This section and those after it up to Data phase describe the first comparator `cmp_adc`, now the sizing study's reference design, and the bias, which is unchanged.
 
 `cmp_adc` and `rectifier_bias` are drawn by `irilay/blocks/rows.py` from the same device tables that give their schematics, and `python3 -m irilay.build` writes them to `build/gds/` with the other cells. The top cell places both (Layout of the top cell, above).
 

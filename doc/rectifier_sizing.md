@@ -205,7 +205,9 @@ The `ac` bench in the study splits each comparator's `rail` and `vout` branches 
 | ss_cold | 4.07 | 4.15 | +0.08 |
 | ff_hot | 5.80 | 5.81 | +0.01 |
 
-B is the worst corner's bench figure with a quarter more for the drawn cell, rounded up to half a microampere, 7.5 uA. D is the largest amount by which the bench reads below the block, 0.08 uA at ss_cold. `signoff/rectifier.toml` holds the chosen comparator's own bench to B (`cmp_branch`) and the `vctl` pin to 40 - 2 x 7.5 - 2 x 0.08 = 24.84 uA, written 24.8 uA (`control_current_rf_pin`), so that the two rows hold the 40 uA counted in full. The block in CI still holds the first comparator, so both rows stand in `signoff/pending` until the chosen one is drawn into the top cell.
+B is the worst corner's bench figure with a quarter more for the drawn cell, rounded up to half a microampere, 7.5 uA. D is the largest amount by which the bench reads below the block, 0.08 uA at ss_cold. `signoff/rectifier.toml` holds the chosen comparator's own bench to B (`cmp_branch`) and the `vctl` pin to 40 - 2 x 7.5 - 2 x 0.08 = 24.84 uA, written 24.8 uA (`control_current_rf_pin`), so that the two rows hold the 40 uA counted in full. The block then still held the first comparator, so both rows stood in `signoff/pending` until the chosen one was drawn into the top cell.
+
+Once drawn, B is taken again from the extracted cell: its worst branch on its own bench, rounded up to half a microampere, without the quarter that stood for the drawing. The extracted `cmp_edge` reads 4.90 / 4.17 / 5.89 uA at tt / ss_cold / ff_hot (`edge_ac.branch_ua`, `signoff run signoff/rectifier.toml --only drc,lvs,pex,spec -j 4` on the tree of 62b028c with the drawn cell, 2026-12-24), so B = 6 uA. D stays 0.08 uA from the schematic study, because the extracted block is flat and has no comparator pins at which its branches could be split; that D was not measured after extraction. The `vctl` pin is then held to 40 - 2 x 6 - 2 x 0.08 = 27.84 uA, written 27.8 uA, and `cmp_branch` to 6 uA. `make sizing` prints both (`DRAWN_BRANCH_UA` in `irilay/sizing/choice.py`), and a unit test holds `signoff/rectifier.toml` to them. The drawn block's pin read 25.97 uA at ff_hot, which failed the first limit of 24.8 uA before B was taken again; counted in full the block draws at most 25.97 + 2 x 5.89 + 2 x 0.08 = 37.9 uA against 40 uA. Against the first derivation the pin gains 3 uA and the branch row loses 1.5 uA; the sum that the specification's row holds is unchanged.
 
 The own bench also prints the charge drawn from `vdrv` each cycle beside the charge that flows into the switch gate while it rises. The `vdrv` charge (1.91 to 2.11 pC for `cmp_edge`) is the driver's whole switching loss. The gate figure counts every current into the gate from the driver, including what the rail's coupling through the gate-drain capacitance draws while the rail falls and returns while it rises, so it is not a part of the `vdrv` figure and may exceed it.
 

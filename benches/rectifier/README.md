@@ -143,6 +143,6 @@ One run on one core took 22 to 23 s for `data`, 28 to 34 s for `resume` and 46 s
 
 ## The comparator alone
 
-`cmp_ac.sp` and `cmp_dc.sp` run the comparator cell `cmp_adc` by itself, as the sizing study characterised it: a 300 um PMOS switch on its `gp`, 2 uA into a diode-connected `nfet_g5v0d10v5` (4.2 um / 2 um) for `nbias`, `vout` and `vctl` at `{vdd}`, and the rail either a rectified 3.8 V sine at 13.56 MHz for 70 cycles (`cmp_ac`) or a slow DC ramp to 20 mV above `vout`, a hold, and sweeps through `vout` (`cmp_dc`). They are plain decks written by `python3 -m irilay.measure.comparator --decks`, and a unit test holds them equal to their generator. `irilay.measure.comparator --post ac|dc` reads `wave.txt` and prints the turn-on delay, the settled turn-off with its range, the mean `vctl` current over the last 20 whole cycles (`control_ua`), the static offset and the static current, and the shifts of the timing, offset and static current from the schematic's figures in `cmp_schematic.json` (written by `--reference` from `signoff sim --schematic` at each corner).
+`cmp_ac.sp` and `cmp_dc.sp` run the first comparator `cmp_adc` by itself, now the sizing study's reference design and no longer in `signoff/rectifier.toml`, as the sizing study characterised it: a 300 um PMOS switch on its `gp`, 2 uA into a diode-connected `nfet_g5v0d10v5` (4.2 um / 2 um) for `nbias`, `vout` and `vctl` at `{vdd}`, and the rail either a rectified 3.8 V sine at 13.56 MHz for 70 cycles (`cmp_ac`) or a slow DC ramp to 20 mV above `vout`, a hold, and sweeps through `vout` (`cmp_dc`). They are plain decks written by `python3 -m irilay.measure.comparator --decks`, and a unit test holds them equal to their generator. `irilay.measure.comparator --post ac|dc` reads `wave.txt` and prints the turn-on delay, the settled turn-off with its range, the mean `vctl` current over the last 20 whole cycles (`control_ua`), the static offset and the static current, and the shifts of the timing, offset and static current from the schematic's figures in `cmp_schematic.json` (written by `--reference` from `signoff sim --schematic` at each corner).
 
-`cmp_edge_ac.sp` and `cmp_edge_dc.sp` run the comparator that the sizing study chose again, `cmp_edge`, by itself: the block's own bias cell `rectifier_bias` for `nbias` (with `dis` at 0 V), the 280 um switch of the block on its `gp` through a 0 V source, and separate sources for `vout`, `vctl`, `vdrv` and the rail pin, otherwise as `cmp_ac` and `cmp_dc`. They are written by `python3 -m irilay.measure.comparator --decks --candidate cmp_edge --out benches/rectifier` (`make decks`), and a unit test holds them equal to it. `--post ac --candidate cmp_edge` adds the rail and `vout` branches (`branch_ua`), the current counted in full (`full_ua`), and per RF cycle the charge drawn from `vdrv` (`vdrv_pc`) beside the charge that flows into the switch gate (`gate_pc`). `signoff/rectifier.toml` runs `cmp_edge_ac.sp` as `edge_ac` for the row `cmp_branch`; `cmp_edge_dc.sp` runs in the sizing study only.
+`cmp_edge_ac.sp` and `cmp_edge_dc.sp` run the comparator that the sizing study chose again, `cmp_edge`, by itself: the block's own bias cell `rectifier_bias` for `nbias` (with `dis` at 0 V), the 280 um switch of the block on its `gp` through a 0 V source, and separate sources for `vout`, `vctl`, `vdrv` and the rail pin, otherwise as `cmp_ac` and `cmp_dc`. They are written by `python3 -m irilay.measure.comparator --decks --candidate cmp_edge --out benches/rectifier` (`make decks`), and a unit test holds them equal to it. `--post ac --candidate cmp_edge` adds the rail and `vout` branches (`branch_ua`), the current counted in full (`full_ua`), and per RF cycle the charge drawn from `vdrv` (`vdrv_pc`) beside the charge that flows into the switch gate (`gate_pc`). `--shifts` adds the shifts of the timing, offset and static current from the design point that the sizing study recorded for the candidate (`irilay/sizing/data/candidates.json`: its schematic with the estimated wiring). `signoff/rectifier.toml` runs both on the drawn cell, as `edge_ac` and `edge_dc`, for the comparator's own rows.
