@@ -454,6 +454,41 @@ def place(p_groups, n_groups, capacitors, weights=None):
             [capacitors[index] for index in c_order])
 
 
+def track_spans(side_columns, extra):
+    """(net, x1, x2) of each net's track on one side of a channel: its columns' x and the `extra` (net, x) where
+    metal4 lands on it, stretched to the track's minimum length."""
+    found = {}
+    for column in side_columns:
+        found.setdefault(column.net, []).append(column.x)
+    for net, x in extra:
+        found.setdefault(net, []).append(x)
+    result = []
+    for net, xs in found.items():
+        x1, x2 = min(xs), max(xs)
+        if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
+            x2 = x1 + TRACK_MIN - 2 * TRACK_END
+        result.append((net, x1, x2))
+    return result
+
+
+def land(layout, drawn, track, xs):
+    """A via2 where columns at `xs` meet their track at y = `track`; columns closer than a via pitch share one
+    pad and one via. `drawn` is the net's NetWiring."""
+    xs = sorted(set(xs))
+    groups = [[xs[0]]]
+    for x in xs[1:]:
+        if x - groups[-1][-1] < VIA2_PITCH:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    for group in groups:
+        layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
+        x = group[0]
+        layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
+        drawn.metal2 += group[-1] - group[0]
+        drawn.via2 += 1
+
+
 def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=(),
                bodies=None, pins=False):
     """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks.
@@ -537,22 +572,8 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         connectors[net] = free_slot((min(xs) + max(xs)) // 2 // 5 * 5, taken, low, high)
         taken.append(connectors[net])
 
-    def spans(side_columns, extra):
-        found = {}
-        for column in side_columns:
-            found.setdefault(column.net, []).append(column.x)
-        for net, x in extra:
-            found.setdefault(net, []).append(x)
-        result = []
-        for net, xs in found.items():
-            x1, x2 = min(xs), max(xs)
-            if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
-                x2 = x1 + TRACK_MIN - 2 * TRACK_END
-            result.append((net, x1, x2))
-        return result
-
-    upper_spans = spans(columns, [(net, x) for net, x in connectors.items() if net in nets_upper])
-    lower_spans = spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
+    upper_spans = track_spans(columns, [(net, x) for net, x in connectors.items() if net in nets_upper])
+    lower_spans = track_spans(lower, [(net, x) for net, x in connectors.items()] + [(r.net, r.x) for r in risers])
     upper_track, upper_count = left_edge(upper_spans, isolated)
     lower_track, lower_count = left_edge(lower_spans, isolated)
     if facing((upper_spans, upper_track, upper_count), (lower_spans, lower_track, lower_count), isolated):
@@ -589,21 +610,9 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         drawn.via1 += 1
         drawn.terminals += 1
 
-    # VIA2 where a column meets its track; columns closer than a via pitch share one pad and one via
+    # VIA2 where a column meets its track
     for (_, net, track), xs in landings.items():
-        xs = sorted(set(xs))
-        groups = [[xs[0]]]
-        for x in xs[1:]:
-            if x - groups[-1][-1] < VIA2_PITCH:
-                groups[-1].append(x)
-            else:
-                groups.append([x])
-        for group in groups:
-            layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF, track + VIA2_PAD))
-            x = group[0]
-            layout.paint("via2", Rect(x - VIA2_HALF, track - VIA2_HALF, x + VIA2_HALF, track + VIA2_HALF))
-            record(net).metal2 += group[-1] - group[0]
-            record(net).via2 += 1
+        land(layout, record(net), track, xs)
 
     # TRACKS
     labelled = {}

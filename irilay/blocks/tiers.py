@@ -17,8 +17,8 @@ from ..magic import Layout
 from ..primitives.mim import CAP_SHIFT, METAL3_END, METAL3_SIDE, STRIP_END, STRIP_LEFT, STRIP_RIGHT
 from . import rows
 from .rows import (CHANNEL_MARGIN, COLUMN_HALF, METAL4_END, METAL4_HALF, METAL4_SLOT, PART_GAP, PIN_LENGTH,
-                   PIN_REACH, TRACK_END, TRACK_HALF, TRACK_MIN, TRACK_PITCH, VIA2_HALF, VIA2_PAD, VIA2_PITCH,
-                   VIA3_HALF, Column, NetWiring, RowError, Sketch, draw_capacitor, draw_row, facing, left_edge)
+                   PIN_REACH, TRACK_END, TRACK_HALF, TRACK_PITCH, VIA3_HALF, Column, NetWiring, RowError, Sketch,
+                   draw_capacitor, draw_row, facing, land, left_edge, track_spans)
 
 TIER_GAP = 1500             # one tier's outer ring to the next one's, in nm
 
@@ -151,22 +151,8 @@ def draw_tiers(name, kit, ports, tiers, capacitors=(), isolated=()):
                 if tier_index == index:
                     extra[side].append((vertical.net, vertical.x))
 
-        def spans(side_columns, more):
-            found = {}
-            for column in side_columns:
-                found.setdefault(column.net, []).append(column.x)
-            for net, x in more:
-                found.setdefault(net, []).append(x)
-            result = []
-            for net, xs in found.items():
-                x1, x2 = min(xs), max(xs)
-                if x2 - x1 + 2 * TRACK_END < TRACK_MIN:
-                    x2 = x1 + TRACK_MIN - 2 * TRACK_END
-                result.append((net, x1, x2))
-            return result
-
-        upper_spans = spans(upper, extra["upper"])
-        lower_spans = spans(lower, extra["lower"])
+        upper_spans = track_spans(upper, extra["upper"])
+        lower_spans = track_spans(lower, extra["lower"])
         upper_track, upper_count = left_edge(upper_spans, isolated)
         lower_track, lower_count = left_edge(lower_spans, isolated)
         if facing((upper_spans, upper_track, upper_count), (lower_spans, lower_track, lower_count), isolated):
@@ -212,20 +198,7 @@ def draw_tiers(name, kit, ports, tiers, capacitors=(), isolated=()):
             stroke.via1 += 1
             stroke.terminals += 1
         for (net, track), xs in landings.items():
-            xs = sorted(set(xs))
-            groups = [[xs[0]]]
-            for x in xs[1:]:
-                if x - groups[-1][-1] < VIA2_PITCH:
-                    groups[-1].append(x)
-                else:
-                    groups.append([x])
-            for group in groups:
-                layout.paint("metal2", Rect(group[0] - VIA2_HALF, track - VIA2_PAD, group[-1] + VIA2_HALF,
-                                            track + VIA2_PAD))
-                layout.paint("via2", Rect(group[0] - VIA2_HALF, track - VIA2_HALF, group[0] + VIA2_HALF,
-                                          track + VIA2_HALF))
-                record(net).metal2 += group[-1] - group[0]
-                record(net).via2 += 1
+            land(layout, record(net), track, xs)
         for side in ("upper", "lower"):
             for net, x1, x2 in info[f"{side}_spans"]:
                 y = track_y(index, side, net)
