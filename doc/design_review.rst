@@ -439,8 +439,11 @@ and run for 80 cycles, measured over the last 20.
        ss_cold / ff_hot, so D = 0.08 uA. With B = 7.5 uA the configuration
        holds the ``vctl`` pin to 24.8 uA (``control_current_rf_pin``) and
        the bench to B (``cmp_branch``); sizing note, section "Branch bound
-       and the tightened limit". Both rows stay pending until the chosen
-       comparator is drawn into the top cell.
+       and the tightened limit". Once drawn, B was taken again from the
+       extracted cell's worst branch, 5.89 uA at ff_hot, as 6 uA, and the pin
+       is held to 27.8 uA; both rows are met after extraction (rectifier
+       note, section "Rows of the drawn comparator"). D was not measured
+       after extraction, because the flat block has no comparator pins.
    * - 21
      - The switched-net screen was set at the design point.
      - low
@@ -463,6 +466,7 @@ and run for 80 cycles, measured over the last 20.
        at ss_cold, so three corners came to about 8 core-minutes.
      - A budget line of 1.5 min a run on one core, with no more cycles than
        the figures need, measured on two cores.
-     - Not built yet. The drawing of the chosen comparator measures its
-       ``cmp_ac`` run and CI on two cores. The first comparator's
-       ``cmp_ac`` already runs 70 cycles in place of 100 (``doc/ci_time.md``).
+     - The drawn chosen comparator's ``edge_ac`` run (70 cycles) of its
+       extracted cell at tt took 75.4 s on one core, ngspice alone, on
+       2026-12-24 (rectifier note, section "Rows of the drawn comparator").
+       The CI time on two cores with it is in ``doc/ci_time.md``.

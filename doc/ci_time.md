@@ -54,3 +54,7 @@ The run of 98de936 was made on 2026-12-23 in the same way, with nothing else run
 The run of 580f3a2 was made on 2026-12-23 in the same way, with only file edits on the machine besides it. It passed in 3655 s of `make test`, past the 60 minutes by about a minute: the rectifier's benches took 1872 s and its faults 1198 s, against 1526 s and 944 s at 98de936. The change adds no run and no cycle, and the new start does not lengthen a run: the extracted `ac` deck of this CI run at tt took 120.2 s on one core, and the same deck started at 3.04 V took 123.1 s beside it on another core. Read from the run folders' file times, the runs took about as long as at aa3248e (eight `ac` runs of 136 to 188 s, three `burst` runs of 246 to 275 s, `resume` 47 to 126 s), so we take the 676 s over 98de936 to be the spread between runs on this machine, which had been 5 % between two runs of one design and is 23 % here. The run of 82f862d, the same design, was made the same way with nothing else on the machine and passed in 3137 s of `make test` (rectifier benches 1575 s, faults 1050 s), inside the 60 minutes by about 8 minutes, so the two runs of one design differ by 518 s and the row `irilay:ci:time` that the first had added was taken out again. The run is still past the 45 minutes that we plan for.
 
 The run of b44b838 was made on 2026-12-23 in the same way, from a clean clone with an empty HOME, pinned to cores 0 and 1, with other simulations on the machine's other cores for most of it (a `signoff run` of the rectifier on six cores, the sizing study's runs without wiring and under mismatch). It passed in 3334 s of `make test`, inside the 60 minutes by about 4.5 minutes and past the 45 that we plan for. The rectifier's benches took 1729 s and its faults 1016 s, against 1575 s and 1050 s at 82f862d. The change adds three runs of the chosen comparator's own bench `edge_ac` on its schematic, about 50 s of one core each, and `make sizing` now extracts the first comparator and fits its wiring (a few seconds). The unit tests took 142 s.
+
+The run of 62b028c (notes and the pending list only on b44b838) was made on 2026-12-24 in the same way, from a clean clone with an empty HOME, pinned to cores 0 and 1, with the drawing of the chosen comparator and its sign-off runs on the machine's other cores. It passed in 3339 s of `make test`, five seconds more than b44b838.
+
+The run of 39911fa, the chosen comparator drawn into the top cell, was made on 2026-12-24 in the same way, with sign-off runs, the crossings and the unit tests on the other cores for most of it (one unit-test run of about 100 s was pinned to core 1, beside it). It passed in 2039 s of `make test`, inside the 60 minutes by about 26 minutes and the first run inside the 45 that we plan for. The rectifier's benches took 838 s and its five faults 540 s, against 1729 s and 1016 s for four faults at b44b838: the first comparator's `cmp_ac` and `cmp_dc` are gone, `edge_dc` adds three short runs, and the extracted top cell with two comparators of 63 devices in place of 134 simulates faster (one `edge_ac` run of the extracted cell, 75.4 s on one core). The unit tests took 170 s, among them two Magic drawings of the comparator for the ring check's planted copy. The new fault `high_side_quarter_settled` runs the three `ac` decks once more.

@@ -158,7 +158,7 @@ The `dc` and `ac` benches were also run on the extracted block at the three cros
 
 At ff, 85 C with res and cap high the extracted block misses `vout_ratio` (0.817 against 0.82; the schematic read 0.873 there), with the storage still rising by 8.1 % over the window. This crossing is no locked corner, so `signoff run` does not see it; the miss is listed in `signoff/pending` (`irilay:crossings:rectifier`). Its cause is the drawn comparator: wiring capacitance is high at this crossing, the comparator turns its switch on later and draws more from `vctl`, and less charge reaches the storage in each cycle. Mending it is the comparator's work (the turn-on and control-current rows below).
 
-Planted faults in the same run: `high_side_quarter_vout_ratio` caught (0.780 to 0.783 against 0.82), `bias_mirror_tenth` caught (reverse charge 100.7 to 103.0 %), `ring_deleted` caught by the ring check, and `high_side_quarter_pce` not caught: PCE 73.3 / 74.7 / 72.1 % at tt / ss_cold / ff_hot after extraction, against 70 %. The quarter-width switch leaves the extracted rectifier about 6 points under its full width, closer to the row than on the schematic, but not past it; the switch is not widened to catch it, and the fault stays in `signoff/pending`.
+Planted faults in the same run (but `high_side_quarter_settled`): `high_side_quarter_vout_ratio` caught (0.780 to 0.783 against 0.82), `bias_mirror_tenth` caught (reverse charge 100.7 to 103.0 %), `ring_deleted` caught by the ring check, and `high_side_quarter_pce` not caught: PCE 73.3 / 74.7 / 72.1 % at tt / ss_cold / ff_hot after extraction, against 70 %. The quarter-width switch leaves the extracted rectifier about 6 points under its full width, closer to the row than on the schematic, but not past it; the switch is not widened to catch it, and the fault stays in `signoff/pending`.
 
 ### Steady state and RF onset
 
@@ -212,6 +212,166 @@ The quarter-width switch now fails `vout_ratio` at every corner where it failed 
 ### Wire resistance
 
 The top cell was extracted once with `parasitics = "rc"` (a study copy of `signoff/rectifier.toml`, tree of commit 0796be9, 2026-12-23). The netlist then holds 14,370 resistors. Its `ac` run at tt did not finish within signoff's 30 minutes and gave no figure. Its `dc` run at tt read an efficiency of 97.15 / 97.17 % (polarity 1 / -1) and a control current of 11.44 / 11.45 uA, against 97.63 / 97.63 % and 11.55 uA with capacitance alone. `vout` lies about 16 mV lower at 1 mA: the wiring, vias and contacts on the path through one PMOS and one NMOS switch add about 16 Ohm to their on-resistance of about 45 Ohm. The row holds 4 points above 93 %. In a first `rc` run on the tree of commit aa3248e the power ports were labelled along their whole buses, up to 500 um from the switches, and `dc` read 96.97 / 96.99 % (22 mV). So the ports are now labelled on their buses along the switches' risers, where a pad's wiring would land. Where the remaining 16 Ohm lies was not split by any run. With capacitance alone the two placements of the labels give the same netlist.
+
+## The chosen comparator drawn
+
+The sizing study chose `cmp_edge` (sizing note, Comparator chosen again; its own note `doc/comparator_edge.md`). It is now drawn and holds both comparator places of the top cell, `XCA` and `XCB`, with its driver supply `vdrv` joined to `vout`. The first comparator `cmp_adc` has left the block's configuration: its cell, its benches `cmp_ac` and `cmp_dc` and its rows are gone from `signoff/rectifier.toml`, and its schematic and drawing stay in the sizing study as the reference design, whose extraction the wiring fit reads (`make sizing`, through `irilay/sizing/data/cmp_adc.toml`, which only `signoff extract` reads). The sections from Layout of the comparator and the bias on describe the first comparator.
+
+### Floorplan
+
+`irilay/blocks/tiers.py` draws the comparator compact, as four tiers stacked top to bottom, each a short PMOS row over an NMOS row with a channel between, drawn with the devices, columns, tracks and vias of `rows.py`. Each tier holds one group of the nets that switch every cycle (`TIERS` in `irilay/blocks/cmp_edge.py`):
+
+| Tier | PMOS | NMOS | Nets kept inside it |
+|---|---|---|---|
+| detector | the latch's PMOS pair and precharge, `LB`, the up step `PU`, `PL` | the latch's input pair, NMOS pair and tail, `PD`, `PX` | `early_n`, `late_n`, `leg_rail`, `leg_vout`, `tail`, `up` |
+| input | the input pair, `RC`, `IBp`, `IAp`, `H1` | the cascodes, the four bias units, `IBn`, `IAn`, `SD`, `NB2`, `NB3`, `H2` | `sense`, `ref`, `sink1`, `sink2`, `below`, `above`, `hyst` |
+| timer | `NB0`, `NB1`, the gate NOR, `TP`, `TH`, `BIp`, `W1`, `W3p`, `WV` | the gate NOR, `T3`, `T2`, `TW`, the six timer units, `BIn`, `W2`, `W3n` | `nor`, `ramp` to `ramp3`, `blank`, `quiet`, `steady_n` |
+| driver | `D1p`, `D2p`, `D3p` in an n-well on `vdrv` | `D1n`, `D2n`, `D3n` | `drive1`, `drive2` |
+
+A net in more than one tier, and every port, runs on one metal4 trunk down over the tiers between its highest and lowest track, with a via3 on its track in each tier it reaches; a port's trunk runs on up to the cell's top edge, where it is labelled as a pin for the top cell. Trunks of different nets that share a tier keep a metal4 pitch of 1 um. The order of the devices inside each row comes from the same placement as the first comparator's, with the latch's nodes and the input stage's high-impedance nodes weighted most. The input pair and the latch's cross-coupled pairs are drawn A B B A between dummies as before; the latch's input pair (2 um against 2.8 um, on purpose) and its precharge pair (too narrow to halve) are drawn side by side. The latch's outputs and legs, `sense`, `ref` and `ramp` run with an empty track either side. `CV` (15 um by 15 um) sits below the driver tier and rises on metal4 to `vc`.
+
+`signoff run signoff/rectifier.toml -j 6` on the tree of 62b028c with this change (2026-12-24, cores 2 to 7 while CI ran on two others) passed drc (KLayout and Magic), lvs (63 devices and seven ports) and pex on `cmp_edge`, and on the top cell with two of them (LVS of the top cell as before against its schematic). `make rings` passes `cmp_edge`: `NMOS in 4 substrate rings, at most 0.800 um out, PMOS in 4 n-well rings, at most 0.845 um out, each inside a substrate ring`. The ring check now judges a cell drawn in tiers ring by ring: each piece of diffusion is grouped with the ring whose hole holds it, so a tier without its ring fails (`tests/test_rings.py`; and `tests/test_tiers.py` draws a copy of the comparator whose driver tier lost its NMOS ring and sees the check fail it).
+
+| Part | Size |
+|---|---|
+| `cmp_edge` | 62.7 um by 144.0 um, 9,024 um2, against 16,376 um2 for the first comparator |
+| top cell `rectifier` | 336.3 um by 236.3 um, 79,475 um2 (was 90,754 um2); the stretch row `area` wants 40,000 um2, missed by a factor of 2.0 |
+| extracted `cmp_edge` | 588.8 fF of wiring (1352.7 fF for the first comparator) |
+
+The top cell's floorplan is unchanged but for the comparator cells: row 1 is shorter and taller (the comparator is 144 um tall against 82.7 um), and row 2 is placed as before above the band. The two comparators now take 18,049 um2, and the stretch row stays out of reach for the reason given in Checks and size, above: the eighteen MIM units of decoupling and filter take about 16,200 um2 beside the switches, and the decoupling is still not drawn over the comparators.
+
+### Wiring against the planned placement
+
+Before drawing, the sizing study's estimate from the planned placement gave each net's wiring (`estimated_wiring` in `irilay/sizing/candidates.py`: the candidate's devices laid in table order in rows about 30 um wide, half the perimeter of each net's pins plus a stub of 2 um and two via sites a pin, at the fitted 0.2188 fF/um and 0.0669 fF a via; 27 nets, 254.4 fF, the figures every schematic-level run of the study used). After extraction, `make sizing` prints each net's extracted wiring beside it (`python3 -m irilay.sizing.wiring --compare cmp_edge --netlist build/wiring/extracted/cmp_edge.spice`, on the extraction of `signoff extract signoff/rectifier.toml cmp_edge`; the table below is copied from its output on the tree of 62b028c with this change, 2026-12-24):
+
+```
+net        estimated fF extracted fF  ratio
+leg_vout           2.76         7.60   2.75  over 2 times
+tail               3.75        10.18   2.72  over 2 times
+drive2             6.72        17.83   2.66  over 2 times
+on                10.27        25.54   2.49  over 2 times
+hyst               2.29         5.28   2.30  over 2 times
+early_n           10.82        24.84   2.30  over 2 times
+ramp2              1.91         4.26   2.23  over 2 times
+nor                1.91         4.26   2.23  over 2 times
+leg_rail           2.67         5.91   2.21  over 2 times
+vc                25.48        54.42   2.14  over 2 times
+quiet              4.97         9.44   1.90
+sink1              4.15         7.82   1.88
+late_n            12.69        22.04   1.74
+steady_n           7.82        12.31   1.57
+up                 4.04         6.26   1.55
+ramp1              2.34         3.61   1.54
+ramp3             11.19        17.17   1.53
+ref               28.42        42.84   1.51
+nobias            15.52        21.16   1.36
+sense             13.15        17.68   1.34
+blank             15.01        18.57   1.24
+below             18.00        22.25   1.24
+above             13.84        14.96   1.08
+drive1             9.62         7.89   0.82
+nbmid              1.89         1.44   0.76
+ramp              12.47         9.35   0.75
+sink2             10.72         4.86   0.45
+nets = 27, over 2 times: 10
+sum_estimated_ff = 254.4
+sum_extracted_ff = 399.8
+```
+
+Ten nets are over twice their estimate, none by three times, and the sum is 1.57 times the estimate. Each was explained from the drawn record of `tiers.py` (`layout.wiring`), not redrawn:
+
+- `leg_vout`, `leg_rail`, `tail`, `nor`, `ramp2`: two or three terminals a few um apart in one row, which the estimate counts as a few um of track. As drawn, each terminal drops on a metal2 column into the tier's channel, 8 to 11 um long in the detector tier, whose channel holds 23 tracks (16 um) because its latch nets run with empty tracks beside them: `tail` has 31.4 um of metal2 and 6.8 um of metal3 for three terminals. The estimate's stub of 2 um a pin was fitted to the first comparator, whose columns are as long, but its nets run tens of um along a channel, so the column length was a small part of their wiring.
+- `early_n` (70 um of metal2 for eleven terminals of the A B B A units) and `drive2` (the driver's 12 um fingers, whose columns reach across the PMOS row): the same cause.
+- `on`, `hyst`: each crosses tiers on a metal4 trunk, `on` from the gate NOR in the timer tier to the driver tier and to `H2` in the input tier (63 um of metal4), `hyst` from `H1` to `H2` (11.7 um).
+- `vc`: its trunk runs 117 um from the detector tier down to `CV` below the driver tier. `vc` is the loop's hold node on `CV` (about 470 fF), and it moves only by the steps, so its 54 fF of wiring adds about a tenth to its capacitance and switches no charge each cycle.
+
+The latch's two sides are not wired alike: `early_n` 24.8 fF against `late_n` 22.0 fF, and `leg_rail` 5.9 fF against `leg_vout` 7.6 fF, where the estimate gave 10.8 against 12.7 fF and 2.7 against 2.8 fF. What that does to the loop is in Rows of the drawn comparator, below.
+
+### Rows of the drawn comparator
+
+The first comparator's own rows are derived again for `cmp_edge`, on its own benches `edge_ac` and `edge_dc` (the decks `cmp_edge_ac.sp` and `cmp_edge_dc.sp`: the block's bias cell, the 280 um switch, `vdrv` on a source of its own). The shifts are taken against the comparator's design point, its schematic with the wiring estimate as the sizing study recorded it (`irilay/sizing/data/candidates.json`), because that is where the study showed every rectifier row met; the bare schematic's loop stays at its early end (sizing note, Misses of the choice), so a shift from it would say nothing.
+
+| Row | Limit | Reason | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `cmp_turn_off_late` (`t_off_max_ns`) | -3 to 0 ns | never late, so the switch never conducts backwards; at most 3 ns early, where the body diode carries the rest | -2.29 | -2.75 | -2.25 |
+| `cmp_turn_off_shift` | -0.3 to 0.3 ns | the loop locks where the study locked it | **-1.05** | **-1.40** | **-0.98** |
+| `cmp_turn_on_shift` | -1 to 1 ns | the drawn wiring delays the turn-on by less than a nanosecond | 0.75 | 0.74 | 0.73 |
+| `cmp_offset_shift` | -5 to 5 mV | as the first comparator's | 0.08 | 0.12 | 0.01 |
+| `cmp_static_shift` | -10 to 10 % | as the first comparator's | 0.00 | -0.03 | 0.06 |
+| `cmp_branch` (B) | <= 6 uA | the branches from the rail and `vout` of one comparator, held so that the pin row below holds 40 uA counted in full | 4.90 | 4.17 | 5.89 |
+
+On the same runs the turn-on delay is 4.73 / 4.60 / 4.66 ns after the rail crosses `vout` (3.97 / 3.86 / 3.93 ns at the design point), the static offset -5.85 / -3.49 / -9.10 mV, the static branches 8.24 / 6.90 / 10.00 uA, and each cycle the driver draws 2.27 / 2.18 / 2.39 pC from `vdrv` beside the 1.76 / 2.59 / 1.80 pC that flows into the switch gate (2.01 / 1.91 / 2.11 pC from `vdrv` at the design point).
+
+Worked by hand at tt from the two records: the drawn turn-on 4.7269 ns less the design point's 3.97495 ns is 0.7520 ns, and the turn-off -2.29014 ns less -1.24497 ns is -1.0452 ns, the printed `t_on_shift_ns` 0.751966 and `t_off_shift_ns` -1.04517; the static current 8.2364 uA against 8.23629 uA is +0.0013 %, printed 0.0011817 (the printed figures carry more digits than the line of `signoff sim` shows).
+
+The first comparator's `cmp_control_rf` (its own bench's `vctl` current against 18 uA) is not carried over. Its place is held by `cmp_branch` and `control_current_rf_pin` together, which bound the comparators' current inside the block, where the charge budget counts it (sizing note, Branch bound and the tightened limit). On its own bench the drawn comparator draws 12.66 / 11.62 / 14.00 uA from `vctl` and 17.57 / 15.79 / 19.89 uA counted in full, against the budget's 18.9 uA a comparator: the bench reads more than the block, where two comparators and the bias draw 23.86 / 22.32 / 25.97 uA at the pin. B is now the extracted cell's worst branch rounded up to half a microampere, 6 uA, where the study had 7.5 uA with a quarter added for the drawing; with D of 0.08 uA from the study the pin is held to 27.8 uA. With the first B the pin row failed at ff_hot (25.97 against 24.8 uA); B was then taken again, as this issue asked, and the sum the specification holds is unchanged. One `edge_ac` run of the extracted cell at tt took 75.4 s on one core (the probe run below, ngspice alone), inside the 1.5 minutes that a run of the comparator's bench may take.
+
+`cmp_turn_off_shift` is missed, and stands in `signoff/pending`. After extraction the loop stays at its early end: `vc` sits at 3.24 to 3.32 V in every cycle and `late_n` falls every cycle, so the latch reports late although the switch is off 2.29 ns before the crossing at tt, and the turn-off is the timer at its fastest (a probe of the `edge_ac` deck at tt with `vc`, `early_n`, `late_n` and the ramp written out, 70 cycles). The study locked at -1.24 / -1.35 / -1.27 ns with its estimated wiring. The same was found without any wiring (sizing note, Misses of the choice), so the lock rests on wiring that the drawing does not reproduce.
+
+#### Attempts
+
+Each attempt rebuilt `cmp_edge` and the top cell, passed drc, lvs and pex, and ran `edge_ac` at the three corners (`signoff run signoff/rectifier.toml --only drc,lvs,pex -j 6` and `signoff sim ... edge_ac`, 2026-12-24):
+
+| Attempt | Change | `early_n` / `late_n` (fF) | Turn-off tt / ss_cold / ff_hot (ns) | `vctl` current tt / ff_hot (uA) |
+|---|---|---|---|---|
+| as drawn | | 24.84 / 22.04 | -2.290 / -2.752 / -2.246 | 12.66 / 14.00 |
+| 1 | `late_n`'s track run on by 21 um, a metal load, to give the latch's sides the study's balance | 25.15 / 24.84 | -2.292 / -2.754 / -2.247 | 12.99 / 14.41 |
+| 2 | the same by 35 um | 25.15 / 26.10 | -2.291 / -2.753 / -2.246 | 13.23 / 14.74 |
+| 3 | no empty tracks beside the latch's nets, for shorter columns | 24.72 / 22.54 | -2.297 / -2.759 / -2.252 | 12.61 / 13.94 |
+| 4 | attempt 3 with `late_n` run on by 40 um | 25.22 / 28.14 | -2.296 / -2.758 / -2.251 | 13.47 / 15.21 |
+
+None moved the turn-off by more than 0.01 ns, and the loads cost up to 1.2 uA. The latch's offset rests on the 2.8 to 2 um ratio of its input pair at about 2.5 V of overdrive, and the balance of its sides' capacitance is not the lever that the study's runs suggested. The drawing stays as drawn. A latch with an offset of its own, which the comparator's note already names, is the next comparator work (`irilay:sizing:comparator_lock`). The block meets every row with the loop at its early end (next section), because the timer's fastest turn-off lies inside the 3 ns that `cmp_turn_off_late` allows.
+
+### Results after extraction with the chosen comparator
+
+`signoff run signoff/rectifier.toml -j 6` on the tree of 62b028c with this change (2026-12-24, cores 2 to 7; SIGNOFF OPEN only on `cmp_turn_off_shift` in spec, and faults as below), beside `signoff sim --schematic` of every bench on the same tree (the bare schematic, no wiring), and the sizing study's design point (schematic with estimated wiring, `ac` and `burst` started at 3.39 V; sizing note):
+
+| Row | Limit | tt: schematic / design point / extracted | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `pce` | >= 70 % | 75.69 / 83.75 / 82.58 | 77.05 / 84.95 / 83.82 | 73.90 / 82.57 / 81.38 |
+| `pce_numpy` | >= 70 % | 75.72 / 83.83 / 82.65 | 76.83 / 85.00 / 83.88 | 74.02 / 82.64 / 81.42 |
+| `vout_ratio` | >= 0.82 | 0.844 / 0.898 / 0.889 | 0.845 / 0.904 / 0.895 | 0.842 / 0.893 / 0.885 |
+| `dc_efficiency`, worse polarity | >= 93 % | 97.63 / 97.63 / 97.62 | 98.00 / 97.99 / 97.98 | 97.25 / 97.25 / 97.25 |
+| `control_current`, worse polarity | <= 40 uA | 11.54 / 11.57 / 11.62 | 9.71 / 9.75 / 9.88 | 13.99 / 14.02 / 14.03 |
+| `control_current_rf` (vctl pin) | <= 40 uA | 8.18 / 19.80 / 23.86 | 7.09 / 18.51 / 22.32 | 9.78 / 21.67 / 25.97 |
+| `settled` | -1 to 1 % | -2.58 / +0.22 / +0.38 | -2.48 / +0.42 / +0.57 | -2.72 / +0.05 / +0.24 |
+| `settled_burst` | -1 to 1 % | -5.51 / +0.47 / +0.73 | -5.28 / +0.78 / +0.97 | -5.73 / +0.25 / +0.55 |
+| `rf_onset` | <= 30 mV | 91.4 / 1.7 / 1.7 | 88.6 / 1.7 / 1.7 | 96.1 / 1.7 / 1.7 |
+| `data_leakage`, worst crail | <= 1 uA | 0.0001 / 0.0001 / 0.0001 | 0.0000 / 0.0023 / 0.0030 | 0.0045 / 0.0045 / 0.0045 |
+| `reverse_charge` (burst) | <= 2 % | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 | 0.00 / 0.00 / 0.00 |
+| `dc_start`, worse polarity | <= 20 us | 1.290 / 1.355 / 1.097 | 1.197 / 1.270 / 1.034 | 1.351 / 1.406 / 1.134 |
+| `resume`, worse polarity | <= 30 mV | 6.88 / 10.35 / 17.95 | 6.38 / 9.47 / 18.80 | 6.49 / 9.63 / 15.97 |
+| `cold_start` (stretch) | <= 20 us | 3.924 / 3.631 / 4.298 | 3.886 / 5.075 / - | 4.808 / 3.043 / - |
+
+Every row is met after extraction at the three corners. The bare schematic misses `settled`, `settled_burst` and `rf_onset`: without wiring the loop stays at its early end, 7.7 to 7.9 ns before the crossing on the comparator's own bench, the switches conduct for less of each cycle, and the storage falls over both windows (PCE 73.9 to 77.1 %, a `vctl` pin of 7 to 10 uA). That is the miss the sizing note recorded (`irilay:sizing:comparator_lock`); the rows are judged after extraction, where the drawn wiring slows the timer at its fastest to -2.25 to -2.75 ns, inside the 3 ns early that the block tolerates. Against the design point the extracted block loses 1.1 to 1.2 points of PCE and 0.008 to 0.009 of `vout_ratio`, and its pin draws 3.8 to 4.3 uA more; its `resume` drop is about twice the design point's (15.97 to 18.80 mV against 9.47 to 10.35 mV), within the 30 mV, and its `dc_start` is 0.24 to 0.27 us shorter. The design point's `cold_start` figure is the study's `start` bench at each corner; sign-off runs the stretch row at tt only.
+
+The `ac` and `burst` benches start at 3.34 V as before. Three 80-cycle runs of the `ac` deck on the extracted block (`signoff sim` on a study copy of the configuration whose extra bench `settle` is the `ac` deck with its `tran` line lengthened, `irilay.sizing.candidates.settle_deck`) put the settled storage at 3.389 / 3.419 / 3.370 V at tt / ss_cold / ff_hot (the mean over cycles 60 to 80; 2.2 / 2.6 / 1.7 mV above cycles 50 to 60), so the start lies 30 mV under the lowest, and the settling is a rise everywhere. From there the storage falls 1.7 mV at most in the onset, and drifts 0.24 to 0.57 % over the `ac` window and 0.55 to 0.97 % over the `burst` window. The `burst` drift at ss_cold holds the thinnest margin of the block, 0.03 points.
+
+Counted in full while rectifying, the block draws at most the pin's 25.97 uA, two comparators' branches of 5.89 uA and twice D, 37.9 uA at ff_hot, against 40 uA (the pin 23.86 / 22.32 / 25.97 uA and one comparator's branches 4.90 / 4.17 / 5.89 uA at tt / ss_cold / ff_hot; the branches from the comparator's own bench, since the flat block has no comparator pins).
+
+Planted faults in the same run (but `high_side_quarter_settled`):
+
+| Fault | Row | tt | ss_cold | ff_hot | Caught |
+|---|---|---|---|---|---|
+| `high_side_quarter_vout_ratio` | `vout_ratio` >= 0.82 | 0.852 | 0.856 | 0.849 | no |
+| `high_side_quarter_pce` | `pce` >= 70 % | 77.28 % | 78.89 % | 75.50 % | no |
+| `high_side_quarter_settled` | `settled` within 1 % | -1.71 % | -1.40 % | -1.93 % | yes, at every corner |
+| `bias_mirror_tenth` (the chosen comparator's units, drawn and netlisted) | `reverse_charge` <= 2 % | 64.35 % | 33.22 % | 70.10 % | yes, at every corner |
+| `ring_deleted` | ring check | | | | yes (`FAIL sw_n_pair_w130_fw13_l0p5`) |
+
+The quarter-width switch is no longer caught by `vout_ratio`, where the first comparator's block failed it at every corner, and still not by `pce`. Its storage falls over the window at every corner, so the same patch is now also planted against `settled` (`high_side_quarter_settled`, added after that run; its figures are from `.ci/run` of 39911fa, the first run of the entry, and equal the drift of the `high_side_quarter_vout_ratio` run's `ac` decks to the digits printed), and its onset drop is 73 / 62 / 80 mV against 30 mV. Both old entries stay, as listed misses; no switch is resized to catch them.
+
+### Crossings after extraction
+
+The crossings of the schematic study (Crossings, above) were run on the extracted block with the chosen comparator: `signoff sim` without `--schematic` on a study copy of `signoff/rectifier.toml` that adds the three corners (`build/crossings/rectifier.toml`), on the tree of 39911fa, 2026-12-24. The `ac` deck takes no supply, so at ff, 85 C it is the same run at 3.0 V as at 3.3 V, and it was run at the two other crossings; `dc` was run at all three. `burst`, `resume` and `dcstart` were run at ff, 85 C with res and cap high, the crossing with the lowest PCE and `vout_ratio`, where the first comparator's block missed `vout_ratio`.
+
+| Crossing | `dc` efficiency, polarity 1 / -1 | `dc` control current | PCE | `vout_ratio` | drift | onset drop | `ac` control current |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | 97.17 / 97.16 % | 12.31 uA | as ff_hot | | | | |
+| ss, -40 C, res and cap low | 97.68 / 97.67 % | 13.04 uA | 83.52 % | 0.896 | +0.64 % | 1.7 mV | 22.93 uA |
+| ff, 85 C, res and cap high | 97.58 / 97.58 % | 10.62 uA | 81.71 % | 0.884 | +0.20 % | 1.7 mV | 25.31 uA |
+
+At ff, 85 C with res and cap high, `burst` reads PCE 81.76 %, no reverse charge and a drift of +0.47 %, `resume` a drop of 18.2 mV in either polarity and `dcstart` 1.135 us. Every row is met at the three crossings, where the first comparator's block read `vout_ratio` 0.817 at the last, and the row `irilay:crossings:rectifier` is out of `signoff/pending`. No reverse charge was seen in any run.
 
 ## Layout of the comparator and the bias
 
