@@ -334,8 +334,8 @@ def main(argv=None):
         text += (f"\nB = {bound:g} uA, D = {shortfall:.2f} uA, so the vctl pin is held to "
                  f"{limit:.1f} uA while rectifying.\n")
         drawn = drawn_bound() if chosen == DRAWN else None
-        drawn_limit = tightened(locked_limit("control_current_rf"), drawn, shortfall) if drawn else None
-        if drawn:
+        drawn_limit = tightened(locked_limit("control_current_rf"), drawn, shortfall) if drawn is not None else None
+        if drawn is not None:
             text += (f"\nDrawn: `{DRAWN}` extracted reads " + " / ".join(f"{DRAWN_BRANCH_UA[corner]:.2f}"
                                                                        for corner in CORNERS)
                      + f" uA at {' / '.join(CORNERS)} on its own bench, so B = {drawn:g} uA and the vctl pin is held "
