@@ -13,7 +13,8 @@ from .xschem import Pin, XschemError
 
 DIRECTIONS = {"d": "inout", "g": "in", "s": "inout", "b": "inout", "sub": "inout", "tap": "inout",
               "da": "inout", "db": "inout", "ga": "in", "gb": "in", "in": "inout", "out": "inout",
-              "top": "inout", "bottom": "inout", "p": "inout", "n": "inout"}
+              "top": "inout", "bottom": "inout", "p": "inout", "n": "inout", "e": "inout", "e1": "inout",
+              "e8": "inout", "c": "inout"}
 
 
 def pins(cell):

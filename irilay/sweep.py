@@ -1,4 +1,5 @@
 from .primitives import mim, resistor
+from .primitives.pnp import VerticalPnp
 from .primitives.matched import CommonCentroidPair, InterdigitatedPair, RatioedMirror
 from .primitives.ring import GuardRing
 from .primitives.switch import PowerSwitch
@@ -47,4 +48,7 @@ def primitives():
         *(mim.MimArray(**point) for point in mim.SWEEP),
         # RESISTORS
         *(resistor.Resistor(**point) for point in resistor.SWEEP),
+        # VERTICAL PNP: one unit, and the 1:8 common-centroid array of the reset's reference
+        VerticalPnp(),
+        VerticalPnp(centroid=True),
     ]

@@ -16,6 +16,7 @@ The primitives are drawn by Python into Magic Tcl. Devices come from Magic's sky
 | `RatioedMirror` | minimum 1:1 NMOS without and PMOS with dummies; NMOS 3:7 and PMOS 1:4 at L = 1 um with dummies; NMOS 2:5 at L = 2 um without |
 | `MimArray` | one 2 um square unit, without and with its dummy ring; 10 by 5 um units in 3 rows of 2, without and with ring; 20 um square units 4 x 4 with ring |
 | `Resistor` | one 0.35 um segment 0.51 um long; 1.41 um by 10 um in 4 segments; 0.69 um by 3 um in 7 segments; 5.73 um by 20 um in 2 segments |
+| `VerticalPnp` | one `pnp_05v5_W3p40L3p40` unit; the 1:8 common-centroid array of nine units |
 
 ## Drawing
 
@@ -45,6 +46,15 @@ A MIM array places every `cap_mim_m3_1` unit as its own generator cell (one unit
 We kept the top-plate bars in the channels on metal 4 rather than on metal 5 over the units, so metal 5 stays free above the array.
 
 A resistor is `segments` generator cells of `res_xhigh_po` (without their own guard rings), side by side at the generator's 0.48 um spacing. Metal 1 pads over the end contacts join the segments in series, alternately at the top and at the bottom, and `p` and `n` are labelled on the two free ends. One substrate ring (`b`), 1 um clear of the end contacts, surrounds all the segments. The length is that of each segment, so the cell is `segments` times `length` long. The shortest segment is 0.51 um, because the generator draws the body 0.16 um shorter than L and a shorter body breaks the kit's poly resistor width rule.
+
+## Vertical PNP
+
+`irilay/primitives/pnp.py` draws the kit's vertical PNP from its layers, not from the kit's fixed cell: a 3.4 um square p+ emitter with its contacts to metal 1, in a base well of its own (the kit's PNP well, which Magic writes to GDS as an n-well with the PNP marker), an n+ base ring inside the well 0.295 um from the emitter, and the substrate as collector, tied by one substrate ring 0.43 um outside the wells. Magic's extraction tells `pnp_05v5_W3p40L3p40` from the other PNPs by the emitter's area, 11.56 um2, so the emitter is drawn to that size exactly; the planted fault `pnp_emitter_short` draws it 3.3 um square, and LVS then finds two `pnp_05v5` devices where the schematic has `pnp_05v5_W3p40L3p40` (`signoff run` of a copy of the configuration with only the two PNP cells and this fault, 2026-12-24: caught). The taps are the kit's low-voltage `nsubdiff` and `psubdiff`, as in the kit's own drawing of the device; the device is rated at 5 V through its junctions.
+
+- One unit (`pnp_w3p4`) is 7.1 um square (50.4 um2), with ports `e`, `b` and `c` on metal 1.
+- The array (`pnp_w3p4_1x8`) is nine units on a 6.57 um pitch, each in its own well, because Magic takes one well under two emitters for one device. The wells lie 1.4 um apart (the rule is 1.27 um), and the base rings are joined to their neighbours on metal 1 across the gaps. The centre emitter is `e1` and leaves on metal 3; the eight round it are `e8`, joined on a 1.2 um metal 2 frame through their centres, so that both nets have their centroid at the array's centre. It is 20.7 um square, 427 um2 by signoff's figure. The reset's reference takes this array for its 1:8 pair and one more unit for its third PNP.
+
+Both cells pass DRC (Magic and KLayout), LVS (one device and three ports; nine devices and four ports) and extraction in `signoff/primitives.toml` (run of the two cells alone, 2026-12-24). No bench measures the PNP yet: its figures come with the reset's layout.
 
 ## Switch on-resistance
 
