@@ -202,3 +202,70 @@ def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):
     assert len(changed) == len(por_module.design().bottom_um)
     for ref in changed:
         assert float(faulted[ref][2]["L"]) == pytest.approx(0.8 * float(nominal[ref][2]["L"]), abs=0.01)
+
+
+# LAYOUT
+
+RES_LINE = re.compile(r"gencell_makecell \S*res_xhigh_po_0p69 .*?\bl (\S+)")
+
+
+def drawn_resistor_lengths(script):
+    return sorted(float(match.group(1)) for match in RES_LINE.finditer(script))
+
+
+def test_layout_draws_every_resistor_segment_at_its_schematic_length(block):
+    script = block.layout().script()
+    schematic = sorted(float(device.params["L"]) for device in block.devices() if device.ref.startswith("R"))
+    assert drawn_resistor_lengths(script) == pytest.approx(schematic)
+
+
+def test_layout_draws_ten_pnp_emitters_of_the_model_area(block):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from tcl_geometry import painted
+
+    emitters = painted(block.layout().script(), "pdiff")
+    assert len(emitters) == 10
+    assert all((x2 - x1) * (y2 - y1) == 3400 * 3400 for x1, y1, x2, y2 in emitters)
+
+
+def test_layout_ports_are_pins_on_metal4(block):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from tcl_geometry import shapes
+
+    labels = {text: layer for op, layer, _, text in shapes(block.layout().script()) if op == "label"}
+    assert labels == {"vdd": "metal4", "gnd": "metal4", "rst_n": "metal4"}
+
+
+def test_layout_refuses_a_tier_list_that_leaves_a_device_out(block, monkeypatch):
+    tiers = [(name, [group for group in p if group != ["MCB"]], n) for name, p, n in por_module.TIERS]
+    monkeypatch.setattr(por_module, "TIERS", tiers)
+    with pytest.raises(ValueError, match=r"missing \['MCB'\]"):
+        block.layout()
+
+
+def test_layout_refuses_a_leg_of_unequal_segments(block, monkeypatch):
+    devices = block.devices()
+    uneven = [cell_module.Device(device.ref, device.symbol, device.nets,
+                                 dict(device.params, L="100") if device.ref == "RB_2" else device.params)
+              for device in devices]
+    monkeypatch.setattr(block, "devices", lambda: uneven)
+    with pytest.raises(ValueError, match="leg RB is not one resistor of equal segments"):
+        por_module.draw_layout(block)
+
+
+def test_fault_shortens_the_bottom_leg_in_the_layout_too(tmp_path):
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "irilay", copy / "irilay", ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "por.limits.toml", copy / "signoff")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+    script = "from irilay.blocks.por import Por; print(Por().layout().script())"
+    done = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, check=True,
+                          env=dict(os.environ, PYTHONPATH=str(copy)))
+    nominal = drawn_resistor_lengths(Por().layout().script())
+    faulted = drawn_resistor_lengths(done.stdout)
+    bottom = por_module.design().bottom_um
+    assert len(faulted) == len(nominal)
+    changed = sorted(set(nominal) - set(faulted))
+    assert changed == pytest.approx([bottom[0]])
+    assert faulted.count(pytest.approx(0.8 * bottom[0], abs=0.01)) == len(bottom)

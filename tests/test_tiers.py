@@ -5,7 +5,7 @@ from irilay.blocks import cmp_edge, rows
 from irilay.blocks.cmp_edge import CmpEdge
 from irilay.blocks.rows import METAL4_SLOT, RowError
 from irilay.blocks.tiers import Tier, Vertical, draw_tiers, slot
-from tcl_geometry import shapes
+from tcl_geometry import painted, shapes
 
 
 @pytest.fixture(scope="module")
@@ -173,3 +173,32 @@ def test_comparator_without_one_ring_fails_the_ring_check(ring_gds, capsys):
     _, bare = ring_gds
     assert rings.main([str(bare)]) == 1
     assert "FAIL cmp_edge: NMOS: no closed substrate ring" in capsys.readouterr().out
+
+
+# PARTS BELOW: resistors in their rings and PNPs, each reaching its tracks on metal4
+
+def test_resistor_and_pnp_below_reach_their_nets(kit):
+    from irilay.blocks.tiers import Bipolar
+
+    resistor = rows.SeriesResistor("R1", "out", "gnd", 690, 20000, 1)
+    bipolars = [Bipolar("Q1", False, {"e": "mid", "b": "gnd", "c": "gnd"})]
+    layout = draw_tiers("below", kit, ("in", "out", "gnd"), [pair("a", "mid", "in"), pair("b", "out", "mid")],
+                        resistors=[resistor], bipolars=bipolars)
+    # out: two drains and the resistor's end; mid: two drains, two gates and the emitter
+    assert layout.wiring["out"].terminals == 3
+    assert layout.wiring["mid"].terminals == 5
+    assert len(painted(layout.script(), "pdiff")) == 1
+
+
+def test_a_ring_stack_close_to_its_side_is_joined_to_it(kit):
+    # one segment: both ends' risers take the middle of the narrow ring, so its gnd stack goes to a corner
+    resistor = rows.SeriesResistor("R1", "out", "in", 690, 20000, 1)
+    layout = draw_tiers("below", kit, ("in", "out", "gnd"), [pair("a", "out", "in")], resistors=[resistor])
+    metal = painted(layout.script(), "metal1")
+    pads = [r for r in metal if r[2] - r[0] == 500 and r[3] - r[1] == 500]
+    sides = [r for r in metal if r[2] - r[0] == 230 and r[3] - r[1] > 10000]
+    close = [(pad, side) for pad in pads for side in sides
+             if 0 < max(side[0] - pad[2], pad[0] - side[2]) < 140 and side[1] < pad[3] and side[3] > pad[1]]
+    assert close
+    for pad, side in close:
+        assert (min(side[2], pad[2]), pad[1], max(side[0], pad[0]), pad[3]) in metal

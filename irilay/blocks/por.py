@@ -2,7 +2,10 @@ from functools import cache
 
 from ..sizing import por as budget
 from ..sizing.por_devices import RES_WIDTH_UM
+from ..geometry import to_nm
+from . import rows
 from .cell import Block, mos, pnp, resistor
+from .tiers import Bipolar, Tier, draw_tiers
 
 PNP_MODEL = "pnp_05v5_W3p40L3p40"
 
@@ -127,3 +130,85 @@ class Por(Block):
             mos("MI2P", "p", "rst_n", "ob", "vdd", "vdd", *INVERTER_P, kit=kit),
             mos("MI2N", "n", "rst_n", "ob", "gnd", "gnd", *INVERTER_N, kit=kit),
         ]
+
+    def layout(self):
+        return draw_layout(self)
+
+
+# LAYOUT: two tiers of MOS, each a PMOS row over an NMOS row with their channel, and below them the divider and
+# reference resistors, each leg one SeriesResistor in its own substrate ring, and the PNPs: the 1:8
+# common-centroid array of Q1 and Q2, and Q3 alone. Each list gives (PMOS groups, NMOS groups); a group is drawn
+# side by side, "A/B" a matched pair drawn A B B A between dummies. The order inside a row comes from the placement.
+TIERS = [
+    ("reference", [["M3", "M4", "M5"], ["MSU1"], ["MSU2"]], [["M1/M2"], ["MST"], ["MSN1"], ["MSN2"]]),
+    ("comparator", [["ML1", "ML2"], ["MB1"], ["MO1"], ["MP2"], ["MCB"], ["MI1P"], ["MI2P"]],
+     [["MA/MB"], ["MB2"], ["MT1"], ["MT2"], ["MT3"], ["MT4"], ["MHY"], ["MF1"], ["MS2"], ["MHS"], ["MCO"], ["MCR"],
+      ["MI1N"], ["MI2N"]]),
+]
+# The divider's tap and the reference are the high-impedance nets, and run with an empty track either side.
+NET_WEIGHTS = {"d": 20, "ref": 20, "na": 10, "x": 10, "pg": 10, "o1": 10, "nm": 10, "tail": 10, "o2": 5, "st": 5}
+ISOLATED = ("d", "ref", "x", "na")
+LEGS = ("R1", "R2", "RT", "RH", "RB")
+
+
+def draw_layout(block):
+    devices = {device.ref: device for device in block.devices()}
+    bodies = {"p": "vdd"}
+
+    def unit(ref):
+        device = devices[ref]
+        kind = "p" if "pfet" in device.symbol else "n"
+        nets = device.nets
+        return rows.unit(ref, kind, nets["D"], nets["G"], nets["S"], nets["B"], float(device.params["W"]),
+                         float(device.params["L"]), int(device.params.get("nf", 1)), bodies=bodies)
+
+    drawn = []
+    tiers = []
+    for name, p_groups, n_groups in TIERS:
+        built = []
+        for groups in (p_groups, n_groups):
+            found = []
+            for group in groups:
+                if len(group) == 1 and "/" in group[0]:
+                    first, second = group[0].split("/")
+                    found.append(rows.matched(unit(first), unit(second)))
+                    drawn += [first, second]
+                else:
+                    found.append([unit(ref) for ref in group])
+                    drawn += group
+            built.append(found)
+        p_placed, n_placed, _ = rows.place(built[0], built[1], [], NET_WEIGHTS)
+        tiers.append(Tier(name, p_placed, n_placed, p_body="vdd"))
+
+    resistors = []
+    for leg in LEGS:
+        segments = sorted((device for ref, device in devices.items() if ref == leg or ref.startswith(f"{leg}_")),
+                          key=lambda device: int(device.ref.rsplit("_", 1)[1]) if "_" in device.ref else 0)
+        lengths = {device.params["L"] for device in segments}
+        if not segments or len(lengths) != 1:
+            raise rows.RowError(f"{block.name}: leg {leg} is not one resistor of equal segments")
+        width = to_nm(float(segments[0].params["model"].rsplit("_", 1)[1].replace("p", ".")))
+        resistors.append(rows.SeriesResistor(leg, segments[0].nets["P"], segments[-1].nets["M"], width,
+                                             to_nm(float(lengths.pop())), len(segments)))
+        drawn += [device.ref for device in segments]
+
+    def emitter(ref):
+        return devices[ref].nets["emitter"]
+
+    pair = [ref for ref in devices if ref == "Q1" or ref.startswith("Q2_")]
+    outer = {emitter(ref) for ref in pair if ref != "Q1"}
+    if len(pair) != 9 or len(outer) != 1:
+        raise rows.RowError(f"{block.name}: the reference pair is not one PNP against eight on one emitter")
+    bipolars = [Bipolar("Q12", True, {"e1": emitter("Q1"), "e8": outer.pop(), "b": "gnd", "c": "gnd"}),
+                Bipolar("Q3", False, {"e": emitter("Q3"), "b": "gnd", "c": "gnd"})]
+    drawn += pair + ["Q3"]
+    for device in devices.values():
+        if device.ref.startswith("Q") and (device.nets["base"], device.nets["collector"]) != ("gnd", "gnd"):
+            raise rows.RowError(f"{block.name}: {device.ref} has its base or collector off gnd")
+    if sorted(drawn) != sorted(devices):
+        missing = sorted(set(devices) - set(drawn))
+        twice = sorted({ref for ref in drawn if drawn.count(ref) > 1})
+        raise rows.RowError(f"{block.name}: the layout does not draw each device once (missing {missing}, "
+                            f"twice {twice})")
+    return draw_tiers(block.name, block.kit, block.port_names(), tiers, isolated=ISOLATED, resistors=resistors,
+                      bipolars=bipolars)

@@ -53,6 +53,7 @@ PART_GAP = 1500             # ring to capacitors, capacitor to capacitor
 STACK_HALF = 250            # via1, via2 and via3 stacked on a resistor end or a ring
 RESISTOR_RING_GAP = 1000
 RESISTOR_TAIL = 700         # metal1 beyond a resistor end for its via stack
+METAL1_SPACE = 140
 
 
 @dataclass
@@ -489,6 +490,41 @@ def land(layout, drawn, track, xs):
         drawn.via2 += 1
 
 
+def draw_resistors(below, kit, resistors, x, risers, record):
+    """Each SeriesResistor left to right from x in its substrate ring below a row, a Riser at each end and one
+    from its ring's gnd stack, placed clear of the risers of other nets already in `risers`; returns the x
+    after the last ring."""
+    resistor_rings = []
+    for part in resistors:
+        extent, ends = draw_resistor(below, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
+                                     -PART_GAP - RING)
+        for net, square in zip((part.p, part.n), ends):
+            risers.append(Riser(net, square.centre[0], square.y1))
+            stacked = record(net)
+            stacked.terminals += 1
+            stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
+        resistor_rings.append(extent)
+        x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
+
+    # RINGS, tied to gnd through a stack on their top side, a slot clear of the ends' risers
+    ends = [riser.x for riser in risers if riser.net != "gnd"]
+    for extent in resistor_rings:
+        ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
+        slot_x = free_slot(ring.inner.centre[0] // 5 * 5, ends, ring.inner.x1 + STACK_HALF,
+                           ring.inner.x2 - STACK_HALF)
+        square = stack(below, (slot_x, ring.inner.y2 + RING // 2))
+        # a pad that comes closer to a side of its own ring than metal1's spacing is joined to it
+        for side in (ring.metal[2], ring.metal[3]):
+            gap = max(side.x1 - square.x2, square.x1 - side.x2)
+            if 0 < gap < METAL1_SPACE:
+                below.rect("metal1", Rect(min(side.x2, square.x2), square.y1, max(side.x1, square.x1), square.y2))
+        risers.append(Riser("gnd", square.centre[0], square.y1))
+        stacked = record("gnd")
+        stacked.terminals += 1
+        stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
+    return x
+
+
 def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=(), weights=None, isolated=(),
                bodies=None, pins=False):
     """Magic Tcl of a block: rows, rings, channel, capacitors and resistors, ports labelled on their tracks.
@@ -537,30 +573,9 @@ def draw_block(name, kit, ports, p_groups, n_groups, capacitors=(), resistors=()
         strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
         risers.append(Riser("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
         x = metal3.x2 + PART_GAP
-    resistor_rings = []
-    for part in resistors:
-        extent, ends = draw_resistor(below, part, x + part.width // 2 + RESISTOR_RING_GAP + RING,
-                                     -PART_GAP - RING)
-        for net, square in zip((part.p, part.n), ends):
-            risers.append(Riser(net, square.centre[0], square.y1))
-            stacked = record(net)
-            stacked.terminals += 1
-            stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
-        resistor_rings.append(extent)
-        x = extent.x2 + RESISTOR_RING_GAP + RING + PART_GAP
+    x = draw_resistors(below, kit, resistors, x, risers, record)
     if x > high:
         high = x
-
-    # RESISTOR RINGS, tied to gnd through a stack on their top side, a slot clear of the ends' risers
-    ends = [riser.x for riser in risers if riser.net != "gnd"]
-    for extent in resistor_rings:
-        ring = draw_ring(below, kit.taps["substrate"], extent.grow(RESISTOR_RING_GAP), RING)
-        x = free_slot(ring.inner.centre[0] // 5 * 5, ends, ring.inner.x1 + STACK_HALF, ring.inner.x2 - STACK_HALF)
-        square = stack(below, (x, ring.inner.y2 + RING // 2))
-        risers.append(Riser("gnd", square.centre[0], square.y1))
-        stacked = record("gnd")
-        stacked.terminals += 1
-        stacked.via1, stacked.via2, stacked.via3 = stacked.via1 + 1, stacked.via2 + 1, stacked.via3 + 1
 
     # TRACKS: spans by side, with a connector slot for every net on both sides
     nets_upper = {column.net for column in columns}

@@ -15,10 +15,10 @@ from dataclasses import dataclass, field
 from ..geometry import Rect
 from ..magic import Layout
 from ..primitives.mim import CAP_SHIFT, METAL3_END, METAL3_SIDE, STRIP_END, STRIP_LEFT, STRIP_RIGHT
-from . import rows
+from ..primitives import pnp
 from .rows import (CHANNEL_MARGIN, COLUMN_HALF, METAL4_END, METAL4_HALF, METAL4_SLOT, PART_GAP, PIN_LENGTH,
-                   PIN_REACH, TRACK_END, TRACK_HALF, TRACK_PITCH, VIA3_HALF, Column, NetWiring, RowError, Sketch,
-                   draw_capacitor, draw_row, facing, land, left_edge, track_spans)
+                   PIN_REACH, TRACK_END, TRACK_HALF, TRACK_PITCH, VIA3_HALF, Column, NetWiring, Riser, RowError,
+                   Sketch, draw_capacitor, draw_resistors, draw_row, facing, land, left_edge, track_spans)
 
 TIER_GAP = 1500             # one tier's outer ring to the next one's, in nm
 
@@ -32,6 +32,15 @@ class Tier:
     n_groups: list
     p_body: str = "vctl"
     n_body: str = "gnd"
+
+
+@dataclass
+class Bipolar:
+    """A PNP below the tiers: one unit or the 1:8 array, its terminals mapped to the block's nets."""
+
+    ref: str
+    centroid: bool
+    nets: dict
 
 
 @dataclass
@@ -62,8 +71,9 @@ def slot(centre, net, first, last, verticals, low, high):
     raise RowError(f"no free metal4 slot for {net} across tiers {first} to {last}")
 
 
-def draw_tiers(name, kit, ports, tiers, capacitors=(), isolated=()):
-    """Magic Tcl of a block drawn as `tiers` (each a Tier), capacitors below the last, ports as metal4 pins
+def draw_tiers(name, kit, ports, tiers, capacitors=(), isolated=(), resistors=(), bipolars=()):
+    """Magic Tcl of a block drawn as `tiers` (each a Tier), and below the last, left to right, its capacitors,
+    its resistors (rows.SeriesResistor, each in a substrate ring) and its PNPs (Bipolar); ports as metal4 pins
     at the top edge. The layout's `wiring` maps each net to its NetWiring, as `rows.draw_block` records it."""
     if not tiers:
         raise RowError(f"{name} has no tier to draw")
@@ -107,6 +117,17 @@ def draw_tiers(name, kit, ports, tiers, capacitors=(), isolated=()):
         strip = centre + part.w // 2 + (STRIP_LEFT + STRIP_RIGHT) // 2
         risers.append(("gnd", strip, metal3.y2 - METAL3_END - part.l // 2 + STRIP_END - 300))
         x = metal3.x2 + PART_GAP
+    drawn_risers = [Riser(net, rx, ry) for net, rx, ry in risers]
+    x = draw_resistors(below, kit, resistors, x, drawn_risers, record)
+    risers = [(riser.net, riser.x, riser.y) for riser in drawn_risers]
+    for part in bipolars:
+        half = pnp.half_width(part.centroid)
+        found = pnp.draw_pnp(below, x + half, -PART_GAP - half, part.centroid)
+        for net, rx, ry in pnp.risers(below, found, part.nets, part.centroid):
+            risers.append((net, rx, ry))
+            stacked = record(net)
+            stacked.terminals += 1
+        x += 2 * half + (pnp.PIN if part.centroid else 0) + PART_GAP
     high = max(high, x)
 
     # WHERE EACH NET IS: (tier, side) of its columns, and the last tier's lower side for a riser

@@ -9,6 +9,8 @@ eight round it are joined on a metal2 frame through their centres as `e8`, so th
 cancels to first order between the two; `e1` leaves on metal3 over the frame.
 """
 
+from dataclasses import dataclass
+
 from ..geometry import Rect
 from ..kit import Tap
 from ..magic import Layout
@@ -56,6 +58,97 @@ def unit(layout, x, y):
     return metal, ring
 
 
+@dataclass
+class DrawnPnp:
+    """Where a drawn PNP's terminals lie: each unit's emitter metal1 by (i, j), the base rings, the collector ring,
+    and for the array the e8 frame on metal2 and e1's metal3 strip out to the right."""
+
+    metals: dict
+    rings: dict
+    collector: object
+    frame: list = None
+    strip: Rect = None
+
+
+def draw_pnp(target, x0, y0, centroid):
+    """One unit, or the 1:8 array, centred on (x0, y0) in `target` (a Layout or a rows.Sketch)."""
+    steps = (-1, 0, 1) if centroid else (0,)
+    metals, rings = {}, {}
+    for i in steps:
+        for j in steps:
+            metals[i, j], rings[i, j] = unit(target, x0 + i * PITCH, y0 + j * PITCH)
+    inner = (PITCH if centroid else 0) + WELL + COLLECTOR_GAP
+    collector = draw_ring(target, COLLECTOR, Rect(x0 - inner, y0 - inner, x0 + inner, y0 + inner), RING)
+    if not centroid:
+        return DrawnPnp(metals, rings, collector)
+
+    # BASES: each ring joined to its neighbours on metal1, across the gap between their wells
+    middle = BASE_INNER + RING // 2
+    for a in steps:
+        for b in steps[:-1]:
+            target.paint("metal1", Rect(x0 + a * PITCH - STRAP_HALF, y0 + b * PITCH + middle - STRAP_HALF,
+                                        x0 + a * PITCH + STRAP_HALF, y0 + (b + 1) * PITCH - middle + STRAP_HALF))
+            target.paint("metal1", Rect(x0 + b * PITCH + middle - STRAP_HALF, y0 + a * PITCH - STRAP_HALF,
+                                        x0 + (b + 1) * PITCH - middle + STRAP_HALF, y0 + a * PITCH + STRAP_HALF))
+
+    # EMITTERS: a via1 on each, the outer eight on a metal2 frame through their centres, the centre up to metal3
+    near, far = VIA_SQUARE
+    for (i, j), metal in metals.items():
+        x, y = x0 + i * PITCH, y0 + j * PITCH
+        target.paint("via1", Rect(x - far, y + near, x - near, y + far))
+        target.paint("metal2", metal)
+    half = FRAME // 2
+    frame = [Rect(x0 - PITCH - half, y0 - PITCH - half, x0 + PITCH + half, y0 - PITCH + half),
+             Rect(x0 - PITCH - half, y0 + PITCH - half, x0 + PITCH + half, y0 + PITCH + half),
+             Rect(x0 - PITCH - half, y0 - PITCH - half, x0 - PITCH + half, y0 + PITCH + half),
+             Rect(x0 + PITCH - half, y0 - PITCH - half, x0 + PITCH + half, y0 + PITCH + half)]
+    target.paint_all("metal2", frame)
+    target.paint("via2", Rect(x0 + near, y0 + near, x0 + far, y0 + far))
+    centre = metals[0, 0]
+    strip = Rect(centre.x1, centre.y1, collector.outer.x2 + PIN, centre.y2)
+    target.paint("metal3", strip)
+    return DrawnPnp(metals, rings, collector, frame, strip)
+
+
+def half_width(centroid):
+    """Half the width of a drawn PNP's collector ring, outer edge to outer edge."""
+    return (PITCH if centroid else 0) + WELL + COLLECTOR_GAP + RING
+
+
+# RISERS of a PNP drawn below a block's rows: a via stack from each terminal up to metal4, from which metal4 runs
+# up to the block's tracks. Offsets (nm) from the unit's centre, clear of the via1 and via2 drawn there.
+STACK_OFFSET = 700
+
+
+def risers(target, drawn, nets, centroid):
+    """[(net, x, y of the metal4's bottom)] for the terminals of a PNP drawn by `draw_pnp`, each with its stack:
+    `nets` maps the terminals (e, b, c, or e1, e8, b, c) to the block's nets."""
+    from ..blocks.rows import STACK_HALF, stack
+
+    found = []
+    # base: on the left side of the left-middle unit's ring; collector: on the top side of its ring, at the right
+    left = drawn.rings[min(drawn.rings)[0], 0].metal[2]
+    square = stack(target, ((left.x1 + left.x2) // 2, (left.y1 + left.y2) // 2))
+    found.append((nets["b"], square.centre[0], square.y1))
+    top = drawn.collector.metal[1]
+    square = stack(target, (top.x2 - 4 * STACK_HALF, (top.y1 + top.y2) // 2))
+    found.append((nets["c"], square.centre[0], square.y1))
+    if not centroid:
+        metal = drawn.metals[0, 0]
+        x, y = (metal.x1 + metal.x2) // 2, (metal.y1 + metal.y2) // 2
+        square = stack(target, (x - STACK_OFFSET, y + STACK_OFFSET))
+        found.append((nets["e"], square.centre[0], square.y1))
+        return found
+    # e8 on the top-left unit's metal2, e1 at the far end of its metal3 strip
+    metal = drawn.metals[-1, 1]
+    x, y = (metal.x1 + metal.x2) // 2, (metal.y1 + metal.y2) // 2
+    square = stack(target, (x + STACK_OFFSET, y + STACK_OFFSET), lowest="metal2")
+    found.append((nets["e8"], square.centre[0], square.y1))
+    square = stack(target, (drawn.strip.x2 - STACK_HALF, (drawn.strip.y1 + drawn.strip.y2) // 2), lowest="metal3")
+    found.append((nets["e1"], square.centre[0], square.y1))
+    return found
+
+
 class VerticalPnp(Primitive):
     """One PNP unit (ports emitter `e`, base `b`, collector `c`), or with `centroid` the 1:8 array (ports `e1`,
     `e8`, `b`, `c`)."""
@@ -70,51 +163,15 @@ class VerticalPnp(Primitive):
 
     def layout(self):
         layout = Layout(self.name, self.kit)
-        steps = (-1, 0, 1) if self.centroid else (0,)
-        metals = {}
-        rings = {}
-        for i in steps:
-            for j in steps:
-                metals[i, j], rings[i, j] = unit(layout, i * PITCH, j * PITCH)
-        span = (PITCH if self.centroid else 0) + WELL
-        inner = span + COLLECTOR_GAP
-        collector = draw_ring(layout, COLLECTOR, Rect(-inner, -inner, inner, inner), RING)
-        base_pin = rings[steps[0], 0].metal[2]
-        if not self.centroid:
-            layout.port("e", "metal1", metals[0, 0])
-            layout.port("b", "metal1", base_pin)
-            layout.port("c", "metal1", collector.metal[2])
-            return layout
-
-        # BASES: each ring joined to its neighbours on metal1, across the gap between their wells
-        middle = BASE_INNER + RING // 2
-        for a in steps:
-            for b in steps[:-1]:
-                layout.paint("metal1", Rect(a * PITCH - STRAP_HALF, b * PITCH + middle - STRAP_HALF,
-                                            a * PITCH + STRAP_HALF, (b + 1) * PITCH - middle + STRAP_HALF))
-                layout.paint("metal1", Rect(b * PITCH + middle - STRAP_HALF, a * PITCH - STRAP_HALF,
-                                            (b + 1) * PITCH - middle + STRAP_HALF, a * PITCH + STRAP_HALF))
-
-        # EMITTERS: a via1 on each, the outer eight on a metal2 frame through their centres, the centre up to metal3
-        near, far = VIA_SQUARE
-        for (i, j), metal in metals.items():
-            x, y = i * PITCH, j * PITCH
-            layout.paint("via1", Rect(x - far, y + near, x - near, y + far))
-            layout.paint("metal2", metal)
-        half = FRAME // 2
-        frame = [Rect(-PITCH - half, -PITCH - half, PITCH + half, -PITCH + half),
-                 Rect(-PITCH - half, PITCH - half, PITCH + half, PITCH + half),
-                 Rect(-PITCH - half, -PITCH - half, -PITCH + half, PITCH + half),
-                 Rect(PITCH - half, -PITCH - half, PITCH + half, PITCH + half)]
-        layout.paint_all("metal2", frame)
-        layout.paint("via2", Rect(near, near, far, far))
-        centre = metals[0, 0]
-        out = collector.outer.x2 + PIN
-        layout.paint("metal3", Rect(centre.x1, centre.y1, out, centre.y2))
-        layout.port("e1", "metal3", Rect(out - PIN, centre.y1, out, centre.y2))
-        layout.port("e8", "metal2", frame[0])
+        drawn = draw_pnp(layout, 0, 0, self.centroid)
+        base_pin = drawn.rings[min(drawn.rings)[0], 0].metal[2]
         layout.port("b", "metal1", base_pin)
-        layout.port("c", "metal1", collector.metal[2])
+        layout.port("c", "metal1", drawn.collector.metal[2])
+        if not self.centroid:
+            layout.port("e", "metal1", drawn.metals[0, 0])
+            return layout
+        layout.port("e1", "metal3", Rect(drawn.strip.x2 - PIN, drawn.strip.y1, drawn.strip.x2, drawn.strip.y2))
+        layout.port("e8", "metal2", drawn.frame[0])
         return layout
 
     def devices(self):

@@ -39,7 +39,7 @@ The kit is found through `PDK_ROOT` (`$PDK_ROOT/sky130A`). `signoff` is the sign
 | `irilay/primitives/` | one module for each primitive |
 | `irilay/checks/rings.py` | the guard-ring check, the one layout check of our own |
 | `irilay/sweep.py` | the parameter sweep that `signoff/primitives.toml` judges |
-| `irilay/blocks/` | the rectifier, its comparator and its bias, and the power-on reset (`doc/por.md`), as device lists of kit devices, written as xschem views and netlists by the build; the bias and the rectifier's small cells are also drawn, as rows of devices with a routing channel (`rows.py`, placed by `placement.py`), the chosen comparator as tiers of such rows joined by metal4 trunks (`tiers.py`), and the rectifier's top cell from them and from the switch and MIM primitives (`rectifier_layout.py`) (`doc/rectifier.md`) |
+| `irilay/blocks/` | the rectifier, its comparator and its bias, and the power-on reset (`doc/por.md`), as device lists of kit devices, written as xschem views and netlists by the build; the bias and the rectifier's small cells are also drawn, as rows of devices with a routing channel (`rows.py`, placed by `placement.py`), the chosen comparator and the reset as tiers of such rows joined by metal4 trunks, with resistors and PNPs below (`tiers.py`), and the rectifier's top cell from them and from the switch and MIM primitives (`rectifier_layout.py`) (`doc/rectifier.md`) |
 | `irilay/sizing/` | device tables, the comparator candidates, the rectifier's schematic benches and its sizing (`doc/rectifier_sizing.md`), and the reset's threshold budget (`doc/por.md`) |
 | `irilay/measure/` | bench post scripts (switch on-resistance, MIM capacitance and resistor value against their hand figures, the rectifier's efficiency and reverse charge from its raw file, the drawn comparator against its design point) and the rectifier's deck writers |
 | `irilay/views/` | CACE corner files and the report of a CACE run |

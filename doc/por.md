@@ -1,6 +1,6 @@
 # Power-on reset
 
-The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis. It is built from kit devices only (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `res_xhigh_po_0p69` and the vertical PNP `pnp_05v5_W3p40L3p40`) and is held to its rows on its schematic at the three corners. Its layout comes next, and every reset row stands in `signoff/pending` until the extracted block meets it.
+The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis. It is built from kit devices only (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `res_xhigh_po_0p69` and the vertical PNP `pnp_05v5_W3p40L3p40`), drawn from the project's primitives, and held to its rows after extraction at the three corners (Layout, below).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -125,3 +125,56 @@ Every binding row is met at the three crossings. The quiescent current, a stretc
 ### Time
 
 `signoff run signoff/por.toml` took 181 s of wall time on two cores (`taskset -c 0,1`) and 98 s on four. A 1.2 ms `ramp` run takes 3.7 s on one core at tt, and `droop_low`, the longest bench, 28 to 33 s.
+
+## Layout
+
+`draw_layout` in `irilay/blocks/por.py` draws the reset from the same device list that gives its schematic, with the compact tiers of `irilay/blocks/tiers.py` (rectifier note, The chosen comparator drawn) and parts below them:
+
+- **Tier 1, the reference loop and the start-up**: the PMOS mirror `M3`, `M4`, `M5` side by side with `MSU1` and `MSU2`; the NMOS pair `M1`, `M2` drawn matched, A B B A in units of half width between dummies, with `MST`, `MSN1` and `MSN2`.
+- **Tier 2, the comparator, the bias copy and the output**: the comparator's pair `MA`, `MB` drawn matched A B B A; its load `ML1`, `ML2` side by side; the tail's units, the bias copy, `MO1`, `MP2`, the hysteresis switch, the droop filter `MF1`, the hold, the gate capacitors and the inverters.
+- **Below the tiers**, left to right: each resistor leg (`R1`, `R2`, the divider's top leg `RT`, hysteresis segment `RH` and bottom leg `RB`) as one `res_xhigh_po_0p69` series resistor of its segments in its own substrate ring, its two ends rising on metal4 to their tracks; then the PNPs from the primitive `irilay/primitives/pnp.py`: `Q1` and the eight units of `Q2` as the 1:8 common-centroid array (`Q1` the centre unit), and `Q3` alone. The resistor legs are read from the device list, so a patch that changes a leg's segments, as the fault `divider_short_fifth` does to the bottom leg, changes the layout and the schematic alike (a unit test applies the patch to a copy and finds the six bottom segments drawn a fifth shorter).
+- Every PMOS body is `vdd`, in each tier's n-well ring; every NMOS sits in its tier's substrate ring on `gnd`; `vdd`, `gnd` and `rst_n` are labelled on metal4 pins at the top edge.
+
+Drawn matched, and why: the loop's NMOS pair `M1`, `M2`, whose mismatch appears across `R1` amplified by R2/R1 into the reference; the comparator's pair `MA`, `MB`, whose offset adds to the threshold directly; and `Q1` against the eight units of `Q2`, whose ratio sets delta-VBE, in the common centroid that cancels a gradient across the array. The PMOS mirror of three and the comparator's load are drawn side by side, not interdigitated: their devices are 20 um and 10 um long, A B B A with dummies would more than double the tier's length, and the budget's mismatch run puts most of the spread in the reference's PNPs and pair (Threshold budget, above).
+
+`signoff run signoff/por.toml -j 6` on the tree of 995865e with this change (2026-12-24, cores 2 to 7 while CI ran on two others) passed drc (KLayout and Magic), lvs (65 devices, three ports) and pex, ran every row on the extracted netlist with 40 mismatch samples for the two mismatch rows, and caught the planted fault: SIGNOFF PASS. The cell is 120.1 um by 337.3 um, 40,519 um2 by signoff's figure, most of it the resistor legs of up to 236 um segments below the two tiers of about 100 um.
+
+### Results after extraction
+
+The same run, beside `signoff sim --schematic` of every bench on the same tree:
+
+| Row | Limit | tt, schematic / extracted | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `release` | 2.35 to 2.85 V | 2.619 / 2.644 V | 2.624 / 2.653 V | 2.602 / 2.623 V |
+| `release_mismatch`, 40 samples at tt | 2.35 to 2.85 V | | extracted 2.557 to 2.724 V, mean 2.652 V, sigma 43.9 mV | |
+| `hysteresis` | >= 100 mV | 186.7 / 224.4 mV | 197.3 / 241.0 mV | 168.8 / 199.2 mV |
+| `hysteresis_mismatch`, 40 samples at tt | >= 100 mV | | extracted 220.0 to 228.1 mV | |
+| `held_low`, worst of the 1 us, 10 us and 1.2 ms ramps | -0.1 to 0.5 V | 0.013 / 0.060 V | 0.015 / 0.074 V | 0.011 / 0.047 V |
+| `droop`, `droop_near_release` | 0 trips | 0 / 0 | 0 / 0 | 0 / 0 |
+| `release_fast_hold` (our own, below) | <= 19 us | 7.43 / 10.32 us | 8.63 / 12.38 us | 6.82 / 9.17 us |
+| `quiescent` (stretch) | <= 1 uA | 0.828 / 0.828 uA | 0.627 / 0.627 uA | 1.086 / 1.086 uA |
+
+Every binding row is met after extraction. The extracted reset releases 21 to 29 mV higher than its schematic and its hysteresis is 30 to 44 mV larger; no run has split the cause yet (the threshold budget's missing terms, `irilay:sizing:por`, are still to be added, and with them the comparison of the budget with the extracted block at the three corners). By reasoning, not by a run: on the 1.2 ms ramp the wiring's capacitance cannot delay the comparator by more than a few mV of supply, so the shift is more likely a DC one, in the reference or the divider as extracted.
+
+The planted fault `divider_short_fifth` rebuilds the layout with the bottom leg's six segments a fifth shorter and fails `release` at every corner: 3.081 / 3.096 / 3.053 V against 2.85 V.
+
+### Release on a fast ramp that holds
+
+The bench `fast_hold` (`benches/por/fast_hold.sch`) raises `vdd` from 0 to 3.3 V in 1 us and holds it for 20 us, as a 10 nF storage charged from 3.3 V DC does. It prints the time from `vdd` crossing 2.85 V to the release. After extraction the reset releases 10.32 / 12.38 / 9.17 us after the crossing at tt / ss_cold / ff_hot (7.43 / 8.63 / 6.82 us on the schematic), held low all the while, so it does release while the supply holds. Its own row `release_fast_hold` holds the delay within 19 us, inside the bench's hold, so that a reset that never releases there fails. The delay is the reference's start-up and the comparator's settling at their 100 nA currents, several microseconds; a core released 10 us after the supply is up loses nothing but that time.
+
+### Crossings after extraction
+
+The benches were run on the extracted reset at the crossings of the schematic study (`signoff sim` on a study copy of `signoff/por.toml` that adds the corners, same tree and day): `ramp`, `droop`, `droop_low` and `fast_hold` at ss, -40 C with res and cap low and at ff, 85 C with res and cap high, and `quiescent` there and at ff, 85 C and 3.0 V (the ramp benches take no supply level).
+
+| Crossing | `release` | `hysteresis` | `held_low` worst | droop trips | `release_fast_hold` | `quiescent` |
+|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | | | | | | 1.033 uA |
+| ss, -40 C, res and cap low | 2.632 V | 217.4 mV | 0.075 V | 0 | 9.17 us | 0.841 uA |
+| ff, 85 C, res and cap high | 2.658 V | 221.5 mV | 0.047 V | 0 | 13.17 us | 0.814 uA |
+
+Every binding row is met at the crossings; the quiescent current, a stretch row, is over 1 uA at the low-supply crossing as at ff_hot. On the 10 us ramp at ff, 85 C with res and cap high the reset did not release on the way up to 4 V and read a release at 1.73 V on the way down: a release delay near 10 us, as `fast_hold` shows, against a ramp that turns at 10 us. The rising ramp's `held_low` is met there (0.035 V).
+
+### Not done yet
+
+The threshold budget's missing terms with its comparison against the extracted block (`irilay:sizing:por`) and the droop-filter study on the extracted block (`irilay:review:droop_filter`) are still to be done; both stand in `signoff/pending`.
+

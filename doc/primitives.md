@@ -54,7 +54,7 @@ A resistor is `segments` generator cells of `res_xhigh_po` (without their own gu
 - One unit (`pnp_w3p4`) is 7.1 um square (50.4 um2), with ports `e`, `b` and `c` on metal 1.
 - The array (`pnp_w3p4_1x8`) is nine units on a 6.57 um pitch, each in its own well, because Magic takes one well under two emitters for one device. The wells lie 1.4 um apart (the rule is 1.27 um), and the base rings are joined to their neighbours on metal 1 across the gaps. The centre emitter is `e1` and leaves on metal 3; the eight round it are `e8`, joined on a 1.2 um metal 2 frame through their centres, so that both nets have their centroid at the array's centre. It is 20.7 um square, 427 um2 by signoff's figure. The reset's reference takes this array for its 1:8 pair and one more unit for its third PNP.
 
-Both cells pass DRC (Magic and KLayout), LVS (one device and three ports; nine devices and four ports) and extraction in `signoff/primitives.toml` (run of the two cells alone, 2026-12-24). No bench measures the PNP yet: its figures come with the reset's layout.
+Both cells pass DRC (Magic and KLayout), LVS (one device and three ports; nine devices and four ports) and extraction in `signoff/primitives.toml` (run of the two cells alone, 2026-12-24). No bench measures the PNP alone; the reset, which draws its reference from these cells, is held to its rows after extraction (reset note, Layout).
 
 ## Switch on-resistance
 

@@ -1,9 +1,9 @@
 # Reset benches
 
-The benches are the xschem schematics `ramp.sch`, `droop.sch`, `droop_low.sch` and `quiescent.sch`, each drawn around the block's symbol `por.sym` as `x1`. The decks that signoff runs (`ramp.sp` and the others) are their netlists, written by xschem through `deck(bench)` in `irilay/measure/por_decks.py` and committed. A unit test holds each one equal to a fresh netlist.
+The benches are the xschem schematics `ramp.sch`, `droop.sch`, `droop_low.sch`, `quiescent.sch` and `fast_hold.sch`, each drawn around the block's symbol `por.sym` as `x1`. The decks that signoff runs (`ramp.sp` and the others) are their netlists, written by xschem through `deck(bench)` in `irilay/measure/por_decks.py` and committed. A unit test holds each one equal to a fresh netlist.
 
 ```
-python3 -m irilay.measure.por_decks           # every deck; or name some of ramp, droop, droop_low, quiescent
+python3 -m irilay.measure.por_decks           # every deck; or name some of ramp, droop, droop_low, quiescent, fast_hold
 ```
 
 As for the rectifier, the block's symbol goes in as a primitive, so a deck holds the instance line `x1 vdd 0 rst_n por` and no copy of the block. The symbol is `xschem/por.sym` once it exists, or else one made from the ports, and the writer refuses a symbol whose pins differ. A deck sets no corner or temperature. Each deck holds a default for its parameter (`tramp` 1.2 ms, `vstart` 3.3 V, `above_mv` 20, `vdd` 3.3 V), so that it can be run by hand, and signoff's own value comes later in the run's deck and wins.
@@ -28,6 +28,7 @@ The supply current is read at `VDD`. The block's port `gnd` needs `set no_auto_g
 | `droop` | `vdd` up to `vstart` in 20 us, then three droops of 300 mV at 40, 50 and 60 us, each 5 ns down, 50 ns low and 5 ns up | 70 us, 5 ns maximum step |
 | `droop_low` | first pass: `vdd` up to 2.2 V in 20 us, then 3.33 mV/us (the slope of the 1.2 ms ramp) to find the release; second pass: the same rise stopped at the release plus `above_mv`, 20 us to settle, then the droops of `droop` 10 us apart | 320 us, 100 ns maximum step; then about 180 to 200 us, 5 ns maximum step |
 | `quiescent` | `vdd` up to `{vdd}` in 10 us | 60 us, 100 ns maximum step |
+| `fast_hold` | `vdd` from 0 to 3.3 V in 1 us, then held for 20 us: a 10 nF storage charged from 3.3 V DC | 21 us, 5 ns step |
 
 The second pass of `droop_low` is set by `alterparam` and `reset` in the same run, so a mismatch sample keeps its draw across both passes.
 
@@ -42,5 +43,6 @@ The second pass of `droop_low` is set by `alterparam` and `reset` in the same ru
 | `release_v`, `vset_v` | `droop_low` | the release of the first pass, and the level that the second pass settles at |
 | `iq_ua` | `quiescent` | mean supply current from 50 to 60 us |
 | `rst_v` | `quiescent` | `rst_n` at the end, to show that the current is the released state's |
+| `release_delay_us` | `fast_hold` | from `vdd` crossing 2.85 V to `rst_n` first rising through half of `vdd` plus 0.1 V; about 99 us when it never does |
 
 A crossing that a measure cannot find keeps the value set before it, and the benches list those measures in `may_fail` in `signoff/por.toml`, so that such a run prints a figure that fails its row rather than nothing.
