@@ -15,7 +15,8 @@ def entry(corner="tt", low=2.45, high=2.75, hysteresis=150.0):
     return Budget(corner=corner, current_na=100.0, vref_v=1.15, line_mv_per_v=60.0, ratio_k=0.45,
                   release_v=(low + high) / 2,
                   assert_v=2.45, hysteresis_mv=hysteresis, divider_3s_mv=8.0, comparator_3s_mv=20.0,
-                  reference_3s_mv=90.0, mismatch_3s_mv=95.0, ramp_error_mv={}, reference_terms_mv={},
+                  reference_3s_mv=90.0, mismatch_3s_mv=95.0, ramp_error_mv={}, pullup_offset_mv=5.0,
+                  release_expected_v=(low + high) / 2 + 0.03, reference_terms_mv={},
                   release_low_v=low, release_high_v=high, hysteresis_low_mv=hysteresis,
                   fault_release_v=3.0, fault_release_low_v=2.9)
 
@@ -179,3 +180,42 @@ def test_prediction_agrees_with_the_check_run():
     assert check["design"] == record["design"], f"the check run is of another design; run {por.COMMAND} --check --write"
     for name, predicted, simulated in por.comparisons(record, check):
         assert abs(por.agreement_pct(predicted, simulated)) <= 20, name
+
+
+# THE PULL-UP'S OFFSET AND THE EXPECTED RELEASE
+
+def test_pullup_offset_by_hand_at_tt():
+    figures = por.load(names=NAMES)[0]
+    pair = figures.mos["cmp_pair"]
+    gm_na_per_v = pair["current_na"] * math.log(2) / (pair["vgs_2x_v"] - pair["vgs_v"])
+    by_hand = 1000 * 100 * (0.42 / 20) / gm_na_per_v * 2.0
+    assert por.pullup_offset_mv(figures, 100, 2.0) == pytest.approx(by_hand, rel=1e-9)
+    # twice the loop's current, twice the offset
+    assert por.pullup_offset_mv(figures, 200, 2.0) == pytest.approx(2 * by_hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit, current", [({"vgs_2x_v": 0.6795418}, 100), ({"vgs_2x_v": 0.6}, 100), ({}, 0),
+                                           ({}, -5)], ids=["flat", "falling", "no_current", "negative"])
+def test_pullup_offset_refuses_a_garbled_pair_or_current(edit, current):
+    figures = por.load(names=NAMES)[0]
+    mos = dict(figures.mos, cmp_pair=dict(figures.mos["cmp_pair"], vgs_v=0.6795418, **edit))
+    with pytest.raises(PorBudgetError):
+        por.pullup_offset_mv(replace(figures, mos=mos), current, 2.0)
+
+
+def test_expected_release_adds_the_pullup_and_the_release_ramp():
+    record = por.study(por.load(names=NAMES), BOUNDS, RAMPS)
+    tramp = record["release_tramp_s"]
+    for entry_ in record["corners"].values():
+        ramp = entry_["ramp_error_mv"][f"{tramp:g}"]
+        assert entry_["pullup_offset_mv"] > 0
+        assert entry_["release_expected_v"] == pytest.approx(
+            entry_["release_v"] + (entry_["pullup_offset_mv"] + ramp) / 1000, abs=1e-9)
+
+
+def test_pullup_sizes_are_the_blocks():
+    from irilay.blocks import por as block
+
+    assert por.PULL_UP_W_L == block.O1_PULL_UP
+    assert por.MIRROR_W_L == block.LOOP_MIRROR
+

@@ -43,6 +43,11 @@ CMP_SWING_V = 1.3                 # swing that flips the next stage
 
 LENGTH_STEP_UM = 0.01
 
+# COMPARATOR'S PULL-UP: a copy of the loop's mirror current into the pair's output (W, L in um of the block's MO1 and
+# of the mirror it copies), which the pair must outweigh before the output falls, an offset that raises the release
+PULL_UP_W_L = (0.42, 20)
+MIRROR_W_L = (20, 20)
+
 
 class PorBudgetError(ValueError):
     pass
@@ -278,6 +283,8 @@ class Budget:
     reference_3s_mv: float
     mismatch_3s_mv: float
     ramp_error_mv: dict           # tramp in s -> mV
+    pullup_offset_mv: float       # the comparator's offset from its pull-up, at the supply
+    release_expected_v: float     # the release with the pull-up's offset and the release ramp's delay
     reference_terms_mv: dict      # 1 sigma at the reference node
     release_low_v: float
     release_high_v: float
@@ -317,6 +324,20 @@ def reference_terms_mv(figures, design, ref):
     }
 
 
+def pullup_offset_mv(figures, current_na, gain):
+    """The pull-up's current (the loop's branch current scaled by W/L against the mirror) over the pair's gm at
+    its current, at the tap, times `gain` to the supply: the systematic offset that the pull-up adds."""
+    try:
+        gm_over_id = figures.gm_over_id("cmp_pair")
+        pair_na = figures.mos["cmp_pair"]["current_na"]
+    except (KeyError, ZeroDivisionError):
+        raise PorBudgetError(f"{figures.name}: the table gives the comparator pair no gm") from None
+    if not (math.isfinite(gm_over_id) and gm_over_id > 0 and pair_na > 0 and current_na > 0):
+        raise PorBudgetError(f"{figures.name}: the comparator pair's gm or a current is not positive")
+    pullup_na = current_na * (PULL_UP_W_L[0] / PULL_UP_W_L[1]) / (MIRROR_W_L[0] / MIRROR_W_L[1])
+    return 1000 * pullup_na / (pair_na * gm_over_id) * gain
+
+
 def ramp_error_mv(figures, ratio_k, tramp):
     """Supply travel during the comparator's delay on a ramp to RAMP_TOP_V in tramp (an estimate).
 
@@ -354,6 +375,8 @@ def budget(figures, design, ramps, release_tramp):
     mismatch_mv = math.sqrt(divider_mv ** 2 + comparator_mv ** 2 + reference_mv ** 2)
     ramps_mv = {tramp: ramp_error_mv(figures, k - line, tramp) for tramp in ramps}
 
+    pullup_mv = pullup_offset_mv(figures, ref.current_na, gain)
+
     spread = SIGMAS * mismatch_mv / 1000
     fault_top, fault_hyst, fault_bottom = divider(figures, design, FAULT_SCALE)
     fault = supply_at(figures, design, fault_bottom / (fault_top + fault_hyst + fault_bottom))
@@ -364,7 +387,8 @@ def budget(figures, design, ramps, release_tramp):
         assert_v=assert_v, hysteresis_mv=hysteresis,
         divider_3s_mv=SIGMAS * divider_mv, comparator_3s_mv=SIGMAS * comparator_mv,
         reference_3s_mv=SIGMAS * reference_mv, mismatch_3s_mv=SIGMAS * mismatch_mv,
-        ramp_error_mv=ramps_mv, reference_terms_mv=terms,
+        ramp_error_mv=ramps_mv, pullup_offset_mv=pullup_mv,
+        release_expected_v=release + (pullup_mv + ramps_mv[release_tramp]) / 1000, reference_terms_mv=terms,
         release_low_v=release - spread,
         release_high_v=release + spread + ramps_mv[release_tramp] / 1000,
         hysteresis_low_mv=hysteresis - SIGMAS * hysteresis_sigma,
@@ -663,7 +687,9 @@ def report(record):
         label = f"ramp error, {shown} ramp (mV)"
         lines.append(f"{label:<{width}}" + "".join(f"{record['corners'][n]['ramp_error_mv'][tramp]:>10.1f}"
                                                    for n in names))
-    for label, key, form in (("release, lowest (V)", "release_low_v", "{:.3f}"),
+    for label, key, form in (("comparator offset from its pull-up (mV)", "pullup_offset_mv", "{:.1f}"),
+                             ("release with pull-up and ramp (V)", "release_expected_v", "{:.3f}"),
+                             ("release, lowest (V)", "release_low_v", "{:.3f}"),
                              ("release, highest (V)", "release_high_v", "{:.3f}"),
                              ("hysteresis, lowest (mV)", "hysteresis_low_mv", "{:.1f}"),
                              ("faulted release, nominal (V)", "fault_release_v", "{:.3f}"),

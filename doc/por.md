@@ -174,7 +174,21 @@ The benches were run on the extracted reset at the crossings of the schematic st
 
 Every binding row is met at the crossings; the quiescent current, a stretch row, is over 1 uA at the low-supply crossing as at ff_hot. On the 10 us ramp at ff, 85 C with res and cap high the reset did not release on the way up to 4 V and read a release at 1.73 V on the way down: a release delay near 10 us, as `fast_hold` shows, against a ramp that turns at 10 us. The rising ramp's `held_low` is met there (0.035 V).
 
-### Not done yet
+### Threshold budget against the block
 
-The threshold budget's missing terms with its comparison against the extracted block (`irilay:sizing:por`) and the droop-filter study on the extracted block (`irilay:review:droop_filter`) are still to be done; both stand in `signoff/pending`.
+The budget (`python3 -m irilay.sizing.por`) now holds the two terms that it left out. The comparator's pull-up `MO1` copies the loop's branch current by its W/L against the mirror (0.42/20 against 20/20), and the pair must outweigh it before its output falls, which needs the tap that current over the pair's gm above the reference: 6.3 / 3.2 / 10.9 mV at the supply at tt / ss_cold / ff_hot. The ramp's delay was already estimated (`ramp_error_mv`, 23.5 / 20.6 / 25.7 mV on the 1.2 ms ramp) but only widened the upper edge of the spread. Both are now added to the nominal release as `release_expected_v`. The divider is still sized on the release without them, so the design, and every drawn device, is unchanged (the budget's design before and after is the same text).
 
+By hand at tt: 101.6 nA times 0.42/20 is 2.134 nA; the pair's gm at 50 nA is 50 nA times ln 2 over 0.03816 V (its table's VGS at twice the current less at the current), 908 nS; 2.134 nA over 908 nS is 2.35 mV at the tap, and times the gain to the supply, 1/(0.4460 - 0.0737) = 2.686, 6.31 mV, as printed.
+
+| Release (V) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| budget, nominal | 2.590 | 2.588 | 2.587 |
+| budget with pull-up and ramp | 2.620 | 2.611 | 2.624 |
+| schematic (`ramp`, 1.2 ms) | 2.619 | 2.624 | 2.602 |
+| extracted | 2.645 | 2.653 | 2.623 |
+
+With the two terms the budget meets the schematic within 1 mV at tt, 13 mV at ss_cold and 22 mV at ff_hot, where it was 29 / 36 / 15 mV low. The extracted block lies 25 / 42 / -1 mV from it. The hysteresis is not explained: the budget gives 150.0 / 147.6 / 151.8 mV, the schematic 187 / 197 / 169 mV and the extracted block 224 / 241 / 199 mV; it stays open in `signoff/pending` (`irilay:sizing:por`).
+
+### Droop filter after extraction
+
+The study of the design review's finding 11 was run again on the extracted block: a copy of the tree with the droop filter `MF1` taken out of the device list and the layout (`build/study/nofilter`, not committed), drawn, extracted and run through `droop` and `droop_low` at the three corners (`signoff sim` in the copy, 2026-12-24). Without the filter `droop_low` reads 0 trips, and `rst_n` falls no lower than 2.363 / 2.371 / 2.343 V at tt / ss_cold / ff_hot, against 2.364 / 2.372 / 2.344 V with it in the block's own run; `droop` reads 0 trips at both starts. As on the schematic, the reference falls with the supply during a 50 ns droop and the tap stays above it, so the bench cannot show that the filter is needed; the finding stays open (`irilay:review:droop_filter`).
