@@ -50,7 +50,8 @@ def unit(layout, x, y):
     contact = Rect(x - EMITTER_CONTACT, y - EMITTER_CONTACT, x + EMITTER_CONTACT, y + EMITTER_CONTACT)
     layout.paint("pdiffc", contact)
     layout.paint("locali", contact)
-    # li to metal1 on the lower part only: a via1 or via2 above may not stand on the same spot in Magic
+    # li to metal1 on the lower half only, so that an array's via1 and via2 stand on the upper half, beside the
+    # contacts rather than stacked on them (stacking them there was not tried)
     layout.paint("viali", Rect(contact.x1, contact.y1, contact.x2, y - 200))
     metal = Rect(x - EMITTER_METAL, y - EMITTER_METAL, x + EMITTER_METAL, y + EMITTER_METAL)
     layout.paint("metal1", metal)

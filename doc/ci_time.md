@@ -58,3 +58,7 @@ The run of b44b838 was made on 2026-12-23 in the same way, from a clean clone wi
 The run of 62b028c (notes and the pending list only on b44b838) was made on 2026-12-24 in the same way, from a clean clone with an empty HOME, pinned to cores 0 and 1, with the drawing of the chosen comparator and its sign-off runs on the machine's other cores. It passed in 3339 s of `make test`, five seconds more than b44b838.
 
 The run of 39911fa, the chosen comparator drawn into the top cell, was made on 2026-12-24 in the same way, with sign-off runs, the crossings and the unit tests on the other cores for most of it (one unit-test run of about 100 s was pinned to core 1, beside it). It passed in 2039 s of `make test`, inside the 60 minutes by about 26 minutes and the first run inside the 45 that we plan for. The rectifier's benches took 838 s and its five faults 540 s, against 1729 s and 1016 s for four faults at b44b838: the first comparator's `cmp_ac` and `cmp_dc` are gone, `edge_dc` adds three short runs, and the extracted top cell with two comparators of 63 devices in place of 134 simulates faster (one `edge_ac` run of the extracted cell, 75.4 s on one core). The unit tests took 170 s, among them two Magic drawings of the comparator for the ring check's planted copy. The new fault `high_side_quarter_settled` runs the three `ac` decks once more.
+
+The run of a5ccf90 (a one-line mend of `make sizing` on 39911fa) was made on 2026-12-24 in the same way and passed in 2035 s of `make test`.
+
+The run of d942eff, with the reset drawn and signed off after extraction and the PNP primitive in the sweep, was made on 2026-12-24 in the same way, with only file edits on the machine besides it. It passed in 2122 s of `make test`, inside the 45 minutes that we plan for by about 10. The reset's sign-off took about 265 s (217 s in the benches, now on its extracted netlist with 40 mismatch samples for each of the two mismatch rows and the new `fast_hold` bench, and 18 s in its fault, which draws the reset with Magic), against about 200 s on its schematic; the rectifier's benches took 852 s and its five faults 618 s; the primitives' eight faults took 164 s, the new `pnp_emitter_short` among them; the unit tests took 147 s.
