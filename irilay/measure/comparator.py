@@ -243,14 +243,19 @@ def shifts(bench, figures, reference):
             "static_shift_pct": 100 * (figures["static_ua"] / reference["static_ua"] - 1)}
 
 
-def load_reference(corner, bench, path=REFERENCE):
-    path = Path(path)
+def read_json(path, missing=""):
+    """The JSON in `path`; a missing or garbled file is a ComparatorError, its message ending in `missing`."""
     try:
-        data = json.loads(path.read_text())
+        return json.loads(Path(path).read_text())
     except OSError:
-        raise ComparatorError(f"{path} is missing; run {COMMAND} --reference") from None
+        raise ComparatorError(f"{path} is missing{missing}") from None
     except ValueError:
         raise ComparatorError(f"{path} is not JSON") from None
+
+
+def load_reference(corner, bench, path=REFERENCE):
+    path = Path(path)
+    data = read_json(path, f"; run {COMMAND} --reference")
     try:
         entry = data["corners"][corner][bench]
         if any(isinstance(entry[name], bool) for name in FIGURES[bench]):
@@ -266,12 +271,7 @@ def load_reference(corner, bench, path=REFERENCE):
 def load_candidate_reference(cell, corner, bench, path=CANDIDATE_REFERENCE):
     """The figures of `bench` at `corner` that the sizing study recorded for candidate `cell`."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError:
-        raise ComparatorError(f"{path} is missing") from None
-    except ValueError:
-        raise ComparatorError(f"{path} is not JSON") from None
+    data = read_json(path)
     try:
         figures = data["candidates"][cell]["corners"][corner]
         values = {}
