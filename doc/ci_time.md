@@ -62,3 +62,5 @@ The run of 39911fa, the chosen comparator drawn into the top cell, was made on 2
 The run of a5ccf90 (a one-line mend of `make sizing` on 39911fa) was made on 2026-12-24 in the same way and passed in 2035 s of `make test`.
 
 The run of d942eff, with the reset drawn and signed off after extraction and the PNP primitive in the sweep, was made on 2026-12-24 in the same way, with only file edits on the machine besides it. It passed in 2122 s of `make test`, inside the 45 minutes that we plan for by about 10. The reset's sign-off took about 265 s (217 s in the benches, now on its extracted netlist with 40 mismatch samples for each of the two mismatch rows and the new `fast_hold` bench, and 18 s in its fault, which draws the reset with Magic), against about 200 s on its schematic; the rectifier's benches took 852 s and its five faults 618 s; the primitives' eight faults took 164 s, the new `pnp_emitter_short` among them; the unit tests took 147 s.
+
+The run of ece1895 (the pending list only on 2d6af96, a comment and this note on d942eff) was made on 2026-12-24 in the same way, with nothing else on the machine. It passed in 2154 s of `make test`: the rectifier's benches 856 s and its faults 600 s, the reset's benches 209 s, the unit tests 163 s.
