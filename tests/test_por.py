@@ -179,6 +179,59 @@ def test_droop_from_above_passes_an_ideal_threshold(tmp_path):
     assert found["false_trips"] == 0 and found["rst_min_v"] == pytest.approx(2.7, abs=0.01)
 
 
+# OUTAGE BENCH on stand-ins: the ideal threshold with pulses of rst_n at set times. The bench's second rise starts
+# at 1.33 ms (1.3 ms, 10 us fall, 20 us at 0 V) and reaches 3.3 V 200 us later, so vdd = 1.0 V at 1.3906 ms and
+# 2.3 V at 1.4694 ms.
+
+def outage(tmp_path, *pulses):
+    terms = " + ".join(f"(time > {start} && time < {stop} ? {height} : 0)" for start, stop, height in pulses)
+    STAND_INS["pulsed"] = (".subckt por vdd gnd rst_n\nB1 rst_n gnd V = (v(vdd) > 2.6 ? v(vdd) : 0)"
+                           + (f" + {terms}" if terms else "") + "\n.ends")
+    try:
+        return figures(tmp_path, "outage", "pulsed")
+    finally:
+        del STAND_INS["pulsed"]
+
+
+AT_1V0 = (1.3900e-3, 1.3910e-3)
+AT_2V0 = (1.4510e-3, 1.4520e-3)
+
+
+def test_outage_reads_an_ideal_threshold_held_low(tmp_path):
+    found = outage(tmp_path)
+    assert found["release_v"] == pytest.approx(2.6, abs=0.01)
+    assert found["rst_early_v"] == pytest.approx(0, abs=1e-3)
+    assert found["first_release2_v"] == found["release2_v"] == pytest.approx(2.6, abs=0.01)
+
+
+def test_outage_reads_an_early_release_and_the_release_after_it(tmp_path):
+    found = outage(tmp_path, (*AT_1V0, 1.0))
+    assert found["rst_early_v"] == pytest.approx(1.0, abs=0.01)
+    assert found["first_release2_v"] == pytest.approx(1.0, abs=0.02)
+    assert found["release2_v"] == pytest.approx(2.6, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)])
+def test_outage_keeps_the_highest_of_two_pulses_in_either_order(tmp_path, first, second):
+    assert outage(tmp_path, (*AT_1V0, first), (*AT_2V0, second))["rst_early_v"] == pytest.approx(0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("start, stop, counted", [
+    (1.4660e-3, 1.4665e-3, True),           # vdd 2.24 to 2.25 V, just under 2.3 V
+    (1.4725e-3, 1.4730e-3, False),          # vdd 2.35 to 2.36 V, just over
+    (1.3280e-3, 1.3290e-3, False),          # at 0 V, just before the second rise
+    (1.3305e-3, 1.3315e-3, True),           # just after it starts
+])
+def test_outage_window_is_the_second_rise_below_2v3(tmp_path, start, stop, counted):
+    found = outage(tmp_path, (start, stop, 0.3))
+    assert found["rst_early_v"] == pytest.approx(0.3 if counted else 0, abs=1e-3)
+
+
+def test_outage_without_a_first_release_fails_its_row(tmp_path):
+    found = figures(tmp_path, "outage", "never")
+    assert found["release_v"] == 9 and found["rst_early_v"] == 9
+
+
 # PLANTED FAULT
 
 def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):

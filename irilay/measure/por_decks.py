@@ -15,6 +15,7 @@ TITLES = {
     "droop_low": "reset settled above_mv over the release it has just measured, then the droops of the droop bench",
     "quiescent": "reset supply current at vdd",
     "fast_hold": "reset on a 1 us ramp of vdd to 3.3 V that then holds for 20 us, 50 fF on rst_n",
+    "outage": "reset powered up, then vdd down to 0 V in tfall, toff there and back to 3.3 V in treturn, 50 fF on rst_n",
 }
 COMMAND = "python3 -m irilay.measure.por_decks"
 ORIGIN = "irilay.measure.por_decks"
