@@ -470,3 +470,23 @@ and run for 80 cycles, measured over the last 20.
        extracted cell at tt took 75.4 s on one core, ngspice alone, on
        2026-12-24 (rectifier note, section "Rows of the drawn comparator").
        The CI time on two cores with it is in ``doc/ci_time.md``.
+
+After sign-off
+--------------
+
+.. list-table:: Findings after sign-off
+   :header-rows: 1
+   :widths: 3 14 7 30 24 22
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - A short outage released the reset early.
+     - high
+     - After a 10 us fall to 0 V, ``rst_n`` rose at 0.7 to 1.7 V on the return.
+     - A collapse hold grounds ``o2`` and ``rst_n``.
+     - ``outage_held_low``, ``outage_held_low_cold``; fault ``collapse_hold_open``.

@@ -16,6 +16,7 @@ from irilay.measure import por_decks as decks
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "divider_short_fifth.patch"
+HOLD_PATCH = ROOT / "tests" / "faults" / "collapse_hold_open.patch"
 KIT_SYMBOLS = {"sky130_fd_pr/nfet_g5v0d10v5.sym", "sky130_fd_pr/pfet_g5v0d10v5.sym",
                "sky130_fd_pr/res_xhigh_po_0p69.sym", "sky130_fd_pr/pnp_05v5.sym"}
 BOTTOM = re.compile(r"^RB(_\d+)?$")
@@ -234,14 +235,15 @@ def test_outage_without_a_first_release_fails_its_row(tmp_path):
 
 # PLANTED FAULT
 
-def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):
-    first = PATCH.read_text().splitlines()[0]
+def patched_devices(tmp_path, patch):
+    """The reset's devices in a copy of the tree with `patch` applied, beside the nominal ones."""
+    first = patch.read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug")
     copy = tmp_path / "tree"
     shutil.copytree(ROOT / "irilay", copy / "irilay", ignore=shutil.ignore_patterns("__pycache__"))
     (copy / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "por.limits.toml", copy / "signoff")
-    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
 
     script = ("import json; from irilay.blocks.por import Por; "
               "print(json.dumps([[d.ref, d.symbol, d.nets, d.params] for d in Por().devices()]))")
@@ -249,12 +251,25 @@ def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):
                           env=dict(os.environ, PYTHONPATH=str(copy)))
     faulted = {ref: (symbol, nets, params) for ref, symbol, nets, params in json.loads(done.stdout)}
     nominal = {device.ref: (device.symbol, device.nets, device.params) for device in Por().devices()}
+    return faulted, nominal
+
+
+def test_fault_shortens_the_bottom_leg_by_a_fifth(tmp_path):
+    faulted, nominal = patched_devices(tmp_path, PATCH)
     changed = sorted(ref for ref in nominal if faulted[ref] != nominal[ref])
     assert set(faulted) == set(nominal)
     assert changed and all(BOTTOM.match(ref) for ref in changed)
     assert len(changed) == len(por_module.design().bottom_um)
     for ref in changed:
         assert float(faulted[ref][2]["L"]) == pytest.approx(0.8 * float(nominal[ref][2]["L"]), abs=0.01)
+
+
+def test_fault_opens_the_collapse_hold_and_changes_nothing_else(tmp_path):
+    faulted, nominal = patched_devices(tmp_path, HOLD_PATCH)
+    assert set(faulted) == set(nominal)
+    assert sorted(ref for ref in nominal if faulted[ref] != nominal[ref]) == ["MDO", "MDR"]
+    for ref in ("MDO", "MDR"):
+        assert nominal[ref][1]["G"] == "coll" and faulted[ref][1]["G"] == "gnd"
 
 
 # LAYOUT
@@ -290,9 +305,21 @@ def test_layout_ports_are_pins_on_metal4(block):
 
 
 def test_layout_refuses_a_tier_list_that_leaves_a_device_out(block, monkeypatch):
-    tiers = [(name, [group for group in p if group != ["MCB"]], n) for name, p, n in por_module.TIERS]
+    tiers = [(name, [group for group in p if group != ["MCB"]], n, body) for name, p, n, body in por_module.TIERS]
     monkeypatch.setattr(por_module, "TIERS", tiers)
     with pytest.raises(ValueError, match=r"missing \['MCB'\]"):
+        block.layout()
+
+
+def test_collapse_sense_sits_in_a_well_of_its_own_on_vkeep(block, monkeypatch):
+    sense = {device.ref: device for device in block.devices()}["MCS"]
+    assert sense.nets["B"] == sense.nets["S"] == "vkeep"
+    assert [body for name, _, _, body in por_module.TIERS] == ["vdd", "vdd", "vkeep"]
+    # the same device in a tier on vdd would have its source's diode into vdd, and is refused
+    tiers = [(name, p + [["MCS"]] if name == "comparator" else [g for g in p if g != ["MCS"]], n, body)
+             for name, p, n, body in por_module.TIERS]
+    monkeypatch.setattr(por_module, "TIERS", tiers)
+    with pytest.raises(ValueError, match="MCS: body vkeep is not vdd"):
         block.layout()
 
 

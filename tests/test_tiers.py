@@ -4,7 +4,7 @@ from irilay import kit as kits
 from irilay.blocks import cmp_edge, rows
 from irilay.blocks.cmp_edge import CmpEdge
 from irilay.blocks.rows import METAL4_SLOT, RowError
-from irilay.blocks.tiers import Tier, Vertical, draw_tiers, slot
+from irilay.blocks.tiers import OWN_CLEAR, Tier, Vertical, draw_tiers, slot
 from tcl_geometry import painted, shapes
 
 
@@ -36,6 +36,20 @@ def test_slot_keeps_the_pitch_from_a_vertical_that_shares_a_tier():
 def test_slot_is_shared_with_the_same_net_and_with_tiers_apart():
     assert slot(5000, "a", 1, 2, [Vertical("a", 5000, 0, 1)], 0, 20000) == 5000
     assert slot(5000, "b", 2, 3, [Vertical("a", 5000, 0, 1)], 0, 20000) == 5000
+
+
+@pytest.mark.parametrize("offset", [400, -400, 600, -600])
+def test_slot_clears_a_line_of_its_own_net_by_a_metal4_space(offset):
+    # a riser of net a at 5000 and a trunk of a wanted near it: on it, or 0.7 um centre to centre (0.3 um apart)
+    found = slot(5000 + offset, "a", 1, 2, [Vertical("a", 5000, 2, 3)], 0, 20000)
+    assert abs(found - 5000) == OWN_CLEAR == 700
+    assert (found > 5000) == (offset > 0)
+
+
+def test_slot_clear_of_its_own_net_keeps_the_pitch_from_another():
+    # 5700, clear of its own riser, is too near b; the riser's own x is the nearest that suits both
+    taken = [Vertical("a", 5000, 2, 3), Vertical("b", 6200, 1, 2)]
+    assert slot(5500, "a", 1, 2, taken, 0, 20000) == 5000
 
 
 def test_slot_refused_when_none_is_left():

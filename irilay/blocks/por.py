@@ -41,6 +41,19 @@ RAMP_CAP = (4, 4)
 INVERTER_P = (1, 1)
 INVERTER_N = (1, 1)
 
+# COLLAPSE HOLD: a supply that falls to 0 V in microseconds leaves o2 and rst_n a few hundred mV up and the
+# start-up's nodes below gnd, and when cold nothing brings them back, so on the next rise o2 reads as released
+# before st can hold it. vkeep keeps the supply's highest level less an NMOS threshold on a gate capacitor. As vdd
+# falls, the sense PMOS drains vkeep into coll, which the clearing NMOS holds at gnd while vdd is over an NMOS
+# threshold, so vkeep follows vdd down a PMOS threshold above it; under that, coll rises to vkeep and pulls o2 and
+# rst_n to gnd, through the outage and until vdd is back over an NMOS threshold, with o2 low, so that the
+# start-up raises st as on a first rise.
+KEEP_CHARGE = (0.42, 1)         # an NMOS diode from vdd, off once vdd falls under vkeep
+KEEP_CAP = (4, 4)
+COLLAPSE_SENSE = (1, 0.5)       # a PMOS in its own n-well on vkeep, so that vkeep has no diode into vdd
+COLLAPSE_CLEAR = (0.42, 10)     # holds coll at gnd while vdd is up; weak, so that coll stays high as vdd returns
+COLLAPSE_PULL = (1, 0.5)
+
 
 @cache
 def design():
@@ -129,21 +142,31 @@ class Por(Block):
             mos("MI1N", "n", "ob", "o2", "gnd", "gnd", *INVERTER_N, kit=kit),
             mos("MI2P", "p", "rst_n", "ob", "vdd", "vdd", *INVERTER_P, kit=kit),
             mos("MI2N", "n", "rst_n", "ob", "gnd", "gnd", *INVERTER_N, kit=kit),
+
+            # COLLAPSE HOLD
+            mos("MKP", "n", "vdd", "vdd", "vkeep", "gnd", *KEEP_CHARGE, kit=kit),
+            mos("MCK", "n", "gnd", "vkeep", "gnd", "gnd", *KEEP_CAP, kit=kit),
+            mos("MCS", "p", "coll", "vdd", "vkeep", "vkeep", *COLLAPSE_SENSE, kit=kit),
+            mos("MCC", "n", "coll", "vdd", "gnd", "gnd", *COLLAPSE_CLEAR, kit=kit),
+            mos("MDO", "n", "o2", "coll", "gnd", "gnd", *COLLAPSE_PULL, kit=kit),
+            mos("MDR", "n", "rst_n", "coll", "gnd", "gnd", *COLLAPSE_PULL, kit=kit),
         ]
 
     def layout(self):
         return draw_layout(self)
 
 
-# LAYOUT: two tiers of MOS, each a PMOS row over an NMOS row with their channel, and below them the divider and
-# reference resistors, each leg one SeriesResistor in its own substrate ring, and the PNPs: the 1:8
-# common-centroid array of Q1 and Q2, and Q3 alone. Each list gives (PMOS groups, NMOS groups); a group is drawn
-# side by side, "A/B" a matched pair drawn A B B A between dummies. The order inside a row comes from the placement.
+# LAYOUT: three tiers of MOS, each a PMOS row over an NMOS row with their channel, and below them the divider
+# and reference resistors, each leg one SeriesResistor in its own substrate ring, and the PNPs: the 1:8
+# common-centroid array of Q1 and Q2, and Q3 alone. Each entry gives the PMOS groups, the NMOS groups and the net
+# of the PMOS ring; a group is drawn side by side, "A/B" a matched pair drawn A B B A between dummies. The order
+# inside a row comes from the placement.
 TIERS = [
-    ("reference", [["M3", "M4", "M5"], ["MSU1"], ["MSU2"]], [["M1/M2"], ["MST"], ["MSN1"], ["MSN2"]]),
+    ("reference", [["M3", "M4", "M5"], ["MSU1"], ["MSU2"]], [["M1/M2"], ["MST"], ["MSN1"], ["MSN2"]], "vdd"),
     ("comparator", [["ML1", "ML2"], ["MB1"], ["MO1"], ["MP2"], ["MCB"], ["MI1P"], ["MI2P"]],
      [["MA/MB"], ["MB2"], ["MT1"], ["MT2"], ["MT3"], ["MT4"], ["MHY"], ["MF1"], ["MS2"], ["MHS"], ["MCO"], ["MCR"],
-      ["MI1N"], ["MI2N"]]),
+      ["MI1N"], ["MI2N"]], "vdd"),
+    ("collapse", [["MCS"]], [["MKP"], ["MCK"], ["MCC"], ["MDO"], ["MDR"]], "vkeep"),
 ]
 # The divider's tap and the reference are the high-impedance nets, and run with an empty track either side.
 NET_WEIGHTS = {"d": 20, "ref": 20, "na": 10, "x": 10, "pg": 10, "o1": 10, "nm": 10, "tail": 10, "o2": 5, "st": 5}
@@ -153,32 +176,31 @@ LEGS = ("R1", "R2", "RT", "RH", "RB")
 
 def draw_layout(block):
     devices = {device.ref: device for device in block.devices()}
-    bodies = {"p": "vdd"}
 
-    def unit(ref):
+    def unit(ref, p_body):
         device = devices[ref]
         kind = "p" if "pfet" in device.symbol else "n"
         nets = device.nets
         return rows.unit(ref, kind, nets["D"], nets["G"], nets["S"], nets["B"], float(device.params["W"]),
-                         float(device.params["L"]), int(device.params.get("nf", 1)), bodies=bodies)
+                         float(device.params["L"]), int(device.params.get("nf", 1)), bodies={"p": p_body})
 
     drawn = []
     tiers = []
-    for name, p_groups, n_groups in TIERS:
+    for name, p_groups, n_groups, p_body in TIERS:
         built = []
         for groups in (p_groups, n_groups):
             found = []
             for group in groups:
                 if len(group) == 1 and "/" in group[0]:
                     first, second = group[0].split("/")
-                    found.append(rows.matched(unit(first), unit(second)))
+                    found.append(rows.matched(unit(first, p_body), unit(second, p_body)))
                     drawn += [first, second]
                 else:
-                    found.append([unit(ref) for ref in group])
+                    found.append([unit(ref, p_body) for ref in group])
                     drawn += group
             built.append(found)
         p_placed, n_placed, _ = rows.place(built[0], built[1], [], NET_WEIGHTS)
-        tiers.append(Tier(name, p_placed, n_placed, p_body="vdd"))
+        tiers.append(Tier(name, p_placed, n_placed, p_body=p_body))
 
     resistors = []
     for leg in LEGS:

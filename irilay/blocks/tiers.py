@@ -21,6 +21,7 @@ from .rows import (CHANNEL_MARGIN, COLUMN_HALF, METAL4_END, METAL4_HALF, METAL4_
                    Sketch, draw_capacitor, draw_resistors, draw_row, facing, land, left_edge, track_spans)
 
 TIER_GAP = 1500             # one tier's outer ring to the next one's, in nm
+OWN_CLEAR = 2 * METAL4_HALF + 300   # two metal4 lines of one net, centre to centre, with the 0.3 um space
 
 
 @dataclass
@@ -61,12 +62,16 @@ def overlaps(a, b):
 
 
 def slot(centre, net, first, last, verticals, low, high):
-    """The x nearest `centre` at least METAL4_SLOT from every vertical of another net that shares a tier."""
+    """The x nearest `centre` at least METAL4_SLOT from every vertical of another net that shares a tier, and on
+    or a metal4 space clear of each one of its own net there (a riser and a trunk of one net both reach the last
+    tier)."""
     probe = Vertical(net, 0, first, last)
     others = [v.x for v in verticals if v.net != net and overlaps(v, probe)]
+    own = [v.x for v in verticals if v.net == net and overlaps(v, probe)]
     for step in range(0, (high - low) // 100 + 2):
         for x in (centre - 100 * step, centre + 100 * step):
-            if low <= x <= high and all(abs(x - other) >= METAL4_SLOT for other in others):
+            if (low <= x <= high and all(abs(x - other) >= METAL4_SLOT for other in others)
+                    and all(x == mine or abs(x - mine) >= OWN_CLEAR for mine in own)):
                 return x
     raise RowError(f"no free metal4 slot for {net} across tiers {first} to {last}")
 

@@ -10,7 +10,7 @@ The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the 
 
 ## Circuit
 
-`irilay/blocks/por.py` lists the block's 65 devices, and `python3 -m irilay.build` writes its xschem views and netlist. The reference and divider sizes are imported from the budget below, so the two cannot drift apart.
+`irilay/blocks/por.py` lists the block's 71 devices, and `python3 -m irilay.build` writes its xschem views and netlist. The reference and divider sizes are imported from the budget below, so the two cannot drift apart.
 
 | Part | Devices (W / L in um) |
 |---|---|
@@ -21,8 +21,11 @@ The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the 
 | droop filter | NMOS 10 / 8 as a capacitor on the divider's tap, against its 2.5 MOhm |
 | comparator | NMOS pair 10 / 4 on a 100 nA tail (four units of 2 / 10), PMOS mirror load 4 / 10, a 2 nA pull-up (0.42 / 20) on its output |
 | second stage and output | NMOS 1 / 1 against a PMOS copy 5 / 20, a hold on its output while `st` is high, gate capacitors of 4 / 4, and two inverters of 1 / 1 |
+| collapse hold | an NMOS diode 0.42 / 1 from `vdd` charges `vkeep` onto a gate capacitor of 4 / 4; a PMOS 1 / 0.5 in an n-well of its own on `vkeep`, its gate on `vdd`, raises `coll`; two NMOS 1 / 0.5 on `coll` pull `o2` and `rst_n` to `gnd`; an NMOS 0.42 / 10 on `vdd` holds `coll` at `gnd` while the supply is up |
 
 While the supply is low the reference can rest starved, with `ref` under the loop's drain. `st` therefore also holds the second stage's output in reset, and the start-up pull-up turns off once reset is released, which adds 0.5 to 0.7 uA while the reset is held near 2.4 V. The 2 nA pull-up holds the comparator's output at reset while the pair settles after start-up. Without it the 10 us ramp at ff_hot released at 1.71 V. It costs about 20 mV of offset, which raises the release.
+
+A supply that falls to 0 V in microseconds leaves `o2` and `rst_n` a few hundred mV above `gnd` and the start-up's nodes below it, and when cold no device conducts enough to bring them back within tens of microseconds. Without more, on the next rise `o2` reads as released before the start-up can raise `st`, and `rst_n` rises long before the release (Outage, below). The collapse hold stores the supply's highest level less an NMOS threshold on `vkeep` (2.16 V with `vdd` at 3.3 V at ss_cold), which its diode cannot give back once `vdd` falls, and the PMOS that senses it sits in its own n-well so that its source has no diode into `vdd`. As `vdd` falls, that PMOS drains `vkeep` into `coll`, which the clearing NMOS holds at `gnd` while `vdd` is over an NMOS threshold, so `vkeep` follows `vdd` down a PMOS threshold above it. Under that threshold `coll` rises to `vkeep` (1.63 V after the 10 us fall at ss_cold) and pulls `o2` and `rst_n` to `gnd`, where they stay through the outage. On the return `coll` is cleared once `vdd` passes an NMOS threshold, with `o2` still low, so that the start-up raises `st` as on a first rise. While the supply is up `coll` sits at `gnd` and the hold draws only leakage. It does not assert the reset on a fall: the comparator does that near 2.4 V on a slow fall, and the hold acts only once `vdd` is under an NMOS threshold. On the 1.2 ms ramp from 4 V at ff_hot `coll` never reached 1 V.
 
 
 ## Threshold budget
@@ -132,47 +135,68 @@ Every binding row is met at the three crossings. The quiescent current, a stretc
 
 - **Tier 1, the reference loop and the start-up**: the PMOS mirror `M3`, `M4`, `M5` side by side with `MSU1` and `MSU2`; the NMOS pair `M1`, `M2` drawn matched, A B B A in units of half width between dummies, with `MST`, `MSN1` and `MSN2`.
 - **Tier 2, the comparator, the bias copy and the output**: the comparator's pair `MA`, `MB` drawn matched A B B A; its load `ML1`, `ML2` side by side; the tail's units, the bias copy, `MO1`, `MP2`, the hysteresis switch, the droop filter `MF1`, the hold, the gate capacitors and the inverters.
+- **Tier 3, the collapse hold**: `MCS` alone in an n-well ring on `vkeep`; below it the diode `MKP`, the capacitor `MCK`, `MCC` and the two pull-downs `MDO` and `MDR`.
 - **Below the tiers**, left to right: each resistor leg (`R1`, `R2`, the divider's top leg `RT`, hysteresis segment `RH` and bottom leg `RB`) as one `res_xhigh_po_0p69` series resistor of its segments in its own substrate ring, its two ends rising on metal4 to their tracks; then the PNPs from the primitive `irilay/primitives/pnp.py`: `Q1` and the eight units of `Q2` as the 1:8 common-centroid array (`Q1` the centre unit), and `Q3` alone. The resistor legs are read from the device list, so a patch that changes a leg's segments, as the fault `divider_short_fifth` does to the bottom leg, changes the layout and the schematic alike (a unit test applies the patch to a copy and finds the six bottom segments drawn a fifth shorter).
-- Every PMOS body is `vdd`, in each tier's n-well ring; every NMOS sits in its tier's substrate ring on `gnd`; `vdd`, `gnd` and `rst_n` are labelled on metal4 pins at the top edge.
+- Every PMOS body but that of `MCS` is `vdd`, in the n-well rings of the first two tiers; every NMOS sits in its tier's substrate ring on `gnd`; `vdd`, `gnd` and `rst_n` are labelled on metal4 pins at the top edge.
 
 Drawn matched, and why: the loop's NMOS pair `M1`, `M2`, whose mismatch appears across `R1` amplified by R2/R1 into the reference; the comparator's pair `MA`, `MB`, whose offset adds to the threshold directly; and `Q1` against the eight units of `Q2`, whose ratio sets delta-VBE, in the common centroid that cancels a gradient across the array. The PMOS mirror of three and the comparator's load are drawn side by side, not interdigitated: their devices are 20 um and 10 um long, A B B A with dummies would more than double the tier's length, and the budget's mismatch run puts most of the spread in the reference's PNPs and pair (Threshold budget, above).
 
-`signoff run signoff/por.toml -j 6` on the tree of 995865e with this change (2026-12-24, cores 2 to 7 while CI ran on two others) passed drc (KLayout and Magic), lvs (65 devices, three ports) and pex, ran every row on the extracted netlist with 40 mismatch samples for the two mismatch rows, and caught the planted fault: SIGNOFF PASS. The cell is 120.1 um by 337.3 um, 40,519 um2 by signoff's figure, most of it the resistor legs of up to 236 um segments below the two tiers of about 100 um.
+`signoff run signoff/por.toml -j 6` on the tree of 658a1b9 with the collapse hold (2026-12-24, cores 2 to 7) passed drc (KLayout and Magic), lvs (71 devices, three ports) and pex and ran every row on the extracted netlist, with 40 mismatch samples for the two mismatch rows: SIGNOFF PASS. `signoff run signoff/por.toml --only faults -j 6` on the same tree caught both planted faults. The cell is 120.1 um by 360.5 um, 43,312 um2 by signoff's figure, most of it the resistor legs of up to 236 um segments below the three tiers of about 120 um.
 
 ### Results after extraction
 
-The same run, beside `signoff sim --schematic` of every bench on the same tree:
+The same run, beside `signoff sim --schematic` of every bench on the same tree and day:
 
 | Row | Limit | tt, schematic / extracted | ss_cold | ff_hot |
 |---|---|---|---|---|
-| `release` | 2.35 to 2.85 V | 2.619 / 2.644 V | 2.624 / 2.653 V | 2.602 / 2.623 V |
-| `release_mismatch`, 40 samples at tt | 2.35 to 2.85 V | | extracted 2.557 to 2.724 V, mean 2.652 V, sigma 43.9 mV | |
-| `hysteresis` | >= 100 mV | 186.7 / 224.4 mV | 197.3 / 241.0 mV | 168.8 / 199.2 mV |
-| `hysteresis_mismatch`, 40 samples at tt | >= 100 mV | | extracted 220.0 to 228.1 mV | |
-| `held_low`, worst of the 1 us, 10 us and 1.2 ms ramps | -0.1 to 0.5 V | 0.013 / 0.060 V | 0.015 / 0.074 V | 0.011 / 0.047 V |
+| `release` | 2.35 to 2.85 V | 2.619 / 2.643 V | 2.624 / 2.652 V | 2.602 / 2.622 V |
+| `release_mismatch`, 40 samples at tt | 2.35 to 2.85 V | | extracted 2.562 to 2.791 V, mean 2.655 V, sigma 44.5 mV; schematic 2.461 to 2.696 V | |
+| `hysteresis` | >= 100 mV | 186.7 / 222.4 mV | 197.5 / 240.0 mV | 168.3 / 197.5 mV |
+| `hysteresis_mismatch`, 40 samples at tt | >= 100 mV | | extracted 216.3 to 228.8 mV; schematic 178.5 to 191.8 mV | |
+| `held_low`, worst of the 1 us, 10 us and 1.2 ms ramps | -0.1 to 0.5 V | 0.015 / 0.060 V | 0.017 / 0.072 V | 0.012 / 0.048 V |
 | `droop`, `droop_near_release` | 0 trips | 0 / 0 | 0 / 0 | 0 / 0 |
-| `release_fast_hold` (our own, below) | <= 19 us | 7.43 / 10.32 us | 8.63 / 12.38 us | 6.82 / 9.17 us |
-| `quiescent` (stretch) | <= 1 uA | 0.828 / 0.828 uA | 0.627 / 0.627 uA | 1.086 / 1.086 uA |
+| `release_fast_hold` (our own, below) | <= 19 us | 7.46 / 10.75 us | 8.67 / 13.02 us | 6.85 / 9.52 us |
+| `outage_held_low` (our own, Outage below), worst of four cases | -0.1 to 0.5 V | 0.00003 / 0.006 V | 0.002 / 0.017 V | 0.00003 / 0.0001 V |
+| `outage_held_low_cold`, tt and ff devices at -40 C | -0.1 to 0.5 V | 0.002 / 0.015 V | | 0.00002 / 0.013 V |
+| `quiescent` (stretch) | <= 1 uA | 0.828 / 0.828 uA | 0.627 / 0.627 uA | 1.087 / 1.087 uA |
 
-Every binding row is met after extraction. The extracted reset releases 21 to 29 mV higher than its schematic and its hysteresis is 30 to 44 mV larger; no run has split the cause yet (the threshold budget's missing terms, `irilay:sizing:por`, are still to be added, and with them the comparison of the budget with the extracted block at the three corners). By reasoning, not by a run: on the 1.2 ms ramp the wiring's capacitance cannot delay the comparator by more than a few mV of supply, so the shift is more likely a DC one, in the reference or the divider as extracted.
+Every binding row is met after extraction. The extracted reset releases 20 to 28 mV higher than its schematic and its hysteresis is 29 to 43 mV larger; no run has split the cause. By reasoning, not by a run: on the 1.2 ms ramp the wiring's capacitance cannot delay the comparator by more than a few mV of supply, so the shift is more likely a DC one, in the reference or the divider as extracted. The quiescent current is what it was before the collapse hold (0.828 / 0.627 / 1.086 uA in the run on 995865e), since the hold draws only leakage while the supply is up. The mismatch samples are not the draws of the run before it: the netlist holds six more devices, so each seed's draws fall on other devices. Sample 16, the highest at 2.791 V, reads the same release with the hold's two pull-downs gated off (its deck run again both ways).
 
-The planted fault `divider_short_fifth` rebuilds the layout with the bottom leg's six segments a fifth shorter and fails `release` at every corner: 3.081 / 3.096 / 3.053 V against 2.85 V.
+The planted fault `divider_short_fifth` rebuilds the layout with the bottom leg's six segments a fifth shorter and fails `release` at every corner: 3.077 / 3.094 / 3.049 V against 2.85 V. The fault `collapse_hold_open` (`tests/faults/collapse_hold_open.patch`) puts the gates of the hold's two pull-downs on `gnd`, and fails `outage_held_low`: 1.22 to 1.41 V at tt and 1.32 to 1.73 V at ss_cold over the four cases (ff_hot stays within 0.005 V).
 
 ### Release on a fast ramp that holds
 
-The bench `fast_hold` (`benches/por/fast_hold.sch`) raises `vdd` from 0 to 3.3 V in 1 us and holds it for 20 us, as a 10 nF storage charged from 3.3 V DC does. It prints the time from `vdd` crossing 2.85 V to the release. After extraction the reset releases 10.32 / 12.38 / 9.17 us after the crossing at tt / ss_cold / ff_hot (7.43 / 8.63 / 6.82 us on the schematic), held low all the while, so it does release while the supply holds. Its own row `release_fast_hold` holds the delay within 19 us, inside the bench's hold, so that a reset that never releases there fails. The delay is the reference's start-up and the comparator's settling at their 100 nA currents, several microseconds; a core released 10 us after the supply is up loses nothing but that time.
+The bench `fast_hold` (`benches/por/fast_hold.sch`) raises `vdd` from 0 to 3.3 V in 1 us and holds it for 20 us, as a 10 nF storage charged from 3.3 V DC does. It prints the time from `vdd` crossing 2.85 V to the release. After extraction the reset releases 10.75 / 13.02 / 9.52 us after the crossing at tt / ss_cold / ff_hot (7.46 / 8.67 / 6.85 us on the schematic), held low all the while, so it does release while the supply holds. Its own row `release_fast_hold` holds the delay within 19 us, inside the bench's hold, so that a reset that never releases there fails. The delay is the reference's start-up and the comparator's settling at their 100 nA currents, several microseconds; a core released 10 us after the supply is up loses nothing but that time.
+
+### Outage
+
+The bench `outage` (`benches/por/outage.sch`) raises `vdd` to 3.3 V in 1.2 ms, lets the reset release, takes `vdd` down to 0 V in 10 us (a 10 nF storage carrying about 3.3 mA), holds it there 2 or 20 us and brings it back to 3.3 V in 200 us or 1 ms. Its own rows hold the highest `rst_n` while `vdd` is under 2.3 V on the way back up within -0.1 to 0.5 V, as `held_low` holds the first rise: `outage_held_low` at the three corners and `outage_held_low_cold` at tt and ff_hot with -40 C, each over the four cases. After extraction, in the run above:
+
+| Corner | highest `rst_n` under 2.3 V, worst of four | release on the return, 200 us / 1 ms | without the hold: highest `rst_n` under 2.3 V / first rise through half of `vdd` |
+|---|---|---|---|
+| tt | 0.006 V | 2.779 / 2.642 V | 1.21 to 1.41 V / 0.68 to 0.95 V |
+| ss_cold | 0.017 V | 2.819 / 2.651 V | 1.34 to 1.72 V / 1.27 to 1.68 V |
+| ff_hot | 0.0001 V | 2.741 / 2.621 V | at most 0.005 V / none early |
+| tt, -40 C | 0.015 V | 2.795 / 2.648 V | 1.26 to 1.61 V / 1.15 to 1.55 V |
+| ff, -40 C | 0.013 V | 2.772 / 2.643 V | 1.18 to 1.51 V / 1.05 to 1.42 V |
+
+The last column is the block at 658a1b9, before the hold, extracted and run on the same bench (`signoff sim`, 2026-12-24). With the hold `rst_n` is within 0.1 mV of `gnd` as `vdd` returns, where the fall had left it at 0.38 to 0.49 V at tt and ss_cold. The reset releases once on the return, inside 2.35 to 2.85 V; on the 200 us return it releases 120 to 170 mV above its release on the 1.2 ms ramp, the delay of several microseconds that `fast_hold` shows, on a supply rising at 16.5 mV/us (`release` is held on the 1.2 ms ramp).
+
+Without the hold, after 20 us at 0 V at ss_cold the fall had left `o2` at 0.29 V, `rst_n` at 0.45 V, and `su`, `st` and `pg` at -0.91, -0.33 and -0.57 V. On the return the reference loop came up conducting, with `pg` below `vdd`, `o2` rose with `vdd`, and the start-up's pull-up, gated by `o2`, could not raise `st` before the inverters read `o2` as high. The schematic without the hold met the row at ss_cold, narrowly: 0.45 to 0.49 V, the fall's residue on `rst_n`, and no early release. With the hold the schematic holds `rst_n` within 0.002 V in every case.
+
+Studies on the extracted block at ss_cold, not rows (2026-12-24): a 10 nF storage with a 1 kOhm load whose source is gone for 50 us (the storage down to about 20 mV) and back in 200 us raised `rst_n` through half of `vdd` at 1.60 V without the hold and holds it within 0.016 V with it; falls of 5 and 33 us in place of 10 us hold `rst_n` within 0.014 V and 0.0001 V.
 
 ### Crossings after extraction
 
-The benches were run on the extracted reset at the crossings of the schematic study (`signoff sim` on a study copy of `signoff/por.toml` that adds the corners, same tree and day): `ramp`, `droop`, `droop_low` and `fast_hold` at ss, -40 C with res and cap low and at ff, 85 C with res and cap high, and `quiescent` there and at ff, 85 C and 3.0 V (the ramp benches take no supply level).
+The benches were run on the extracted reset at the crossings of the schematic study (`signoff sim` on a study copy of `signoff/por.toml` that adds the corners, tree of 658a1b9 with the collapse hold, 2026-12-24): `ramp`, `droop`, `droop_low`, `fast_hold` and `outage` (with its -40 C cases) at ss, -40 C with res and cap low and at ff, 85 C with res and cap high, and `quiescent` there and at ff, 85 C and 3.0 V (the other benches take no supply level).
 
-| Crossing | `release` | `hysteresis` | `held_low` worst | droop trips | `release_fast_hold` | `quiescent` |
-|---|---|---|---|---|---|---|
-| ff, 85 C, 3.0 V, res and cap low | | | | | | 1.033 uA |
-| ss, -40 C, res and cap low | 2.632 V | 217.4 mV | 0.075 V | 0 | 9.17 us | 0.841 uA |
-| ff, 85 C, res and cap high | 2.658 V | 221.5 mV | 0.047 V | 0 | 13.17 us | 0.814 uA |
+| Crossing | `release` | `hysteresis` | `held_low` worst | droop trips | `release_fast_hold` | `outage_held_low` worst | `quiescent` |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 3.0 V, res and cap low | | | | | | | 1.033 uA |
+| ss, -40 C, res and cap low | 2.629 V | 212.8 mV | 0.073 V | 0 | 9.65 us | 0.016 V | 0.841 uA |
+| ff, 85 C, res and cap high | 2.655 V | 218.7 mV | 0.047 V | 0 | 13.64 us | 0.0004 V, 0.013 V at -40 C | 0.814 uA |
 
-Every binding row is met at the crossings; the quiescent current, a stretch row, is over 1 uA at the low-supply crossing as at ff_hot. On the 10 us ramp at ff, 85 C with res and cap high the reset did not release on the way up to 4 V and read a release at 1.73 V on the way down: a release delay near 10 us, as `fast_hold` shows, against a ramp that turns at 10 us. The rising ramp's `held_low` is met there (0.035 V).
+Every binding row is met at the crossings; the quiescent current, a stretch row, is over 1 uA at the low-supply crossing as at ff_hot. The same runs held the 40 mismatch samples of the `ramp` bench at each crossing: the release lies between 2.555 and 2.764 V at ss, -40 C and between 2.568 and 2.823 V at ff, 85 C with res and cap high. On the 10 us ramp at ff, 85 C with res and cap high the reset did not release on the way up to 4 V and read a release at 1.52 V on the way down: a release delay near 10 us, as `fast_hold` shows, against a ramp that turns at 10 us. In a run of that deck with the inner nets written out, `rst_n` followed `vdd` from 1.2 V down, and the collapse hold pulled it to `gnd` with `vdd` near 0.4 V. The rising ramp's `held_low` is met there (0.034 V); no case holds the falling side of a ramp.
 
 ### Threshold budget against the block
 
@@ -185,10 +209,10 @@ By hand at tt: 101.6 nA times 0.42/20 is 2.134 nA; the pair's gm at 50 nA is 50 
 | budget, nominal | 2.590 | 2.588 | 2.587 |
 | budget with pull-up and ramp | 2.620 | 2.611 | 2.624 |
 | schematic (`ramp`, 1.2 ms) | 2.619 | 2.624 | 2.602 |
-| extracted | 2.645 | 2.653 | 2.623 |
+| extracted | 2.643 | 2.652 | 2.622 |
 
-With the two terms the budget meets the schematic within 1 mV at tt, 13 mV at ss_cold and 22 mV at ff_hot, where it was 29 / 36 / 15 mV low. The extracted block lies 25 / 42 / -1 mV from it. The hysteresis is not explained: the budget gives 150.0 / 147.6 / 151.8 mV, the schematic 187 / 197 / 169 mV and the extracted block 224 / 241 / 199 mV; it stays open in `signoff/pending` (`irilay:sizing:por`).
+With the two terms the budget meets the schematic within 1 mV at tt, 13 mV at ss_cold and 22 mV at ff_hot, where it was 29 / 36 / 15 mV low. The extracted block lies 23 / 41 / -2 mV from it. The hysteresis is not explained: the budget gives 150.0 / 147.6 / 151.8 mV, the schematic 187 / 197 / 168 mV and the extracted block 222 / 240 / 197 mV; it stays open in `signoff/pending` (`irilay:sizing:por`).
 
 ### Droop filter after extraction
 
-The study of the design review's finding 11 was run again on the extracted block: a copy of the tree with the droop filter `MF1` taken out of the device list and the layout (`build/study/nofilter`, not committed), drawn, extracted and run through `droop` and `droop_low` at the three corners (`signoff sim` in the copy, 2026-12-24). Without the filter `droop_low` reads 0 trips, and `rst_n` falls no lower than 2.363 / 2.371 / 2.343 V at tt / ss_cold / ff_hot, against 2.364 / 2.372 / 2.344 V with it in the block's own run; `droop` reads 0 trips at both starts. As on the schematic, the reference falls with the supply during a 50 ns droop and the tap stays above it, so the bench cannot show that the filter is needed; the finding stays open (`irilay:review:droop_filter`).
+The study of the design review's finding 11 was run again on the extracted block before its collapse hold (tree of 995865e): a copy of the tree with the droop filter `MF1` taken out of the device list and the layout (`build/study/nofilter`, not committed), drawn, extracted and run through `droop` and `droop_low` at the three corners (`signoff sim` in the copy, 2026-12-24). Without the filter `droop_low` reads 0 trips, and `rst_n` falls no lower than 2.363 / 2.371 / 2.343 V at tt / ss_cold / ff_hot, against 2.364 / 2.372 / 2.344 V with it in the block's own run on that tree (2.362 / 2.371 / 2.341 V with the collapse hold); `droop` reads 0 trips at both starts. As on the schematic, the reference falls with the supply during a 50 ns droop and the tap stays above it, so the bench cannot show that the filter is needed; the finding stays open (`irilay:review:droop_filter`).

@@ -228,7 +228,7 @@ The sizing study chose `cmp_edge` (sizing note, Comparator chosen again; its own
 | timer | `NB0`, `NB1`, the gate NOR, `TP`, `TH`, `BIp`, `W1`, `W3p`, `WV` | the gate NOR, `T3`, `T2`, `TW`, the six timer units, `BIn`, `W2`, `W3n` | `nor`, `ramp` to `ramp3`, `blank`, `quiet`, `steady_n` |
 | driver | `D1p`, `D2p`, `D3p` in an n-well on `vdrv` | `D1n`, `D2n`, `D3n` | `drive1`, `drive2` |
 
-A net in more than one tier, and every port, runs on one metal4 trunk down over the tiers between its highest and lowest track, with a via3 on its track in each tier it reaches; a port's trunk runs on up to the cell's top edge, where it is labelled as a pin for the top cell. Trunks of different nets that share a tier keep a metal4 pitch of 1 um. The order of the devices inside each row comes from the same placement as the first comparator's, with the latch's nodes and the input stage's high-impedance nodes weighted most. The input pair and the latch's cross-coupled pairs are drawn A B B A between dummies as before; the latch's input pair (2 um against 2.8 um, on purpose) and its precharge pair (too narrow to halve) are drawn side by side. The latch's outputs and legs, `sense`, `ref` and `ramp` run with an empty track either side. `CV` (15 um by 15 um) sits below the driver tier and rises on metal4 to `vc`.
+A net in more than one tier, and every port, runs on one metal4 trunk down over the tiers between its highest and lowest track, with a via3 on its track in each tier it reaches; a port's trunk runs on up to the cell's top edge, where it is labelled as a pin for the top cell. Trunks of different nets that share a tier keep a metal4 pitch of 1 um, and a trunk that shares a tier with a riser of its own net runs on it or 0.7 um from it, a metal4 space clear (the comparator has no such pair; the reset's `h` has one). The order of the devices inside each row comes from the same placement as the first comparator's, with the latch's nodes and the input stage's high-impedance nodes weighted most. The input pair and the latch's cross-coupled pairs are drawn A B B A between dummies as before; the latch's input pair (2 um against 2.8 um, on purpose) and its precharge pair (too narrow to halve) are drawn side by side. The latch's outputs and legs, `sense`, `ref` and `ramp` run with an empty track either side. `CV` (15 um by 15 um) sits below the driver tier and rises on metal4 to `vc`.
 
 `signoff run signoff/rectifier.toml -j 6` on the tree of 62b028c with this change (2026-12-24, cores 2 to 7 while CI ran on two others) passed drc (KLayout and Magic), lvs (63 devices and seven ports) and pex on `cmp_edge`, and on the top cell with two of them (LVS of the top cell as before against its schematic). `make rings` passes `cmp_edge`: `NMOS in 4 substrate rings, at most 0.800 um out, PMOS in 4 n-well rings, at most 0.845 um out, each inside a substrate ring`. The ring check now judges a cell drawn in tiers ring by ring: each piece of diffusion is grouped with the ring whose hole holds it, so a tier without its ring fails (`tests/test_rings.py`; and `tests/test_tiers.py` draws a copy of the comparator whose driver tier lost its NMOS ring and sees the check fail it).
 
