@@ -1,6 +1,6 @@
 # Power-on reset
 
-The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis. It is built from kit devices only (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `res_xhigh_po_0p69` and the vertical PNP `pnp_05v5_W3p40L3p40`), drawn from the project's primitives, and held to its rows after extraction at the three corners (Layout, below).
+The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the storage node, rises through 2.6 V, and asserts it again on the way down after at least 100 mV of hysteresis on a slow fall. The comparator needs microseconds to respond, so a faster fall asserts reset lower, and one that takes `vdd` below the comparator's working range first can leave `rst_n` high until the collapse hold pulls it to `gnd` as `vdd` nears 0 V (Circuit, below): with `vdd` held at 0.8 V after a 10 us fall, `rst_n` was still high 20 us later at ss_cold and at -40 C with tt and ff devices (study runs on the extracted block, 2026-12-24). It is built from kit devices only (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`, `res_xhigh_po_0p69` and the vertical PNP `pnp_05v5_W3p40L3p40`), drawn from the project's primitives, and held to its rows after extraction at the three corners (Layout, below).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -89,7 +89,7 @@ The benches are described in `benches/por/README.md`. Figures from `signoff run 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `release` (1.2 ms ramp) | 2.35 to 2.85 V | 2.619 V | 2.624 V | 2.602 V |
-| `hysteresis` | >= 100 mV | 186.7 mV | 197.3 mV | 168.8 mV |
+| `hysteresis`, read on the 1.2 ms ramp, so it includes the comparator's delay on both edges; the static hysteresis is smaller | >= 100 mV | 186.7 mV | 197.3 mV | 168.8 mV |
 | `held_low`, 1.2 ms / 10 us / 1 us ramp | -0.1 to 0.5 V | 0.005 / 0.011 / 0.013 V | 0.010 / 0.014 / 0.016 V | 0.002 / 0.008 / 0.011 V |
 | `droop`, from 3.0 and 3.3 V | 0 trips | 0, 0 (lowest `rst_n` 2.700, 3.000 V) | 0, 0 | 0, 0 |
 | `droop_near_release`, 20 mV above the release | 0 trips | 0 (settled at 2.639 V) | 0 (2.644 V) | 0 (2.623 V) |
@@ -117,7 +117,7 @@ The design review asked for a run with the droop filter removed, which must trip
 
 The four benches were run once on the schematic at three crossings of the locked corners (`signoff sim --schematic` on study configurations that add the corners, tree of commit 5752292): fast and hot at a low supply (ff, 85 C, 3.0 V for `quiescent`, res and cap low), slow and cold with fast passives (ss, -40 C, res and cap low), and fast and hot with slow passives (ff, 85 C, res and cap high).
 
-| Crossing | release (1.2 ms) | hysteresis | highest early `rst_n` | droop trips, from 3.0 / 3.3 V | `droop_low` trips | quiescent |
+| Crossing | release (1.2 ms) | hysteresis (1.2 ms, with the comparator's delay on both edges) | highest early `rst_n` | droop trips, from 3.0 / 3.3 V | `droop_low` trips | quiescent |
 |---|---|---|---|---|---|---|
 | ff, 85 C, 3.0 V, res and cap low | 2.602 V | 168.8 mV | 0.011 V | 0 / 0 | 0 | 1.033 uA |
 | ss, -40 C, res and cap low | 2.608 V | 180.7 mV | 0.016 V | 0 / 0 | 0 | 0.841 uA |
@@ -151,7 +151,7 @@ The same run, beside `signoff sim --schematic` of every bench on the same tree a
 |---|---|---|---|---|
 | `release` | 2.35 to 2.85 V | 2.619 / 2.643 V | 2.624 / 2.652 V | 2.602 / 2.622 V |
 | `release_mismatch`, 40 samples at tt | 2.35 to 2.85 V | | extracted 2.562 to 2.791 V, mean 2.655 V, sigma 44.5 mV; schematic 2.461 to 2.696 V | |
-| `hysteresis` | >= 100 mV | 186.7 / 222.4 mV | 197.5 / 240.0 mV | 168.3 / 197.5 mV |
+| `hysteresis`, read on the 1.2 ms ramp, so it includes the comparator's delay on both edges; the static hysteresis is smaller | >= 100 mV | 186.7 / 222.4 mV | 197.5 / 240.0 mV | 168.3 / 197.5 mV |
 | `hysteresis_mismatch`, 40 samples at tt | >= 100 mV | | extracted 216.3 to 228.8 mV; schematic 178.5 to 191.8 mV | |
 | `held_low`, worst of the 1 us, 10 us and 1.2 ms ramps | -0.1 to 0.5 V | 0.015 / 0.060 V | 0.017 / 0.072 V | 0.012 / 0.048 V |
 | `droop`, `droop_near_release` | 0 trips | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -190,7 +190,7 @@ Studies on the extracted block at ss_cold, not rows (2026-12-24): a 10 nF storag
 
 The benches were run on the extracted reset at the crossings of the schematic study (`signoff sim` on a study copy of `signoff/por.toml` that adds the corners, tree of 658a1b9 with the collapse hold, 2026-12-24): `ramp`, `droop`, `droop_low`, `fast_hold` and `outage` (with its -40 C cases) at ss, -40 C with res and cap low and at ff, 85 C with res and cap high, and `quiescent` there and at ff, 85 C and 3.0 V (the other benches take no supply level).
 
-| Crossing | `release` | `hysteresis` | `held_low` worst | droop trips | `release_fast_hold` | `outage_held_low` worst | `quiescent` |
+| Crossing | `release` | `hysteresis` (1.2 ms ramp, with the comparator's delay on both edges) | `held_low` worst | droop trips | `release_fast_hold` | `outage_held_low` worst | `quiescent` |
 |---|---|---|---|---|---|---|---|
 | ff, 85 C, 3.0 V, res and cap low | | | | | | | 1.033 uA |
 | ss, -40 C, res and cap low | 2.629 V | 212.8 mV | 0.073 V | 0 | 9.65 us | 0.016 V | 0.841 uA |
@@ -211,7 +211,7 @@ By hand at tt: 101.6 nA times 0.42/20 is 2.134 nA; the pair's gm at 50 nA is 50 
 | schematic (`ramp`, 1.2 ms) | 2.619 | 2.624 | 2.602 |
 | extracted | 2.643 | 2.652 | 2.622 |
 
-With the two terms the budget meets the schematic within 1 mV at tt, 13 mV at ss_cold and 22 mV at ff_hot, where it was 29 / 36 / 15 mV low. The extracted block lies 23 / 41 / -2 mV from it. The hysteresis is not explained: the budget gives 150.0 / 147.6 / 151.8 mV, the schematic 187 / 197 / 168 mV and the extracted block 222 / 240 / 197 mV; it stays open in `signoff/pending` (`irilay:sizing:por`).
+With the two terms the budget meets the schematic within 1 mV at tt, 13 mV at ss_cold and 22 mV at ff_hot, where it was 29 / 36 / 15 mV low. The extracted block lies 23 / 41 / -2 mV from it. The hysteresis is not explained: the budget gives 150.0 / 147.6 / 151.8 mV, the schematic 187 / 197 / 168 mV and the extracted block 222 / 240 / 197 mV, read on the 1.2 ms ramp, so they include the comparator's delay on both edges; the static hysteresis is smaller. It stays open in `signoff/pending` (`irilay:sizing:por`).
 
 ### Droop filter after extraction
 
