@@ -42,12 +42,12 @@ INVERTER_P = (1, 1)
 INVERTER_N = (1, 1)
 
 # COLLAPSE HOLD: a supply that falls to 0 V in microseconds leaves o2 and rst_n a few hundred mV up and the
-# start-up's nodes below gnd, and when cold nothing brings them back, so on the next rise o2 reads as released
-# before st can hold it. vkeep keeps the supply's highest level less an NMOS threshold on a gate capacitor. As vdd
-# falls, the sense PMOS drains vkeep into coll, which the clearing NMOS holds at gnd while vdd is over an NMOS
-# threshold, so vkeep follows vdd down a PMOS threshold above it; under that, coll rises to vkeep and pulls o2 and
-# rst_n to gnd, through the outage and until vdd is back over an NMOS threshold, with o2 low, so that the
-# start-up raises st as on a first rise.
+# start-up's nodes below gnd, and at tt and colder nothing brings them back within the outage, so on the next
+# rise o2 reads as released before st can hold it. vkeep keeps the supply's highest level less an NMOS
+# threshold on a gate capacitor. As vdd falls, the sense PMOS drains vkeep into coll, which the clearing NMOS
+# holds at gnd while vdd is over an NMOS threshold, so vkeep follows vdd down a PMOS threshold above it; under
+# that, coll rises to vkeep and pulls o2 and rst_n to gnd, through the outage and until vdd is back over an
+# NMOS threshold, with o2 low, so that the start-up raises st as on a first rise.
 KEEP_CHARGE = (0.42, 1)         # an NMOS diode from vdd, off once vdd falls under vkeep
 KEEP_CAP = (4, 4)
 COLLAPSE_SENSE = (1, 0.5)       # a PMOS in its own n-well on vkeep, so that vkeep has no diode into vdd

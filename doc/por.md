@@ -25,7 +25,7 @@ The reset holds the node's digital core in reset (`rst_n` low) until `vdd`, the 
 
 While the supply is low the reference can rest starved, with `ref` under the loop's drain. `st` therefore also holds the second stage's output in reset, and the start-up pull-up turns off once reset is released, which adds 0.5 to 0.7 uA while the reset is held near 2.4 V. The 2 nA pull-up holds the comparator's output at reset while the pair settles after start-up. Without it the 10 us ramp at ff_hot released at 1.71 V. It costs about 20 mV of offset, which raises the release.
 
-A supply that falls to 0 V in microseconds leaves `o2` and `rst_n` a few hundred mV above `gnd` and the start-up's nodes below it, and when cold no device conducts enough to bring them back within tens of microseconds. Without more, on the next rise `o2` reads as released before the start-up can raise `st`, and `rst_n` rises long before the release (Outage, below). The collapse hold stores the supply's highest level less an NMOS threshold on `vkeep` (2.16 V with `vdd` at 3.3 V at ss_cold), which its diode cannot give back once `vdd` falls, and the PMOS that senses it sits in its own n-well so that its source has no diode into `vdd`. As `vdd` falls, that PMOS drains `vkeep` into `coll`, which the clearing NMOS holds at `gnd` while `vdd` is over an NMOS threshold, so `vkeep` follows `vdd` down a PMOS threshold above it. Under that threshold `coll` rises to `vkeep` (1.63 V after the 10 us fall at ss_cold) and pulls `o2` and `rst_n` to `gnd`, where they stay through the outage. On the return `coll` is cleared once `vdd` passes an NMOS threshold, with `o2` still low, so that the start-up raises `st` as on a first rise. While the supply is up `coll` sits at `gnd` and the hold draws only leakage. It does not assert the reset on a fall: the comparator does that near 2.4 V on a slow fall, and the hold acts only once `vdd` is under an NMOS threshold. On the 1.2 ms ramp from 4 V at ff_hot `coll` never reached 1 V.
+A supply that falls to 0 V in microseconds leaves `o2` and `rst_n` a few hundred mV above `gnd` and the start-up's nodes below it, and at tt and colder no device conducts enough to bring them back within tens of microseconds. Without more, on the next rise `o2` reads as released before the start-up can raise `st`, and `rst_n` rises long before the release (Outage, below). The collapse hold stores the supply's highest level less an NMOS threshold on `vkeep` (2.16 V with `vdd` at 3.3 V at ss_cold), which its diode cannot give back once `vdd` falls, and the PMOS that senses it sits in its own n-well so that its source has no diode into `vdd`. As `vdd` falls, that PMOS drains `vkeep` into `coll`, which the clearing NMOS holds at `gnd` while `vdd` is over an NMOS threshold, so `vkeep` follows `vdd` down a PMOS threshold above it. Under that threshold `coll` rises to `vkeep` (1.63 V after the 10 us fall at ss_cold) and pulls `o2` and `rst_n` to `gnd`, where they stay through the outage. On the return `coll` is cleared once `vdd` passes an NMOS threshold, with `o2` still low, so that the start-up raises `st` as on a first rise. While the supply is up `coll` sits at `gnd` and the hold draws only leakage. It does not assert the reset on a fall: the comparator does that near 2.4 V on a slow fall, and the hold acts only once `vdd` is under an NMOS threshold. On the 1.2 ms ramp from 4 V at ff_hot `coll` never reached 1 V.
 
 
 ## Threshold budget
