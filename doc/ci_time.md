@@ -64,3 +64,7 @@ The run of a5ccf90 (a one-line mend of `make sizing` on 39911fa) was made on 202
 The run of d942eff, with the reset drawn and signed off after extraction and the PNP primitive in the sweep, was made on 2026-12-24 in the same way, with only file edits on the machine besides it. It passed in 2122 s of `make test`, inside the 45 minutes that we plan for by about 10. The reset's sign-off took about 265 s (217 s in the benches, now on its extracted netlist with 40 mismatch samples for each of the two mismatch rows and the new `fast_hold` bench, and 18 s in its fault, which draws the reset with Magic), against about 200 s on its schematic; the rectifier's benches took 852 s and its five faults 618 s; the primitives' eight faults took 164 s, the new `pnp_emitter_short` among them; the unit tests took 147 s.
 
 The run of ece1895 (the pending list only on 2d6af96, a comment and this note on d942eff) was made on 2026-12-24 in the same way, with nothing else on the machine. It passed in 2154 s of `make test`: the rectifier's benches 856 s and its faults 600 s, the reset's benches 209 s, the unit tests 163 s.
+
+The run of 5c2e027 (one JSON reader for the comparator post on ece1895) was made on 2026-12-24 in the same way, with nothing else on the machine. It passed in 2371 s of `make test`, 217 s more than ece1895 with no run added, which we take for the spread between runs.
+
+The run of f8c07c3, with the reset's `outage` bench (20 more runs of the extracted reset, each about 20 s on one core when run alone) and its collapse hold, the planted fault `collapse_hold_open` among them, was made on 2026-12-24 in the same way, with nothing of ours on the machine after its first ten minutes. It passed in 4732 s of `make test`, past the 60 minutes. Every part ran about twice as long as at ece1895, the unchanged ones too: the unit tests 354 s against 163 s, the primitives' faults 361 s against 164 s, the rectifier's benches 1608 s against 856 s and its faults 1257 s against 600 s, so the machine itself ran slower for this run. The reset's benches took 623 s and its two faults 308 s (209 s and 18 s at ece1895); halved as the others, that is about 310 s and 150 s, so the outage rows and their fault add about 230 s to a run on an unloaded machine. The run of the next commit is in its closing note.
